@@ -1,0 +1,41 @@
+.subckt ota VDD VSS INP INN OUTP OUTN CMC VBP VBN
+* VBN is not used here: the OTA is biased from VBP and the first-stage loads.
+
+* VBP DECOUPLING
+* The second-stage sources hang 104 unit gates on VBP: keep its CM kick off the shared bias line.
+XCVB VBP VDD cap_cmim w=36u l=36u
+
+* FIRST-STAGE TAIL
+* 20 VBP units, 400 uA; pmos_tt L=0.5 gm/ID=10: 2.69 uA/um (unit 2.5 uA/um)
+XMT TAIL VBP VDD VDD sg13_lv_pmos w=160u l=0.5u ng=80
+
+* INPUT PAIR
+* bulk at source for headroom at 0.27 V input CM; pmos_tt L=0.25 gm/ID=14: 2.085 uA/um, 200 uA
+XM1P D1P INP TAIL TAIL sg13_lv_pmos w=96u l=0.25u ng=12
+XM1N D1N INN TAIL TAIL sg13_lv_pmos w=96u l=0.25u ng=12
+
+* FIRST-STAGE LOADS
+* gates at the midpoint of R1P/R1N: diodes for CM, current sinks for DM
+* nmos_tt L=0.25 gm/ID=12: 9.77 uA/um, 200 uA
+XM3P D1P XM VSS VSS sg13_lv_nmos w=20u l=0.25u ng=10
+XM3N D1N XM VSS VSS sg13_lv_nmos w=20u l=0.25u ng=10
+XR1P D1P XM VSS rhigh w=1u l=28u b=0
+XR1N D1N XM VSS rhigh w=1u l=28u b=0
+
+* SECOND STAGE
+* mirrors of the loads, 3.4x: 680 uA; nmos_tt L=0.25 gm/ID=12: 9.77 uA/um
+XM5P OUTP D1P VSS VSS sg13_lv_nmos w=68u l=0.25u ng=34
+XM5N OUTN D1N VSS VSS sg13_lv_nmos w=68u l=0.25u ng=34
+* CM control, 3x the CMFB diode: 360 uA; nmos_tt L=0.5 gm/ID=12: 6.01 uA/um
+XM6P OUTP CMC VSS VSS sg13_lv_nmos w=60u l=0.5u ng=30
+XM6N OUTN CMC VSS VSS sg13_lv_nmos w=60u l=0.5u ng=30
+* 52 VBP units, 1040 uA; pmos_tt L=0.5 gm/ID=10: 2.69 uA/um
+XM7P OUTP VBP VDD VDD sg13_lv_pmos w=416u l=0.5u ng=208
+XM7N OUTN VBP VDD VDD sg13_lv_pmos w=416u l=0.5u ng=208
+
+* MILLER COMPENSATION
+XCCP D1P ZP cap_cmim w=30u l=30u
+XCCN D1N ZN cap_cmim w=30u l=30u
+XRZP ZP OUTP VSS rppd w=2u l=1.5u b=0
+XRZN ZN OUTN VSS rppd w=2u l=1.5u b=0
+.ends ota

@@ -1,0 +1,41 @@
+.include cells/ota.sp
+.include cells/cmfb.sp
+
+.subckt tia VDD VSS INP INN OUTP OUTN SNSP SNSN G0 VBP VBN VCM
+XA VDD VSS INP INN OUTP OUTN CMC VBP VBN ota
+XC VDD VSS SNSP SNSN VCM CMC VBP VBN cmfb
+
+* G0 COMPLEMENT
+XMGP G0B G0 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XMGN G0B G0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+
+* INPUT CAPS
+* 10 pF each input to VSS: takes the LO-rate current, sets the loop's feedback factor
+XCIP INP VSS cap_cmim w=81.5u l=81.5u
+XCIN INN VSS cap_cmim w=81.5u l=81.5u
+
+* FEEDBACK, INP TO SNSN
+* fixed leg: one 2 kOhm unit
+XRAP INP SNSN VSS rppd w=1u l=7.5u b=0
+* switched leg: two units in parallel, switch, two units in parallel (on at G0=0)
+XRB1P INP RBP1 VSS rppd w=1u l=7.5u b=0
+XRB2P INP RBP1 VSS rppd w=1u l=7.5u b=0
+XSRP RBP1 G0B RBP2 VSS sg13_lv_nmos w=20u l=0.13u ng=10
+XRB3P RBP2 SNSN VSS rppd w=1u l=7.5u b=0
+XRB4P RBP2 SNSN VSS rppd w=1u l=7.5u b=0
+* 3.3 pF fixed and 3.3 pF switched, bottom plates on the output side
+XCAP INP SNSN cap_cmim w=46.8u l=46.8u
+XSCP INP G0B CBP VSS sg13_lv_nmos w=40u l=0.13u ng=20
+XCBP CBP SNSN cap_cmim w=46.8u l=46.8u
+
+* FEEDBACK, INN TO SNSP
+XRAN INN SNSP VSS rppd w=1u l=7.5u b=0
+XRB1N INN RBN1 VSS rppd w=1u l=7.5u b=0
+XRB2N INN RBN1 VSS rppd w=1u l=7.5u b=0
+XSRN RBN1 G0B RBN2 VSS sg13_lv_nmos w=20u l=0.13u ng=10
+XRB3N RBN2 SNSP VSS rppd w=1u l=7.5u b=0
+XRB4N RBN2 SNSP VSS rppd w=1u l=7.5u b=0
+XCAN INN SNSP cap_cmim w=46.8u l=46.8u
+XSCN INN G0B CBN VSS sg13_lv_nmos w=40u l=0.13u ng=20
+XCBN CBN SNSP cap_cmim w=46.8u l=46.8u
+.ends tia

@@ -1,0 +1,1 @@
+"""Waveform and small-signal measurements used by the Dolvik benches."""

@@ -1,0 +1,91 @@
+"""Branch-level figures: conversion gain from RF-mode transients, test-mode gain, power."""
+
+import math
+
+import numpy as np
+
+from . import tones
+from .wrdata import MeasureError, read
+
+F_LO = 700e6
+F_RF = 705e6
+F_IF = 5e6
+WINDOW = 200e-9          # one IF period, 140 LO and 141 RF periods
+CODES = ("00", "01", "10", "11")
+GM_NOMINAL = {"0": 3.2e-3, "1": 12.8e-3}
+R_NOMINAL = {"0": 1e3, "1": 2e3}
+
+
+def ideal_vcg_db(code):
+    """(2/pi) Gm R_TIA of the gain plan, in dB."""
+    return 20 * math.log10(2 / math.pi * GM_NOMINAL[code[0]] * R_NOMINAL[code[1]])
+
+
+def vcg_db(data, f_lo=F_LO, f_rf=F_RF, window=WINDOW):
+    """IF amplitude over RF amplitude, both differential at the pins, over the last window."""
+    t = data["time"]
+    stop = t[-1]
+    start = stop - window
+    f_if = f_rf - f_lo
+    rf = data["v(rfp)"] - data["v(rfn)"]
+    out = data["v(ifp)"] - data["v(ifn)"]
+    a_rf = tones.fit(t, rf, [f_rf, f_if], start, stop)[0][0]
+    a_if = tones.fit(t, out, [f_if, f_lo, f_rf, 2 * f_lo], start, stop)[0][0]
+    if a_rf <= 0:
+        raise MeasureError("no RF tone at the input pins")
+    return 20 * math.log10(a_if / a_rf)
+
+
+def mean_power_mw(data, column, volts, window=WINDOW):
+    t = data["time"]
+    keep = t >= t[-1] - window
+    current = -np.trapezoid(data[column][keep], t[keep]) / (t[keep][-1] - t[keep][0])
+    return current * volts * 1e3
+
+
+def test_steps(data, settle_window=400e-9):
+    """Split a test-mode record at its control edges; return (code, psel, gain) per step.
+
+    Each step is measured over the last settle_window seconds before the next edge.
+    """
+    t = data["time"]
+    levels = {}
+    for pin in ("g1", "g0", "psel", "park"):
+        wave = data[f"v({pin})"]
+        levels[pin] = wave > 0.5 * np.max(np.abs(wave)) if np.max(np.abs(wave)) > 0.1 else np.zeros_like(t, bool)
+    if not np.all(levels["park"][t > 10e-9]):
+        raise MeasureError("PARK is not held high through the test-mode record")
+    state = np.stack([levels["g1"], levels["g0"], levels["psel"]], axis=1).astype(int)
+    change = np.nonzero(np.any(np.diff(state, axis=0) != 0, axis=1))[0]
+    bounds = [0, *[int(k) + 1 for k in change], len(t)]
+    steps = []
+    for first, last in zip(bounds[:-1], bounds[1:]):
+        stop = t[last - 1]
+        start = stop - settle_window
+        if start < t[first]:
+            raise MeasureError(f"a test step at {t[first]:.3g} s is shorter than its measuring window")
+        g1, g0, psel = state[first]
+        rf = data["v(rfp)"] - data["v(rfn)"]
+        out = data["v(ifp)"] - data["v(ifn)"]
+        a_in = tones.fit(t, rf, [F_IF], start, stop)[0][0]
+        a_out, _ = tones.fit(t, out, [F_IF], start, stop)[0]
+        steps.append((f"{g1}{g0}", int(psel), a_out / a_in))
+    return steps
+
+
+def prediction_db(steps):
+    """Per code, (2/pi) times the test-mode gain averaged over both PSEL states, in dB."""
+    found = {}
+    for code, psel, gain in steps:
+        found.setdefault(code, {})[psel] = gain
+    result = {}
+    for code in CODES:
+        if set(found.get(code, {})) != {0, 1}:
+            raise MeasureError(f"test-mode record lacks code {code} in both PSEL states")
+        mean = 0.5 * (found[code][0] + found[code][1])
+        result[code] = 20 * math.log10(2 / math.pi * mean)
+    return result
+
+
+def load(path, names):
+    return read(path, names)
