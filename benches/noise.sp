@@ -40,18 +40,17 @@ set wr_vecnames
 option numdgt=9
 
 * PARKED GAIN
-ac lin 1 1meg 1meg
+* 1 MHz for the Gm group, which shares the parked path's Cc corner, and 5 MHz for the rest
+ac lin 2 1meg 5meg
 let h = mag((v(ifp)-v(ifn))/(v(rfp)-v(rfn)))
-let hsrc = mag(v(ifp)-v(ifn))
-echo "gain_parked_1mhz = $&h[0]"
-echo "gain_parked_src_1mhz = $&hsrc[0]"
+echo "h1 = $&h[0]" > gains.txt
+echo "h5 = $&h[1]" >> gains.txt
 destroy all
 
 * OUTPUT NOISE
-noise v(ifp,ifn) vrfp lin 1 1meg 1meg
+* one summary point, so that every device's contribution is listed
+noise v(ifp,ifn) vrfp lin 1 1meg 1meg 1
 setplot noise1
-let on = onoise_spectrum
-echo "onoise_1mhz = $&on[0]"
 print all > noise_all.txt
 .endc
 

@@ -1,0 +1,87 @@
+"""Start-up figures from the records of the startup bench in SIGNOFF_DIR."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+
+from measure import settle  # noqa: E402
+from measure.wrdata import MeasureError, read  # noqa: E402
+
+COLUMNS = ["time", "v(vddi)", "rb", "v(ifp)", "v(ifn)", "v(park)"]
+IREF_BAND = 0.01            # settled within 1% of the final reference current
+CM_BAND = 5e-3              # TIA output common mode within 5 mV of its final value
+
+
+def iref(data, r_b):
+    return data["rb"] / r_b
+
+
+def value_at(data, column, when, r_b=None):
+    wave = iref(data, r_b) if column == "iref" else data[column]
+    if not data["time"][0] <= when <= data["time"][-1]:
+        raise MeasureError(f"{when:g} s lies outside the record")
+    return float(np.interp(when, data["time"], wave))
+
+
+def supply_90(data):
+    vdd = data["v(vddi)"]
+    above = np.nonzero(vdd >= 0.9 * np.max(vdd))[0]
+    return float(data["time"][above[0]])
+
+
+def case(data, r_b, start, stop, sample):
+    """iref at sample; settling of iref and of the output CM from start, within [start, stop]."""
+    keep = data["time"] <= stop
+    t = data["time"][keep]
+    current = iref(data, r_b)[keep]
+    cm = 0.5 * (data["v(ifp)"] + data["v(ifn)"])[keep]
+    i_final = float(np.mean(current[t >= stop - 2e-6]))
+    t_iref, _ = settle.settle_time(t, current, start, IREF_BAND * abs(i_final), 2e-6)
+    t_cm, _ = settle.settle_time(t, cm, start, CM_BAND, 2e-6)
+    return value_at(data, "iref", sample, r_b), t_iref, t_cm
+
+
+def park_edge(data):
+    park = data["v(park)"]
+    high = np.max(park)
+    fall = np.nonzero((park[:-1] > 0.5 * high) & (park[1:] <= 0.5 * high))[0]
+    if len(fall) != 1:
+        raise MeasureError(f"expected one falling PARK edge, found {len(fall)}")
+    return float(data["time"][fall[0] + 1])
+
+
+def main(folder):
+    r_b = float((folder / "rb_ohm.txt").read_text().split()[-1])
+    if not r_b > 0:
+        raise MeasureError("replica R_B is not positive")
+    results = []
+
+    fast = read(folder / "st_fast.dat", COLUMNS)
+    t90 = supply_90(fast)
+    edge = park_edge(fast)
+    results.append(case(fast, r_b, t90, edge - 0.1e-6, t90 + 31e-6))
+    results.append(case(fast, r_b, edge, fast["time"][-1], fast["time"][-1]))
+
+    slow = read(folder / "st_slow.dat", COLUMNS)
+    t90 = supply_90(slow)
+    results.append(case(slow, r_b, t90, slow["time"][-1], slow["time"][-1]))
+
+    dead = read(folder / "st_dead.dat", COLUMNS)
+    results.append(case(dead, r_b, dead["time"][0], dead["time"][-1], dead["time"][-1]))
+
+    for current, _, _ in results:
+        print(f"iref_ua = {current * 1e6:.4f}")
+    for _, t_iref, t_cm in results:
+        print(f"settle_us = {t_iref * 1e6:.4f}")
+        print(f"settle_us = {t_cm * 1e6:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main(Path(os.environ["SIGNOFF_DIR"]))
+    except (MeasureError, KeyError, OSError, ValueError, IndexError) as error:
+        sys.exit(f"startup post: {error}")

@@ -1,0 +1,81 @@
+* Dolvik start-up: fast and slow supply ramps, a forced dead bias, and a CM kick from PARK
+
+.include cells/tia.sp
+.include cells/dolvik.sp
+
+.param tramp=10u dead=0 tpark=50u
+
+* SUPPLIES
+* dead=1 holds the supply up from the start; otherwise it ramps from 0 over tramp
+vddi vddi 0 pwl(0 {dead*vdd} {tramp} {vdd})
+vloi vloi 0 pwl(0 {dead*vddlo} {tramp} {vddlo})
+
+* CONTROL PINS
+* powered up parked in code 11; PARK falls at tpark with the LO static (LOP low, LON high)
+vpark parkb 0 pwl(0 {dead*vdd} {tramp} {vdd} {tpark} {vdd} {tpark+100n} 0)
+vlon lons 0 pwl(0 {dead*vddlo} {tramp} {vddlo})
+rpark parkb park 200
+rg1 vddi g1 200
+rg0 vddi g0 200
+rlon lons lon 50
+rlop lop 0 50
+
+* RF SOURCE
+* 100 Ohm differential, no signal
+rsp rfp 0 50
+rsn rfn 0 50
+
+* BRANCH
+xi rfp rfn lop lon ifp ifn g1 g0 park 0 vddi vloi 0 dolvik
+xlip ifp 0 cap_cmim w=36.5u l=36.5u
+xlin ifn 0 cap_cmim w=36.5u l=36.5u
+
+* DEAD STATE
+* holds the reference's PMOS gates at the supply and its NMOS gates at ground through the op
+.ic v(xi.xcore.vbp)={dead*vdd} v(xi.xcore.vbn)=0
+
+* R_B REPLICA
+* same composition as the reference resistor, read at 10 uA
+RB_REPLICA_PLACEHOLDER
+
+.options method=gear reltol=1e-4
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+save v(vddi) v(ifp) v(ifn) v(park) v(xi.xcore.xbias.rbp) v(xi.xcore.xbias.rbn) v(rbr)
+
+* R_B AT THIS CORNER
+op
+let rbr = v(rbr)/10u
+echo "rb_replica_ohm = $&rbr"
+echo "$&rbr" > rb_ohm.txt
+
+* 10 US RAMP, THEN PARK RELEASED
+tran 20n 80u 0 50n uic
+let rb = v(xi.xcore.xbias.rbp)-v(xi.xcore.xbias.rbn)
+wrdata st_fast.dat v(vddi) rb v(ifp) v(ifn) v(park)
+destroy all
+
+* 1 MS RAMP
+alterparam tramp=1m
+alterparam tpark=2m
+reset
+tran 1u 1.04m 0 1u uic
+let rb = v(xi.xcore.xbias.rbp)-v(xi.xcore.xbias.rbn)
+wrdata st_slow.dat v(vddi) rb v(ifp) v(ifn) v(park)
+destroy all
+
+* FORCED DEAD STATE WITH THE SUPPLY UP
+alterparam tramp=10u
+alterparam tpark=1m
+alterparam dead=1
+reset
+tran 20n 40u 0 50n
+let rb = v(xi.xcore.xbias.rbp)-v(xi.xcore.xbias.rbn)
+wrdata st_dead.dat v(vddi) rb v(ifp) v(ifn) v(park)
+.endc
+
+.end
