@@ -1,5 +1,4 @@
 .subckt cmfb VDD VSS SNSP SNSN VCM CMC VBP VBN
-* VBN is not used here: the error pair is biased from VBP.
 
 * OUTPUT CM SENSE
 * 23 kOhm a side; the bypass caps keep the sense pole out of the CM loop
@@ -17,12 +16,17 @@ XCV VCM VSS cap_cmim w=26u l=26u
 XMT CT VBP VDD VDD sg13_lv_pmos w=96u l=0.5u ng=48
 
 * ERROR PAIR
-* bulk at source; pmos_tt L=0.25 gm/ID=14: 2.085 uA/um, 120 uA
-XM1 DS SMID CT CT sg13_lv_pmos w=56u l=0.25u ng=14
-XM2 CMC VCM CT CT sg13_lv_pmos w=56u l=0.25u ng=14
+* bulk at source; pmos_tt L=0.25 gm/ID=16: 1.42 uA/um, 120 uA
+XM1 DS SMID CT CT sg13_lv_pmos w=84u l=0.25u ng=21
+XM2 CMC VCM CT CT sg13_lv_pmos w=84u l=0.25u ng=21
 
-* DIODE LOADS
-* CMC is the diode on the VCM side; the OTA mirrors it 3x; nmos_tt L=0.5 gm/ID=12: 6.01 uA/um
-XM3 DS DS VSS VSS sg13_lv_nmos w=20u l=0.5u ng=10
-XM4 CMC CMC VSS VSS sg13_lv_nmos w=20u l=0.5u ng=10
+* LOADS
+* 5 VBN units (100 uA) beside each diode: the diode carries a sixth of the side current, so
+* the OTA's 18x mirror gives the CM loop its gain and can sink 2.5 mA with the input pair off.
+* nmos_tt L=0.5 gm/ID=10: 9.77 uA/um (unit 10 uA/um)
+XM5 DS VBN VSS VSS sg13_lv_nmos w=10u l=0.5u ng=10
+XM6 CMC VBN VSS VSS sg13_lv_nmos w=10u l=0.5u ng=10
+* diodes, 20 uA; nmos_tt L=0.25 gm/ID=12: 9.77 uA/um
+XM3 DS DS VSS VSS sg13_lv_nmos w=2u l=0.25u ng=1
+XM4 CMC CMC VSS VSS sg13_lv_nmos w=2u l=0.25u ng=1
 .ends cmfb

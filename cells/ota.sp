@@ -2,7 +2,7 @@
 * VBN is not used here: the OTA is biased from VBP and the first-stage loads.
 
 * VBP DECOUPLING
-* The second-stage sources hang 104 unit gates on VBP: keep its CM kick off the shared bias line.
+* 124 unit gates hang on VBP; 2 pF keeps the output CM kick through their Cgd off the shared bias line.
 XCVB VBP VDD cap_cmim w=36u l=36u
 
 * FIRST-STAGE TAIL
@@ -10,9 +10,9 @@ XCVB VBP VDD cap_cmim w=36u l=36u
 XMT TAIL VBP VDD VDD sg13_lv_pmos w=160u l=0.5u ng=80
 
 * INPUT PAIR
-* bulk at source for headroom at 0.27 V input CM; pmos_tt L=0.25 gm/ID=14: 2.085 uA/um, 200 uA
-XM1P D1P INP TAIL TAIL sg13_lv_pmos w=96u l=0.25u ng=12
-XM1N D1N INN TAIL TAIL sg13_lv_pmos w=96u l=0.25u ng=12
+* bulk at source for tail headroom at 0.27 V input CM; pmos_tt L=0.25 gm/ID=16: 1.42 uA/um, 200 uA
+XM1P D1P INP TAIL TAIL sg13_lv_pmos w=144u l=0.25u ng=18
+XM1N D1N INN TAIL TAIL sg13_lv_pmos w=144u l=0.25u ng=18
 
 * FIRST-STAGE LOADS
 * gates at the midpoint of R1P/R1N: diodes for CM, current sinks for DM
@@ -23,19 +23,20 @@ XR1P D1P XM VSS rhigh w=1u l=28u b=0
 XR1N D1N XM VSS rhigh w=1u l=28u b=0
 
 * SECOND STAGE
-* mirrors of the loads, 3.4x: 680 uA; nmos_tt L=0.25 gm/ID=12: 9.77 uA/um
-XM5P OUTP D1P VSS VSS sg13_lv_nmos w=68u l=0.25u ng=34
-XM5N OUTN D1N VSS VSS sg13_lv_nmos w=68u l=0.25u ng=34
-* CM control, 3x the CMFB diode: 360 uA; nmos_tt L=0.5 gm/ID=12: 6.01 uA/um
-XM6P OUTP CMC VSS VSS sg13_lv_nmos w=60u l=0.5u ng=30
-XM6N OUTN CMC VSS VSS sg13_lv_nmos w=60u l=0.5u ng=30
+* mirrors of the loads, 4.2x: 740 uA at VDS 0.3 V; nmos_tt L=0.25 gm/ID=12: 9.77 uA/um
+XM5P OUTP D1P VSS VSS sg13_lv_nmos w=84u l=0.25u ng=42
+XM5N OUTN D1N VSS VSS sg13_lv_nmos w=84u l=0.25u ng=42
+* CM control, 18x the CMFB diode: 360 uA; nmos_tt L=0.25 gm/ID=12: 9.77 uA/um
+XM6P OUTP CMC VSS VSS sg13_lv_nmos w=36u l=0.25u ng=18
+XM6N OUTN CMC VSS VSS sg13_lv_nmos w=36u l=0.25u ng=18
 * 52 VBP units, 1040 uA; pmos_tt L=0.5 gm/ID=10: 2.69 uA/um
 XM7P OUTP VBP VDD VDD sg13_lv_pmos w=416u l=0.5u ng=208
 XM7N OUTN VBP VDD VDD sg13_lv_pmos w=416u l=0.5u ng=208
 
 * MILLER COMPENSATION
-XCCP D1P ZP cap_cmim w=30u l=30u
-XCCN D1N ZN cap_cmim w=30u l=30u
-XRZP ZP OUTP VSS rppd w=2u l=1.5u b=0
-XRZN ZN OUTN VSS rppd w=2u l=1.5u b=0
+* 1.0 pF; 0.8 kOhm puts the zero near 230 MHz, on the second-stage pole
+XCCP D1P ZP cap_cmim w=26u l=26u
+XCCN D1N ZN cap_cmim w=26u l=26u
+XRZP ZP OUTP VSS rppd w=2u l=6u b=0
+XRZN ZN OUTN VSS rppd w=2u l=6u b=0
 .ends ota

@@ -6,25 +6,29 @@ XA VDD VSS INP INN OUTP OUTN CMC VBP VBN ota
 XC VDD VSS SNSP SNSN VCM CMC VBP VBN cmfb
 
 * G0 COMPLEMENT
+* static gate drive of the four feedback switches; minimum-length logic devices
 XMGP G0B G0 VDD VDD sg13_lv_pmos w=1u l=0.13u
 XMGN G0B G0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * INPUT CAPS
-* 10 pF each input to VSS: takes the LO-rate current, sets the loop's feedback factor
+* 10 pF each input to VSS: takes the LO-rate current and sets the loop's feedback factor
+* (about 0.4 at G0=0, 0.25 at G0=1 above the IF band)
 XCIP INP VSS cap_cmim w=81.5u l=81.5u
 XCIN INN VSS cap_cmim w=81.5u l=81.5u
 
 * FEEDBACK, INP TO SNSN
 * fixed leg: one 2 kOhm unit
 XRAP INP SNSN VSS rppd w=1u l=7.5u b=0
-* switched leg: two units in parallel, switch, two units in parallel (on at G0=0)
+* switched leg, on at G0=0: two units in parallel, switch, two units in parallel
 XRB1P INP RBP1 VSS rppd w=1u l=7.5u b=0
 XRB2P INP RBP1 VSS rppd w=1u l=7.5u b=0
-XSRP RBP1 G0B RBP2 VSS sg13_lv_nmos w=20u l=0.13u ng=10
+* triode at 0.3 V: 16 Ohm (tt) to 33 Ohm (slow_cold), under 2% of the leg; nmos_tt L=0.13 vth=0.45 V
+XSRP RBP1 G0B RBP2 VSS sg13_lv_nmos w=80u l=0.13u ng=40
 XRB3P RBP2 SNSN VSS rppd w=1u l=7.5u b=0
 XRB4P RBP2 SNSN VSS rppd w=1u l=7.5u b=0
 * 3.3 pF fixed and 3.3 pF switched, bottom plates on the output side
 XCAP INP SNSN cap_cmim w=46.8u l=46.8u
+* switch on the virtual-ground side: 26-66 Ohm, so with 3.3 pF its corner lies above 700 MHz
 XSCP INP G0B CBP VSS sg13_lv_nmos w=40u l=0.13u ng=20
 XCBP CBP SNSN cap_cmim w=46.8u l=46.8u
 
@@ -32,7 +36,7 @@ XCBP CBP SNSN cap_cmim w=46.8u l=46.8u
 XRAN INN SNSP VSS rppd w=1u l=7.5u b=0
 XRB1N INN RBN1 VSS rppd w=1u l=7.5u b=0
 XRB2N INN RBN1 VSS rppd w=1u l=7.5u b=0
-XSRN RBN1 G0B RBN2 VSS sg13_lv_nmos w=20u l=0.13u ng=10
+XSRN RBN1 G0B RBN2 VSS sg13_lv_nmos w=80u l=0.13u ng=40
 XRB3N RBN2 SNSP VSS rppd w=1u l=7.5u b=0
 XRB4N RBN2 SNSP VSS rppd w=1u l=7.5u b=0
 XCAN INN SNSP cap_cmim w=46.8u l=46.8u

@@ -1,0 +1,55 @@
+.subckt bias VDD VSS VBP VPG VBN VCM
+
+* CONSTANT-GM CORE
+* NMOS-core beta multiplier: gm(xmn1)*R_B = 1.19 at tt, 1.12 at slow_cold, 1.19 at fast_hot.
+* Every Gm NMOS copies xmn1's L and current density, so its gm follows 1/R_B the same way.
+* nmos_tt L=0.5 gm/ID=10: 9.8 uA/um (VBN unit, 20 uA in 2u)
+xmn1 VBN VBN VSS VSS sg13_lv_nmos w=2u l=0.5u ng=2
+* nmos_tt L=0.5 gm/ID=10: 9.8 uA/um; K = 11/2 fingers, set for 20 uA at tt
+xmn2 VBP VBN rbp VSS sg13_lv_nmos w=11u l=0.5u ng=11
+* pmos_tt L=0.5 gm/ID=10: 2.69 uA/um (VBP unit, 20 uA in 8u)
+xmp3 VBP VBP VDD VDD sg13_lv_pmos w=8u l=0.5u ng=4
+* pmos_tt L=0.5 gm/ID=10: 2.69 uA/um
+xmp4 VBN VBP VDD VDD sg13_lv_pmos w=8u l=0.5u ng=4
+
+* R_B
+* three rppd units in series, 5.99 kOhm at tt
+xrb1 rbp rb1 VSS rppd w=1u l=7.5u b=0
+xrb2 rb1 rb2 VSS rppd w=1u l=7.5u b=0
+xrb3 rb2 rbn VSS rppd w=1u l=7.5u b=0
+* ground strap, 0.8 Ohm: rbn stays a net of its own so that V(rbp,rbn) reads the reference current
+xrbs rbn VSS VSS rsil w=20u l=1u b=0
+
+* START-UP
+* Dead (VBP at VDD, VBN at 0): xmsk is off, the weak leg lifts su and xmsi drives VBP down, VBN up.
+* Alive: xmsk holds su at 0 and xmsi sits at V_GS = -VBN; only the weak leg's current flows.
+* weak leg beyond the tables (L > 1u): 50u of 0.15u at V_SG = VDD/2, 11 nA tt, 24 nA fast_hot
+xmsw1 VDD vh sw1 VDD sg13_lv_pmos w=0.15u l=10u ng=1
+xmsw2 sw1 vh sw2 VDD sg13_lv_pmos w=0.15u l=10u ng=1
+xmsw3 sw2 vh sw3 VDD sg13_lv_pmos w=0.15u l=10u ng=1
+xmsw4 sw3 vh sw4 VDD sg13_lv_pmos w=0.15u l=10u ng=1
+xmsw5 sw4 vh su VDD sg13_lv_pmos w=0.15u l=10u ng=1
+* kill, beyond the tables (L=2u): weak, so su falls only once VBN is near its final value
+xmsk su VBN VSS VSS sg13_lv_nmos w=0.15u l=2u ng=1
+* injector, nmos_tt L=0.13 gm/ID=4: 168 uA/um (switch)
+xmsi VBP su VBN VSS sg13_lv_nmos w=2u l=0.13u ng=1
+* supply-ramp kick, 30 fF
+xcsk VDD su cap_cmim w=4.5u l=4.5u
+
+* VPG REPLICA
+* xmpr is one Gm PMOS at the Gm's density, diode-connected on a tail replica xmtr that shares
+* its gate; the real tail then sits at xmtr's V_SD, V_DSsat + 90 mV at slow_cold.
+* pmos_tt L=0.25 gm/ID=10: 4.95 uA/um (20 uA in 4u, as the Gm PMOS)
+xmpr VPG VPG vtr VDD sg13_lv_pmos w=4u l=0.25u ng=2
+* pmos_tt L=0.75 gm/ID=4: 12.2 uA/um; at 20 uA/um it runs in triode on purpose
+xmtr vtr VPG VDD VDD sg13_lv_pmos w=1u l=0.75u ng=1
+* nmos_tt L=0.5 gm/ID=10: 9.8 uA/um (VBN unit sink)
+xmnr VPG VBN VSS VSS sg13_lv_nmos w=2u l=0.5u ng=2
+
+* VCM DIVIDER
+* four equal rhigh units (100 kOhm), taps at VDD/4 and VDD/2, 3 uA
+xrc1 VDD rc1 VSS rhigh w=0.5u l=36u b=0
+xrc2 rc1 vh VSS rhigh w=0.5u l=36u b=0
+xrc3 vh VCM VSS rhigh w=0.5u l=36u b=0
+xrc4 VCM VSS VSS rhigh w=0.5u l=36u b=0
+.ends bias
