@@ -1,4 +1,4 @@
-* Dolvik input-referred noise at a 1 MHz IF, code 11, estimated from the parked state
+* Dolvik input-referred noise at a 1 MHz IF, code 11, estimated from parked-state .noise
 
 .include cells/tia.sp
 .include cells/dolvik.sp
@@ -39,19 +39,29 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 
-* PARKED GAIN
-* 1 MHz for the Gm group, which shares the parked path's Cc corner, and 5 MHz for the rest
-ac lin 2 1meg 5meg
-let h = mag((v(ifp)-v(ifn))/(v(rfp)-v(rfn)))
-echo "h1 = $&h[0]" > gains.txt
-echo "h5 = $&h[1]" >> gains.txt
+* PARKED GAINS
+* pins to IF at 5 MHz, which the TIA side's noise is referred through (times 2/pi, as in RF mode);
+* pins to the TIA inputs at 705 MHz, where the Gm's noise is taken in RF mode
+ac lin 1 5meg 5meg
+let h5 = mag((v(ifp)-v(ifn))/(v(rfp)-v(rfn)))
+echo "h_if = $&h5" > gains.txt
+destroy all
+ac lin 1 705meg 705meg
+let hrf = mag((v(xi.xcore.tip)-v(xi.xcore.tin))/(v(rfp)-v(rfn)))
+echo "h_rf = $&hrf" >> gains.txt
 destroy all
 
-* OUTPUT NOISE
+* NOISE AT THE IF
 * one summary point, so that every device's contribution is listed
 noise v(ifp,ifn) vrfp lin 1 1meg 1meg 1
 setplot noise1
-print all > noise_all.txt
+print all > noise_if.txt
+destroy all
+
+* NOISE AT THE RF, AT THE TIA INPUTS
+noise v(xi.xcore.tip,xi.xcore.tin) vrfp lin 1 705meg 705meg 1
+setplot noise1
+print all > noise_rf.txt
 .endc
 
 .end

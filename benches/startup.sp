@@ -35,8 +35,11 @@ xlin ifn 0 cap_cmim w=36.5u l=36.5u
 .ic v(xi.xcore.vbp)={dead*vdd} v(xi.xcore.vbn)=0
 
 * R_B REPLICA
-* same composition as the reference resistor, read at 10 uA
-RB_REPLICA_PLACEHOLDER
+* three rppd units in series, as R_B in the bias cell, read at 10 uA
+irb 0 rbr 10u
+xrr1 rbr rr1 0 rppd w=1u l=7.5u b=0
+xrr2 rr1 rr2 0 rppd w=1u l=7.5u b=0
+xrr3 rr2 0 0 rppd w=1u l=7.5u b=0
 
 .options method=gear reltol=1e-4
 

@@ -57,7 +57,9 @@ xlin ifn 0 cap_cmim w=36.5u l=36.5u
 xlqp ifqp 0 cap_cmim w=36.5u l=36.5u
 xlqn ifqn 0 cap_cmim w=36.5u l=36.5u
 
-.options method=gear reltol=1e-4
+* gear at reltol 1e-3 and 20 ps steps moved code 11 by 0.01 dB against reltol 1e-4 and 10 ps,
+* in half the time
+.options method=gear reltol=1e-3
 
 .control
 set num_threads=1
@@ -70,23 +72,23 @@ save v(rfp) v(rfn) v(ifp) v(ifn) i(vddi) i(vddq)
 alterparam code1=0
 alterparam code0=0
 reset
-tran 10p 400n 150n 10p
+tran 20p 300n 100n 20p
 wrdata rf_00.dat v(rfp) v(rfn) v(ifp) v(ifn) i(vddi) i(vddq)
 destroy all
 alterparam code0=1
 reset
-tran 10p 400n 150n 10p
+tran 20p 300n 100n 20p
 wrdata rf_01.dat v(rfp) v(rfn) v(ifp) v(ifn) i(vddi) i(vddq)
 destroy all
 alterparam code1=1
 alterparam code0=0
 reset
-tran 10p 400n 150n 10p
+tran 20p 300n 100n 20p
 wrdata rf_10.dat v(rfp) v(rfn) v(ifp) v(ifn) i(vddi) i(vddq)
 destroy all
 alterparam code0=1
 reset
-tran 10p 400n 150n 10p
+tran 20p 300n 100n 20p
 wrdata rf_11.dat v(rfp) v(rfn) v(ifp) v(ifn) i(vddi) i(vddq)
 destroy all
 

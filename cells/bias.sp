@@ -29,10 +29,17 @@ xmsw2 sw1 vh sw2 VDD sg13_lv_pmos w=0.15u l=10u ng=1
 xmsw3 sw2 vh sw3 VDD sg13_lv_pmos w=0.15u l=10u ng=1
 xmsw4 sw3 vh sw4 VDD sg13_lv_pmos w=0.15u l=10u ng=1
 xmsw5 sw4 vh su VDD sg13_lv_pmos w=0.15u l=10u ng=1
-* kill, beyond the tables (L=2u): weak, so su falls only once VBN is near its final value
-xmsk su VBN VSS VSS sg13_lv_nmos w=0.15u l=2u ng=1
+* kill, beyond the tables (L=10u): a 1/267 copy of the core, 5 to 17 times the weak leg once alive,
+* so it pulls su down only when the reference is at about a fifth of its current
+xmsk su VBN VSS VSS sg13_lv_nmos w=0.15u l=10u ng=1
+* buffer: the injector stays fully on until su crosses the threshold, then off at once
+* (a kill that balances the weak leg left the core creeping at 0.2 uA for 4 us at slow_cold)
+xmb1p sub su VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1
+xmb1n sub su VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1
+xmb2p sux sub VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1
+xmb2n sux sub VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1
 * injector, nmos_tt L=0.13 gm/ID=4: 168 uA/um (switch)
-xmsi VBP su VBN VSS sg13_lv_nmos w=2u l=0.13u ng=1
+xmsi VBP sux VBN VSS sg13_lv_nmos w=2u l=0.13u ng=1
 * supply-ramp kick, 30 fF
 xcsk VDD su cap_cmim w=4.5u l=4.5u
 

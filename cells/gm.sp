@@ -1,13 +1,13 @@
 .subckt gm VDD VSS RFP RFN OUTP OUTN G1 VBP VPG
 
 * TAIL
-* four equal fingers of 17 VBP units (340 uA at tt): xmt1 feeds the fixed half of both sides,
+* four equal fingers of 19 VBP units (380 uA at tt): xmt1 feeds the fixed half of both sides,
 * xmt2..4 the switched half
 * pmos_tt L=0.5 gm/ID=10: 2.69 uA/um (VBP unit density, 2.5 uA/um)
-xmt1 tf VBP VDD VDD sg13_lv_pmos w=136u l=0.5u ng=68
-xmt2 ts vbs VDD VDD sg13_lv_pmos w=136u l=0.5u ng=68
-xmt3 ts vbs VDD VDD sg13_lv_pmos w=136u l=0.5u ng=68
-xmt4 ts vbs VDD VDD sg13_lv_pmos w=136u l=0.5u ng=68
+xmt1 tf VBP VDD VDD sg13_lv_pmos w=152u l=0.5u ng=76
+xmt2 ts vbs VDD VDD sg13_lv_pmos w=152u l=0.5u ng=76
+xmt3 ts vbs VDD VDD sg13_lv_pmos w=152u l=0.5u ng=76
+xmt4 ts vbs VDD VDD sg13_lv_pmos w=152u l=0.5u ng=76
 
 * G1 COMPLEMENT
 * pmos_tt L=0.13 gm/ID=4: 68 uA/um; nmos_tt L=0.13 gm/ID=4: 168 uA/um (logic)
@@ -19,6 +19,8 @@ xmgn g1b G1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmbn VBP G1 vbs VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xmbp VBP g1b vbs VDD sg13_lv_pmos w=2u l=0.13u ng=1
 xmbu vbs G1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+* switched tail node to VDD when off: otherwise only leakage defines it and the op fails to converge
+xmtu ts G1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 
 * SWITCHED GATE CLAMPS
 * G1=0: NMOS gates to VSS, PMOS gates to VDD; L=0.13 gm/ID=4 entries as above (switches)
@@ -30,16 +32,17 @@ xmcpn gpsn G1 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 * INVERTERS
 * Gm is set by the fixed-half widths: xmnf* w, xmpf* w and one tail finger w scale together at
 * constant density; the switched half is three times each, so the code step is a count.
-* nmos_tt L=0.5 gm/ID=10: 9.8 uA/um (core density 10 uA/um, 170 uA a fixed side)
+* 19 fingers rather than 17 (12.8 mS) put code 11 at 24 dB after the conversion loss.
+* nmos_tt L=0.5 gm/ID=10: 9.8 uA/um (core density 10 uA/um, 190 uA a fixed side)
 * pmos_tt L=0.25 gm/ID=10: 4.95 uA/um (replica xmpr density, 5 uA/um)
-xmnfp op gnfp VSS VSS sg13_lv_nmos w=17u l=0.5u ng=17
-xmpfp op gpfp tf VDD sg13_lv_pmos w=34u l=0.25u ng=17
-xmnfn on gnfn VSS VSS sg13_lv_nmos w=17u l=0.5u ng=17
-xmpfn on gpfn tf VDD sg13_lv_pmos w=34u l=0.25u ng=17
-xmnsp op gnsp VSS VSS sg13_lv_nmos w=51u l=0.5u ng=51
-xmpsp op gpsp ts VDD sg13_lv_pmos w=102u l=0.25u ng=51
-xmnsn on gnsn VSS VSS sg13_lv_nmos w=51u l=0.5u ng=51
-xmpsn on gpsn ts VDD sg13_lv_pmos w=102u l=0.25u ng=51
+xmnfp op gnfp VSS VSS sg13_lv_nmos w=19u l=0.5u ng=19
+xmpfp op gpfp tf VDD sg13_lv_pmos w=38u l=0.25u ng=19
+xmnfn on gnfn VSS VSS sg13_lv_nmos w=19u l=0.5u ng=19
+xmpfn on gpfn tf VDD sg13_lv_pmos w=38u l=0.25u ng=19
+xmnsp op gnsp VSS VSS sg13_lv_nmos w=57u l=0.5u ng=57
+xmpsp op gpsp ts VDD sg13_lv_pmos w=114u l=0.25u ng=57
+xmnsn on gnsn VSS VSS sg13_lv_nmos w=57u l=0.5u ng=57
+xmpsn on gpsn ts VDD sg13_lv_pmos w=114u l=0.25u ng=57
 
 * INPUT COUPLING
 * bottom plates on the RF pins; 3 pF an NMOS and 2 pF a PMOS fixed gate (over 100x its C_gd of

@@ -31,6 +31,9 @@ XCAP INP SNSN cap_cmim w=46.8u l=46.8u
 * switch on the virtual-ground side: 26-66 Ohm, so with 3.3 pF its corner lies above 700 MHz
 XSCP INP G0B CBP VSS sg13_lv_nmos w=40u l=0.13u ng=20
 XCBP CBP SNSN cap_cmim w=46.8u l=46.8u
+* 1 MOhm across the switch holds the off cap's plate at the input's DC level (else it floats and the
+* op does not converge); its 48 kHz corner with 3.3 pF leaves the off leg open at the IF
+XRKP INP CBP VSS rhigh w=0.5u l=72u b=4
 
 * FEEDBACK, INN TO SNSP
 XRAN INN SNSP VSS rppd w=1u l=7.5u b=0
@@ -42,4 +45,5 @@ XRB4N RBN2 SNSP VSS rppd w=1u l=7.5u b=0
 XCAN INN SNSP cap_cmim w=46.8u l=46.8u
 XSCN INN G0B CBN VSS sg13_lv_nmos w=40u l=0.13u ng=20
 XCBN CBN SNSP cap_cmim w=46.8u l=46.8u
+XRKN INN CBN VSS rhigh w=0.5u l=72u b=4
 .ends tia

@@ -1,10 +1,11 @@
 """Input-referred noise of the clocked branch, estimated from parked-state .noise.
 
-Every device's output noise density is grouped by the block that holds it. The Gm side (gm and bias)
-is referred through the parked gain at the noise frequency, since its noise shares the parked path's
-Cc corner with the signal; the TIA side (quad switches, OTA, CMFB, feedback) is referred through the
-parked passband gain, which is what the RF path gives it. Both then take pi/2: a square-wave mixer
-folds the Gm's white noise from every odd LO harmonic, and converts the signal with 2/pi.
+In RF mode the Gm's noise that lands at the IF is its noise near the RF, so the Gm side (gm and
+bias) is taken from a .noise at 705 MHz at the TIA inputs and referred through the parked gain from
+the pins to that node. The TIA side (quad switches, OTA, CMFB, feedback) adds its noise at the IF
+itself, so it is taken from a .noise at the IF output and referred through the RF path's gain, which
+is 2/pi times the parked passband gain. The Gm's white noise is folded from every odd LO harmonic
+by the square-wave mixer: with the signal converted at 2/pi, that is a factor pi/2 on the Gm side.
 """
 
 import math
@@ -35,9 +36,9 @@ def device_totals(values):
     names = [n for n in values if n.startswith("onoise_") and n != "onoise_spectrum"]
     totals = {}
     for name in names:
-        parent = any(name != other and (name.startswith(other + "_") or name.startswith(other + " "))
-                     for other in names)
-        if not parent:
+        part = any(name != other and (name.startswith(other + "_") or name.startswith(other + " "))
+                   for other in names)
+        if not part:
             totals[name[len("onoise_"):]] = values[name]
     return totals
 
@@ -46,8 +47,7 @@ def block_of(device, branch):
     parts = re.split(r"[.]", device)
     if branch not in parts:
         return "other"
-    after = parts[parts.index(branch) + 1:]
-    for part in after:
+    for part in parts[parts.index(branch) + 1:]:
         if part in GM_SIDE:
             return "gm"
         if part in TIA_SIDE:
@@ -55,21 +55,29 @@ def block_of(device, branch):
     return "other"
 
 
-def estimate(values, h_noise, h_pass, branch="xi"):
-    """Return (vn in V/rtHz, dict of group output densities)."""
+def groups(values, branch="xi"):
+    """Output noise density of each group (gm, tia, other), checked against the record's total."""
     if "onoise_spectrum" not in values:
         raise MeasureError("no onoise_spectrum in the noise record")
-    if h_noise <= 0 or h_pass <= 0:
-        raise MeasureError("parked gains must be positive")
     totals = device_totals(values)
     if not totals:
         raise MeasureError("the noise record lists no device contributions")
-    groups = {"gm": 0.0, "tia": 0.0, "other": 0.0}
+    power = {"gm": 0.0, "tia": 0.0, "other": 0.0}
     for device, density in totals.items():
-        groups[block_of(device, branch)] += density ** 2
+        power[block_of(device, branch)] += density ** 2
     total = values["onoise_spectrum"] ** 2
-    listed = sum(groups.values())
+    listed = sum(power.values())
     if abs(listed - total) > 0.02 * total:
         raise MeasureError(f"device contributions sum to {math.sqrt(listed):.4g}, not {math.sqrt(total):.4g}")
-    referred = groups["gm"] / h_noise ** 2 + (groups["tia"] + groups["other"]) / h_pass ** 2
-    return math.pi / 2 * math.sqrt(referred), {k: math.sqrt(v) for k, v in groups.items()}
+    return {name: math.sqrt(p) for name, p in power.items()}
+
+
+def estimate(values_if, values_rf, h_if, h_rf):
+    """Return (vn in V/rtHz, Gm-side share, TIA-side share), both input-referred in RF mode."""
+    if h_if <= 0 or h_rf <= 0:
+        raise MeasureError("gains must be positive")
+    at_if = groups(values_if)
+    at_rf = groups(values_rf)
+    gm_side = math.pi / 2 * at_rf["gm"] / h_rf
+    tia_side = math.hypot(at_if["tia"], at_if["other"]) / (2 / math.pi * h_if)
+    return math.hypot(gm_side, tia_side), gm_side, tia_side

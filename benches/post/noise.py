@@ -12,13 +12,14 @@ from measure.wrdata import MeasureError  # noqa: E402
 
 def main(folder):
     gains = noise.parse((folder / "gains.txt").read_text())
-    values = noise.parse((folder / "noise_all.txt").read_text())
-    vn, groups = noise.estimate(values, gains["h1"], gains["h5"])
+    values_if = noise.parse((folder / "noise_if.txt").read_text())
+    values_rf = noise.parse((folder / "noise_rf.txt").read_text())
+    vn, gm_side, tia_side = noise.estimate(values_if, values_rf, gains["h_if"], gains["h_rf"])
     print(f"vn_nv = {vn * 1e9:.4f}")
-    print(f"gain_parked_1mhz = {gains['h1']:.4f}")
-    print(f"gain_parked_5mhz = {gains['h5']:.4f}")
-    for name in ("gm", "tia", "other"):
-        print(f"onoise_{name}_nv = {groups[name] * 1e9:.4f}")
+    print(f"vn_gm_side_nv = {gm_side * 1e9:.4f}")
+    print(f"vn_tia_side_nv = {tia_side * 1e9:.4f}")
+    print(f"gain_parked_if = {gains['h_if']:.4f}")
+    print(f"gain_parked_rf_tia_in = {gains['h_rf']:.4f}")
 
 
 if __name__ == "__main__":

@@ -27,9 +27,9 @@ def value_at(data, column, when, r_b=None):
     return float(np.interp(when, data["time"], wave))
 
 
-def supply_90(data):
+def supply_at(data, share):
     vdd = data["v(vddi)"]
-    above = np.nonzero(vdd >= 0.9 * np.max(vdd))[0]
+    above = np.nonzero(vdd >= share * np.max(vdd))[0]
     return float(data["time"][above[0]])
 
 
@@ -61,23 +61,26 @@ def main(folder):
     results = []
 
     fast = read(folder / "st_fast.dat", COLUMNS)
-    t90 = supply_90(fast)
+    t90 = supply_at(fast, 0.9)
     edge = park_edge(fast)
     results.append(case(fast, r_b, t90, edge - 0.1e-6, t90 + 31e-6))
     results.append(case(fast, r_b, edge, fast["time"][-1], fast["time"][-1]))
 
+    # The 1 ms ramp still has 100 us to go at 90%, and VCM is a ratio of the supply, so this case
+    # is timed from the end of the ramp and printed under a name of its own.
     slow = read(folder / "st_slow.dat", COLUMNS)
-    t90 = supply_90(slow)
-    results.append(case(slow, r_b, t90, slow["time"][-1], slow["time"][-1]))
+    slow_case = case(slow, r_b, supply_at(slow, 0.999), slow["time"][-1], slow["time"][-1])
 
     dead = read(folder / "st_dead.dat", COLUMNS)
     results.append(case(dead, r_b, dead["time"][0], dead["time"][-1], dead["time"][-1]))
 
-    for current, _, _ in results:
+    for current, _, _ in [*results, slow_case]:
         print(f"iref_ua = {current * 1e6:.4f}")
     for _, t_iref, t_cm in results:
         print(f"settle_us = {t_iref * 1e6:.4f}")
         print(f"settle_us = {t_cm * 1e6:.4f}")
+    print(f"settle_slow_us = {slow_case[1] * 1e6:.4f}")
+    print(f"settle_slow_us = {slow_case[2] * 1e6:.4f}")
 
 
 if __name__ == "__main__":
