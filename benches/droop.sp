@@ -4,7 +4,7 @@
 .include cells/dolvik.sp
 
 .param flo=700e6 frf={flo+5e6} fbb=5e6 tedge={0.042/flo} tctl=100p
-.param arf=5m abb=0 lo=1 code1=1 code0=1 tm=0
+.param arf=5m abb=0 lodelay=0 code1=1 code0=1 tm=0
 .param hold=2u holdg1=20u
 .param e1={hold} e2={2*hold} e3={3*hold} e4={4*hold}
 .param e5={4*hold+holdg1} e6={5*hold+holdg1} e7={6*hold+holdg1} tend={7*hold+holdg1}
@@ -26,9 +26,9 @@ rsp sp rfp 50
 rsn sn rfn 50
 
 * LO
-* square wave with 60 ps edges from 50 Ohm; lo=0 holds both pins low
-vlop lops 0 pulse(0 {lo*vddlo} {0.5/flo} {tedge} {tedge} {0.5/flo-tedge} {1/flo})
-vlon lons 0 pulse({lo*vddlo} 0 {0.5/flo} {tedge} {tedge} {0.5/flo-tedge} {1/flo})
+* square wave with 60 ps edges from 50 Ohm
+vlop lops 0 pulse(0 {vddlo} {0.5/flo} {tedge} {tedge} {0.5/flo-tedge} {1/flo})
+vlon lons 0 pulse({vddlo} 0 {0.5/flo} {tedge} {tedge} {0.5/flo-tedge} {1/flo})
 rlop lops lop 50
 rlon lons lon 50
 

@@ -68,17 +68,19 @@ xcbp RFP VSS cparasitic c=93f
 xcbn RFN VSS cparasitic c=93f
 
 * GATE BIAS
-* NMOS from its own output: 5 MOhm x 3.1 pF = 16 us (1.67 MOhm x 9.4 pF switched), so that the
-* self-bias loop stays overdamped and its corner below 0.1 MHz at fast_hot, where rhigh is 38% low.
-* PMOS from VPG: 3 MOhm x 2.1 pF = 6.4 us (x 6.4 pF switched).
+* Fixed half, NMOS from its own output: 5 MOhm x 3.1 pF = 16 us, so that the self-bias loop stays
+* overdamped and its corner below 0.1 MHz at fast_hot, where rhigh is 38% low; PMOS from VPG:
+* 3 MOhm x 2.1 pF = 6.4 us.
+* Switched half: 0.64 MOhm x 9.4 pF (NMOS) and 0.94 MOhm x 6.4 pF (PMOS), both 6 us, because these
+* gates start from the rails each time G1 rises and the test mode must wait for them (6 tau, 36 us).
 xrnfp op gnfp VSS rhigh w=0.5u l=338u b=4
 xrnfn on gnfn VSS rhigh w=0.5u l=338u b=4
-xrnsp op gnsp VSS rhigh w=0.5u l=188u b=2
-xrnsn on gnsn VSS rhigh w=0.5u l=188u b=2
+xrnsp op gnsp VSS rhigh w=0.5u l=72u b=2
+xrnsn on gnsn VSS rhigh w=0.5u l=72u b=2
 xrpfp VPG gpfp VSS rhigh w=0.5u l=338u b=2
 xrpfn VPG gpfn VSS rhigh w=0.5u l=338u b=2
-xrpsp VPG gpsp VSS rhigh w=0.5u l=338u b=2
-xrpsn VPG gpsn VSS rhigh w=0.5u l=338u b=2
+xrpsp VPG gpsp VSS rhigh w=0.5u l=106u b=2
+xrpsn VPG gpsn VSS rhigh w=0.5u l=106u b=2
 
 * OUTPUT COUPLING
 * Cc = 70 pF a side, bottom plate (MINUS) on the inverter output. With r_o = 2.0 kOhm in code 11

@@ -43,7 +43,7 @@ def mean_power_mw(data, column, volts, window=WINDOW):
     return current * volts * 1e3
 
 
-def test_steps(data, settle_window=400e-9):
+def test_steps(data, settle_window=400e-9, min_state=20e-9):
     """Split a test-mode record at its control edges; return (code, psel, gain) per step.
 
     Each step is measured over the last settle_window seconds before the next edge.
@@ -56,15 +56,23 @@ def test_steps(data, settle_window=400e-9):
     if not np.all(levels["park"][t > 10e-9]):
         raise MeasureError("PARK is not held high through the test-mode record")
     state = np.stack([levels["g1"], levels["g0"], levels["psel"]], axis=1).astype(int)
-    change = np.nonzero(np.any(np.diff(state, axis=0) != 0, axis=1))[0]
-    bounds = [0, *[int(k) + 1 for k in change], len(t)]
+    # control edges that land together (G0 and PSEL at one step) cross mid-rail a few ps apart:
+    # a state that lasts under min_state is part of the edge, not a step
+    change = [0] + [int(k) + 1 for k in np.nonzero(np.any(np.diff(state, axis=0) != 0, axis=1))[0]]
+    bounds = [0]
+    for first, nxt in zip(change, change[1:] + [len(t)]):
+        if first == 0:
+            continue
+        if t[min(nxt, len(t) - 1)] - t[first] >= min_state:
+            bounds.append(first)
+    bounds.append(len(t))
     steps = []
     for first, last in zip(bounds[:-1], bounds[1:]):
         stop = t[last - 1]
         start = stop - settle_window
         if start < t[first]:
             raise MeasureError(f"a test step at {t[first]:.3g} s is shorter than its measuring window")
-        g1, g0, psel = state[first]
+        g1, g0, psel = state[int(np.searchsorted(t, start))]
         rf = data["v(rfp)"] - data["v(rfn)"]
         out = data["v(ifp)"] - data["v(ifn)"]
         a_in = tones.fit(t, rf, [F_IF], start, stop)[0][0]

@@ -1,0 +1,48 @@
+# Design failures
+
+Each note gives what failed, why, and what changed. Runs are `signoff sim signoff/dolvik.toml BENCH --corner C`
+unless a block bench is named.
+
+## Bias
+
+- **Start-up leg over 0.1% at fast_hot.** The leg drew 36 nA at 105 C because the injector's source sat on VSS
+  and leaked 11 nA. The injector's source was moved to VBN, so it is held at V_GS = -VBN once the reference is
+  alive, and the weak leg was lengthened.
+- **Slow start-up at slow_cold.** The kill device balanced the weak leg early, so the injector was starved and
+  the core crept at 0.2 uA for about 4 us before regenerating (startup bench, forced dead state, 12.7 us to a
+  settled TIA common mode against the 10 us row). The kill device is now a weak 1/267 copy of the core and
+  drives the injector through two inverters, so the injector stays fully on until the reference is at about a
+  fifth of its current and then turns off at once. The forced dead state now settles in 0.7 us at slow_cold.
+- **Reference current off target.** With K = 4 and three R_B units the reference gave 16.6 uA, not 20, because
+  the core runs in moderate inversion where the square law does not hold. K = 5.5 by finger count gives 20.08 uA.
+
+## Gm
+
+- **Tail out of saturation at slow_cold.** The tail's V_SD - V_DSsat came out at -6 mV with the tail replica
+  at 2u/0.5u, because the replica was not dense enough and VPG sat too high. The replica is now 1u/0.75u, in
+  triode on purpose, which gives +90 mV.
+- **Cc too small.** With Cc = 30 pF, code 11 had a 2.1 MHz corner with r_o and lost 1 dB at 5 MHz in the parked
+  path. Cc is 70 pF (1.2 MHz at tt).
+- **Code 11 low.** The first cut with 17-unit fingers gave 22.9 dB in code 11 at tt (vcg bench), 1.1 dB under
+  the 24.0 dB centre, from the Gm's r_o loading, the Cc corner and the conversion loss. The Gm was scaled to
+  19-unit fingers at constant density, which keeps the mirror ratios as counts.
+- **Operating point lost in code 0x.** The switched tail node floated in code 0x (tail fingers and switched
+  PMOS both off). It is now pulled to VDD by a small PMOS when G1 is low.
+
+## TIA
+
+- **Output common mode 56 mV above VCM at tt.** The second-stage mirror runs at V_DS 0.3 V against 0.46 V on
+  the first-stage loads, so it carried 10% less current, and a plain-diode CMFB gave a CM loop gain of only
+  about 3. The mirror ratio is 4.2, and the CMFB loads are a VBN sink beside a small diode with an 18x mirror,
+  for a CM loop gain of about 10.
+- **slow_cold operating point stuck with the input pair off.** The CM control device could sink at most
+  0.96 mA, less than the 1.01 mA second-stage PMOS, so the CMFB lost authority once the input pair starved. The
+  larger mirror ratio raises the maximum sink to 2.5 mA.
+- **Differential margin 61.8 deg at fast_hot, G0=0.** A nulling resistor of about 230 Ohm, close to 1/gm2, left
+  the second-stage pole uncompensated. Rz is 0.8 kOhm with Cc 1.0 pF.
+- **Gain step 5.80 dB at slow_cold.** The 20 um R_F switch was 66 Ohm at 0.26 V of overdrive. It is 80 um
+  (33 Ohm).
+- **Codes x1 dead at slow_cold.** The switched C_F's plate floated when its switch was off (G0=1), the
+  operating point did not converge, and ngspice's fallback transient op left the Gm outputs at VDD (ifbw bench,
+  parked gain -36 dB in code 01). A 1 MOhm rhigh across each C_F switch now holds the plate at the input's DC
+  level.
