@@ -23,7 +23,26 @@ schematic netlist (no layout exists yet) and were printed by `signoff sim signof
 the CI run (`make test`) prints the same figures at every corner. Noise is an estimate from parked-state
 .noise, not a periodic noise analysis.
 
-RESULTS_TABLE
+| row | limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| VCG code 11 (dB) | 22.5 to 25.5 | 23.82 | 22.87 | 24.02 |
+| VCG code 11, 10 mismatch samples at tt (dB) | 22.5 to 25.5 | 23.40 to 24.30 | | |
+| code steps (dB) | 5.4 to 6.6 | 5.79 to 6.07 | 5.78 to 6.06 | 5.72 to 5.98 |
+| code steps, 10 mismatch samples at tt (dB) | 5.4 to 6.6 | 5.77 to 6.13 | | |
+| IF -3 dB bandwidth, parked (MHz) | at least 14 | 26.8 to 27.9 | 22.6 to 24.0 | 32.6 to 33.8 |
+| DM phase margin (deg) | at least 55 | 77.4 to 85.0 | 72.8 to 80.5 | 79.7 to 88.6 |
+| CM phase margin (deg) | at least 45 | 89.0 to 89.8 | 98.7 to 99.1 | 88.2 to 90.1 |
+| input noise at 1 MHz, code 11, estimate (nV/rtHz) | at most 5 | 2.78 | 2.67 | 2.97 |
+| test-mode prediction error (dB) | -0.8 to 0.8 | 0.13 to 0.44 | 0.34 to 0.58 | -0.27 to 0.42 |
+| power, code 11, VDD only (mW) | at most 6.5 | 5.21 | | |
+| reference current after start-up (uA) | at least 1 | 20.08 | 12.49 | 32.03 |
+| start-up settling (us) | at most 10 | 2.66 | 7.02 | 0.90 |
+| gain droop 700 MHz to 2.6 GHz LO, stretch (dB) | at most 3 | 1.35 | 2.33 | 1.29 |
+
+Each range holds one value per code (or per start-up case). Source: schematic, `signoff run signoff/dolvik.toml`
+(all benches, three corners, 10 fixed-seed mismatch samples), which took 12 minutes of wall time on 8 cores
+(88 CPU minutes). One 700 MHz transient (300 ns, code 11, I and Q branches) takes about 1.5 minutes of one core
+at tt; the test-mode transient (50 us, LO static) about 45 s.
 
 Rows not met yet, and parts of the specification not built yet, are listed in `signoff/pending`, which CI
 prints. Those include the model, the test-mode sequencer, its flow, the drawn TIA core and the faults that
