@@ -97,3 +97,33 @@ def prediction_db(steps):
 
 def load(path, names):
     return read(path, names)
+
+
+def _at(data, frequency, names, path_label):
+    found = np.nonzero(np.abs(data["frequency"] - frequency) <= 1e-6 * frequency)[0]
+    if len(found) != 1:
+        raise MeasureError(f"{path_label}: no single point at {frequency:g} Hz")
+    row = int(found[0])
+    return [data[f"{name}r"][row] + 1j * data[f"{name}i"][row] for name in names]
+
+
+def loss_split(drive, probe, f_if=F_IF, f_rf=F_RF):
+    """Split the parked path into what RF mode and test mode share and what only the test mode loses.
+
+    drive: parked .ac with the RF source on; h = IF over pins, t = TIA inputs over pins.
+    probe: parked .ac with a test current at the TIA inputs; h = IF over that current, t = TIA inputs over it.
+    g(f) = t_drive / t_probe is the current per volt that the Gm side delivers into the TIA inputs (its
+    Norton current there). The shared gain is (2/pi) |g(f_rf)| |Z_T(f_if)|, with Z_T = h_probe; the
+    test-only loss is |g(f_rf) / g(f_if)|: the coupling high-passes and the gate Miller at the IF.
+    Returns (shared gain in dB, test-only loss in dB).
+    """
+    t_drive_if, = _at(drive, f_if, ["t"], "drive")
+    t_drive_rf, = _at(drive, f_rf, ["t"], "drive")
+    h_probe_if, t_probe_if = _at(probe, f_if, ["h", "t"], "probe")
+    t_probe_rf, = _at(probe, f_rf, ["t"], "probe")
+    if min(abs(t_probe_if), abs(t_probe_rf), abs(t_drive_if), abs(t_drive_rf), abs(h_probe_if)) <= 0:
+        raise MeasureError("a parked response is zero")
+    g_if = t_drive_if / t_probe_if
+    g_rf = t_drive_rf / t_probe_rf
+    shared = 20 * math.log10(2 / math.pi * abs(g_rf) * abs(h_probe_if))
+    return shared, 20 * math.log10(abs(g_rf) / abs(g_if))

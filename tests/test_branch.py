@@ -63,3 +63,69 @@ class ConversionGain(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+def parked_network(f, g_m=12e-3, r_o=1.6e3, c_c=70e-12, r_f=2e3, c_f=3.3e-12, c_in=10e-12):
+    """A Gm with output resistance r_o behind Cc into an ideal TIA node with R_F || C_F and C_IN.
+
+    Returns, at each f: drive (TIA node and IF per input volt) and probe (per injected amp).
+    """
+    w = 2j * math.pi * np.asarray(f)
+    z_src = r_o + 1 / (w * c_c)                    # Gm side seen from the TIA node
+    i_sc = g_m * r_o / z_src                       # its Norton current per volt
+    z_f = 1 / (1 / r_f + w * c_f)
+    a_ol = 1e4
+    # node: i = v/z_src + v w c_in + (v - out)/z_f with out = -a_ol v
+    y_node = 1 / z_src + w * c_in + (1 + a_ol) / z_f
+    v_node_per_amp = 1 / y_node
+    out_per_amp = -a_ol * v_node_per_amp
+    drive = {"t": i_sc * v_node_per_amp, "h": i_sc * out_per_amp}
+    probe = {"t": v_node_per_amp, "h": out_per_amp}
+    return drive, probe, i_sc, z_f
+
+
+def as_record(f, values):
+    data = {"frequency": np.asarray(f, float)}
+    for name, value in values.items():
+        data[f"{name}r"] = np.real(value)
+        data[f"{name}i"] = np.imag(value)
+    return data
+
+
+class LossSplit(unittest.TestCase):
+    F = [5e6, 705e6]
+
+    def test_known_network(self):
+        drive, probe, i_sc, z_f = parked_network(self.F)
+        shared, test_loss = branch.loss_split(as_record(self.F, drive), as_record(self.F, probe))
+        # shared: (2/pi) g_m r_o/|r_o + 1/(jwCc)| at 705 MHz times |Z_T| at 5 MHz (about |z_f|)
+        expect = 20 * math.log10(2 / math.pi * abs(i_sc[1]) * abs(probe["h"][0]))
+        self.assertAlmostEqual(shared, expect, delta=1e-6)
+        self.assertAlmostEqual(shared, 20 * math.log10(2 / math.pi * 12e-3 * abs(z_f[0])), delta=0.01)
+        corner = 1 / (2 * math.pi * 1.6e3 * 70e-12)
+        self.assertAlmostEqual(test_loss, 10 * math.log10(1 + (corner / 5e6) ** 2), delta=1e-3)
+        self.assertGreater(test_loss, 0.1)
+
+    def test_half_the_coupling_cap_doubles_the_corner(self):
+        drive, probe, _, _ = parked_network(self.F, c_c=35e-12)
+        _, test_loss = branch.loss_split(as_record(self.F, drive), as_record(self.F, probe))
+        corner = 2 / (2 * math.pi * 1.6e3 * 70e-12)
+        self.assertAlmostEqual(test_loss, 10 * math.log10(1 + (corner / 5e6) ** 2), delta=1e-3)
+
+    def test_swapped_records_give_another_answer(self):
+        drive, probe, _, _ = parked_network(self.F)
+        right = branch.loss_split(as_record(self.F, drive), as_record(self.F, probe))
+        swapped = branch.loss_split(as_record(self.F, probe), as_record(self.F, drive))
+        self.assertGreater(abs(right[0] - swapped[0]), 20)
+
+    def test_missing_frequency_fails(self):
+        drive, probe, _, _ = parked_network(self.F)
+        only_if = as_record([5e6], {k: v[:1] for k, v in drive.items()})
+        with self.assertRaises(MeasureError):
+            branch.loss_split(only_if, as_record(self.F, probe))
+
+    def test_zero_response_fails(self):
+        drive, probe, _, _ = parked_network(self.F)
+        probe["t"] = np.zeros(2)
+        with self.assertRaises(MeasureError):
+            branch.loss_split(as_record(self.F, drive), as_record(self.F, probe))

@@ -1,4 +1,4 @@
-"""Figures of the vcg bench from the records it wrote in SIGNOFF_DIR."""
+"""Figures of the vcg and mismatch benches from the records they wrote in SIGNOFF_DIR."""
 
 import math
 import os
@@ -8,26 +8,27 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from measure import branch  # noqa: E402
-from measure.wrdata import MeasureError  # noqa: E402
+from measure.wrdata import MeasureError, read  # noqa: E402
 
 RF_COLUMNS = ["time", "v(rfp)", "v(rfn)", "v(ifp)", "v(ifn)", "i(vddi)", "i(vddq)"]
 TM_COLUMNS = ["time", "v(rfp)", "v(rfn)", "v(ifp)", "v(ifn)", "v(g1)", "v(g0)", "v(psel)", "v(park)"]
+SPLIT_COLUMNS = ["frequency", "hr", "hi", "tr", "ti"]
 
 
-def main(folder, rf_only):
+def main(folder):
     vdd = float(os.environ["SIGNOFF_VDD"])
     vcg = {}
     records = {}
     for code in branch.CODES:
         records[code] = branch.load(folder / f"rf_{code}.dat", RF_COLUMNS)
         vcg[code] = branch.vcg_db(records[code])
-    if rf_only:
-        print(f"vcg11_db = {vcg['11']:.4f}")
-        for low, high in zip(branch.CODES, branch.CODES[1:]):
-            print(f"step_db = {vcg[high] - vcg[low]:.4f}")
-        return
     steps = branch.test_steps(branch.load(folder / "tm.dat", TM_COLUMNS))
     predicted = branch.prediction_db(steps)
+    split = {}
+    for code in branch.CODES:
+        drive = read(folder / f"split_rf_{code}.dat", SPLIT_COLUMNS)
+        probe = read(folder / f"split_inj_{code}.dat", SPLIT_COLUMNS)
+        split[code] = branch.loss_split(drive, probe)
 
     print(f"vcg11_db = {vcg['11']:.4f}")
     for low, high in zip(branch.CODES, branch.CODES[1:]):
@@ -38,17 +39,21 @@ def main(folder, rf_only):
     print(f"pq11_mw = {branch.mean_power_mw(records['11'], 'i(vddq)', vdd):.4f}")
     for code in ("00", "01", "10"):
         print(f"vcg{code}_db = {vcg[code]:.4f}")
+    # losses against the gain that RF mode and test mode share, positive when gain is lost
     for code in branch.CODES:
-        print(f"rf_loss_db = {vcg[code] - branch.ideal_vcg_db(code):.4f}")
+        print(f"rf_loss_db = {split[code][0] - vcg[code]:.4f}")
     for code in branch.CODES:
-        test_db = predicted[code] - 20 * math.log10(2 / math.pi)
-        print(f"test_loss_db = {test_db - (branch.ideal_vcg_db(code) - 20 * math.log10(2 / math.pi)):.4f}")
+        print(f"test_loss_db = {split[code][1]:.4f}")
+    for code in branch.CODES:
+        print(f"shared{code}_db = {split[code][0]:.4f}")
+    for code in branch.CODES:
+        print(f"plan_dev{code}_db = {vcg[code] - branch.ideal_vcg_db(code):.4f}")
     for code, psel, gain in steps:
         print(f"tm{code}_psel{psel}_db = {20 * math.log10(gain):.4f}")
 
 
 if __name__ == "__main__":
     try:
-        main(Path(os.environ["SIGNOFF_DIR"]), "--rf-only" in sys.argv[1:])
+        main(Path(os.environ["SIGNOFF_DIR"]))
     except (MeasureError, KeyError) as error:
         sys.exit(f"vcg post: {error}")

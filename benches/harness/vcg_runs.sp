@@ -1,0 +1,66 @@
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+
+* RF MODE, FOUR CODES
+save v(rfp) v(rfn) v(ifp) v(ifn) i(vddi) i(vddq)
+foreach code 00 01 10 11
+  let c1 = floor($code/10)
+  let c0 = $code - 10*c1
+  alterparam code1=$&c1
+  alterparam code0=$&c0
+  reset
+  tran 20p 240n 40n 20p
+  wrdata rf_{$code}.dat v(rfp) v(rfn) v(ifp) v(ifn) i(vddi) i(vddq)
+  destroy all
+end
+
+* PARKED LOSS SPLIT
+* LO static, switches parked straight: RF drive, then a test current at the TIA inputs, at the
+* 5 MHz IF and at the 705 MHz RF
+alterparam tm=1
+alterparam lodelay=1
+alterparam arf=0
+save v(rfp) v(rfn) v(ifp) v(ifn) v(xi.xcore.tip) v(xi.xcore.tin)
+foreach code 00 01 10 11
+  let c1 = floor($code/10)
+  let c0 = $code - 10*c1
+  alterparam code1=$&c1
+  alterparam code0=$&c0
+  alterparam vac=1
+  alterparam iac=0
+  reset
+  ac lin 3 5meg 705meg
+  let hr = real((v(ifp)-v(ifn))/(v(rfp)-v(rfn)))
+  let hi = imag((v(ifp)-v(ifn))/(v(rfp)-v(rfn)))
+  let tr = real((v(xi.xcore.tip)-v(xi.xcore.tin))/(v(rfp)-v(rfn)))
+  let ti = imag((v(xi.xcore.tip)-v(xi.xcore.tin))/(v(rfp)-v(rfn)))
+  wrdata split_rf_{$code}.dat hr hi tr ti
+  destroy all
+  alterparam vac=0
+  alterparam iac=1
+  reset
+  ac lin 3 5meg 705meg
+  let hr = real(v(ifp)-v(ifn))
+  let hi = imag(v(ifp)-v(ifn))
+  let tr = real(v(xi.xcore.tip)-v(xi.xcore.tin))
+  let ti = imag(v(xi.xcore.tip)-v(xi.xcore.tin))
+  wrdata split_inj_{$code}.dat hr hi tr ti
+  destroy all
+end
+
+* TEST MODE, LO STATIC
+* 00, 01, 10, 11, each in PSEL 0 then 1, from the static code 00
+alterparam code1=0
+alterparam code0=0
+alterparam vac=0
+alterparam iac=0
+alterparam abb=5m
+reset
+save v(rfp) v(rfn) v(ifp) v(ifn) v(g1) v(g0) v(psel) v(park)
+* 50 us is tend = 7*hold + holdg1
+tran 4n 50u 0 4n
+wrdata tm.dat v(rfp) v(rfn) v(ifp) v(ifn) v(g1) v(g0) v(psel) v(park)
+.endc
