@@ -46,3 +46,24 @@ unless a block bench is named.
   operating point did not converge, and ngspice's fallback transient op left the Gm outputs at VDD (ifbw bench,
   parked gain -36 dB in code 01). A 1 MOhm rhigh across each C_F switch now holds the plate at the input's DC
   level.
+
+## Loss split
+
+The vcg bench now splits the parked path's gain into what RF mode and the test mode share, the RF-only loss
+and the test-only loss (measure/branch.py, `loss_split`). Both exceed the 0.3 dB that we hold them to, so the
+test-mode prediction is right partly because the two cancel. Runs: code 11 at tt on copies of the schematic
+(plain ngspice on the deck that `signoff sim signoff/dolvik.toml vcg --corner tt` writes, one change each).
+
+| attempt | VCG code 11 (dB) | RF-only loss (dB) | test-only loss (dB) |
+|---|---|---|---|
+| as drawn: Cc 70 pF with its 326 fF plate, 40 um switches | 23.82 | 0.61 | 0.27 |
+| Cc plate removed (a bound, not a circuit) | 24.12 | 0.37 | 0.29 |
+| switches doubled to 80 um | 23.88 | 0.65 | 0.30 |
+| Cc halved to 35 pF, plate 163 fF | 23.93 | 0.53 | 1.10 |
+| LO source edges 30 ps instead of 60 ps | 23.82 | 0.61 | 0.27 |
+
+- **RF-only loss 0.35 to 0.61 dB at tt.** The Cc bottom plate is 0.24 dB of it; the rest comes from the Gm
+  drains and the LO overlap, since faster LO edges at the pins change nothing and wider switches add drain
+  capacitance faster than they cut R_on. Halving Cc trades the RF-only loss for a test-only loss of 1.1 dB.
+  Not fixed: a Cc with a much smaller plate ratio, or a Gm with higher r_o that allows a smaller Cc, is
+  needed. The rows stay in signoff/pending with these figures.
