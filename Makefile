@@ -1,8 +1,10 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/dolvik.toml
 TT_BENCHES := vcg ifbw loop noise startup
+PYTHON ?= python3
+KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech
 
-.PHONY: run test unit signoff gmid crossings clean
+.PHONY: run test unit signoff gmid layout drc lvs crossings clean
 
 run:
 	@for bench in $(TT_BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --corner tt || exit 1; done
@@ -12,13 +14,38 @@ test: unit signoff
 unit:
 	python3 tests/run_unit.py
 
-signoff:
+signoff: build/layout/tia.gds
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run signoff/tia.toml
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
 gmid:
 	python3 design/gmid/sweep.py
+
+# LAYOUT
+layout:
+	$(PYTHON) layout/tia.py
+
+build/layout/tia.gds: layout/tia.py
+	$(PYTHON) layout/tia.py --no-picture
+
+build/layout/tia.cdl: layout/cdl.py cells/tia.sp cells/ota.sp cells/cmfb.sp
+	$(PYTHON) layout/cdl.py tia $@
+
+# the kit's deck on one thread, density aside (a block, not a finished tile)
+drc: build/layout/tia.gds
+	rm -rf build/drc && mkdir -p build/drc
+	$(PYTHON) $(KLAYOUT_TECH)/drc/run_drc.py --path=build/layout/tia.gds --topcell=tia --run_dir=build/drc \
+	  --mp=1 --density_thr=1 --no_density > build/drc/run.log 2>&1 || { tail -20 build/drc/run.log; exit 1; }
+	$(PYTHON) layout/drc_count.py build/drc
+
+lvs: build/layout/tia.gds build/layout/tia.cdl
+	rm -rf build/lvs && mkdir -p build/lvs
+	$(PYTHON) $(KLAYOUT_TECH)/lvs/run_lvs.py --layout=build/layout/tia.gds --netlist=build/layout/tia.cdl \
+	  --topcell=tia --run_dir=build/lvs > build/lvs/run.log 2>&1 || { tail -20 build/lvs/run.log; exit 1; }
+	@grep -q "Netlists match" build/lvs/run.log || { grep -E "Outcome|ERROR" build/lvs/run.log; echo "LVS: netlists do not match"; exit 1; }
+	@echo "LVS: netlists match"
 
 clean:
 	rm -rf build
