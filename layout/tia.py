@@ -140,6 +140,7 @@ GAP_RES = 1.6          # between resistor units
 GAP_CAP = 3.0          # between MIM units: TopMetal1 space 1.64
 RING_MARGIN = 1.2      # ring inside edge to the nearest unit shape
 TRACK_PITCH = 0.8
+SOURCE_GAP = 0.6       # drain columns to the source strap below them
 STUB_W = 0.3
 
 
@@ -305,10 +306,10 @@ def place_mos(draw, unit, cell, x0):
     # SOURCE STRAP
     sources, drains = columns[0::2], columns[1::2]
     for c in sources:
-        draw.rect(METAL1, x0 + c[0], -0.6, x0 + c[2], 0)
-    draw.rect(METAL1, x0 + columns[0][0], -1.0, x0 + columns[-1][2], -0.6)
+        draw.rect(METAL1, x0 + c[0], -SOURCE_GAP, x0 + c[2], 0)
+    draw.rect(METAL1, x0 + columns[0][0], -SOURCE_GAP - 0.4, x0 + columns[-1][2], -SOURCE_GAP)
     for k in range(int((width - 0.3) // 2.4) + 1):
-        pins.append((source, x0 + 0.15 + 2.4 * k, -0.8, "M1", "down"))
+        pins.append((source, x0 + 0.15 + 2.4 * k, -SOURCE_GAP - 0.2, "M1", "down"))
 
     # DRAIN STRAP
     middle = height / 2
