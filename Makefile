@@ -6,7 +6,7 @@ KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech
 
 .PHONY: run test unit signoff gmid layout drc lvs crossings clean
 
-run:
+run: build/layout/tia.gds
 	@for bench in $(TT_BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --corner tt || exit 1; done
 
 test: unit signoff

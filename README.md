@@ -18,10 +18,12 @@ RFN ──┤     ▲ G1 VBP VPG   ▲ LOP LON PARK PSEL      ▲ G0         ▲
 
 ## Results
 
-First cut, schematic with estimated wire loads, every analog block as transistors. All figures come from the
-schematic netlist (no layout exists yet) and were printed by `signoff sim signoff/dolvik.toml BENCH --corner C`;
-the CI run (`make test`) prints the same figures at every corner. Noise is an estimate from parked-state
-.noise, not a periodic noise analysis.
+First cut, schematic with estimated wire loads, every analog block as transistors. The figures in this table
+come from the schematic netlist, before the TIA core was drawn, and were printed by
+`signoff sim signoff/dolvik.toml BENCH --corner C`. signoff/dolvik.toml now simulates the extracted TIA core in
+every row, so the CI run (`make test`) prints the same rows with the drawn TIA; only the loop and ifbw benches
+have been rerun that way so far (at tt, next section). Noise is an estimate from parked-state .noise, not a
+periodic noise analysis.
 
 | row | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -44,9 +46,37 @@ Each range holds one value per code (or per start-up case). Source: schematic, `
 (88 CPU minutes). One 700 MHz transient (300 ns, code 11, I and Q branches) takes about 1.5 minutes of one core
 at tt; the test-mode transient (50 us, LO static) about 45 s.
 
+### Drawn TIA core
+
+![TIA core layout](docs/tia_layout.png)
+
+The TIA core (OTA, CMFB, R_F and C_F legs with their switches, keepers, C_IN and the G0 inverter) is drawn by
+layout/tia.py on the kit's PCells: 273 x 466 um, of which the MIM capacitors take the upper half. The input
+pair and the CMFB error pair are common-centroid (ABBA) with dummies, the second stage and the first-stage
+loads are interdigitated, the R_F units alternate between the two sides between dummies, C_F and C_IN are
+common-centroid arrays of equal units, and every transistor group sits in its own tap ring.
+
+| check | result |
+|---|---|
+| `make drc` (kit KLayout deck, density aside) | 0 errors |
+| `make lvs` (kit KLayout deck) | netlists match |
+| `signoff run signoff/tia.toml` (kit DRC, Magic and netgen LVS, extraction, loop at three corners, fault) | SIGNOFF PASS |
+| DM phase margin of the TIA block bench, extracted (deg) | 69.1 to 74.8 at tt, 70.4 to 79.1 at slow_cold, 65.7 to 69.8 at fast_hot |
+
+On the whole branch at tt (`signoff sim signoff/dolvik.toml BENCH --corner tt`), with the extracted TIA against
+the schematic:
+
+| row | limit | schematic | extracted TIA | run time, schematic / extracted |
+|---|---|---|---|---|
+| IF -3 dB bandwidth, parked (MHz) | at least 14 | 26.8 to 27.9 | 27.6 to 28.5 | 7 s / 62 s |
+| DM phase margin (deg) | at least 55 | 77.5 to 85.0 | 69.1 to 78.5 | 32 s / 234 s |
+| CM phase margin (deg) | at least 45 | 89.0 to 89.8 | 63.0 to 66.0 | |
+
+The extracted netlist holds each finger as a device (982 transistors and 728 wiring capacitors against about
+30 devices in the schematic), so the benches that simulate it run about seven times longer.
+
 Rows not met yet, and parts of the specification not built yet, are listed in `signoff/pending`, which CI
-prints. Those include the model, the test-mode sequencer, its flow, the drawn TIA core and the faults that
-go with them.
+prints. Those include the model, the test-mode sequencer, its flow and the faults that go with them.
 
 ## Use
 
@@ -55,9 +85,12 @@ go with them.
 | `make run` | simulates the branch at the typical corner (benches vcg, ifbw, loop, noise, startup) and prints each figure |
 | `make test` | the CI command: unit tests of the measurement code, then `signoff run signoff/dolvik.toml` and the pending list |
 | `make gmid` | rebuilds the gm/ID tables in design/gmid/tables from ngspice sweeps |
+| `make layout` | draws the TIA core into build/layout/tia.gds and redraws docs/tia_layout.png |
+| `make drc` | the kit's KLayout DRC deck on the TIA core, one thread; fails on any error |
+| `make lvs` | the kit's KLayout LVS deck, the TIA core against a flat CDL generated from cells/ |
 
-The project needs ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with NumPy, and `signoff`, the
-project's sign-off tool. signoff runs each bench at the corners of the specification, holds every figure to
+The project needs ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with NumPy, gdstk and the
+klayout module, KLayout, and `signoff`, the project's sign-off tool. signoff runs each bench at the corners of the specification, holds every figure to
 its limit, and ends with one verdict line: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all
 that failed is on the pending list.
 
@@ -69,6 +102,7 @@ that failed is on the pending list.
 | benches/ | ngspice decks of the sign-off (vcg, mismatch, ifbw, loop, noise, startup, droop) and their post scripts; benches/block/ holds the block benches |
 | measure/ | the measurement code the post scripts use (tone fit, band edge, loop gain, settling, noise grouping) |
 | design/gmid/ | the gm/ID sweep script and the tables it generated |
-| signoff/ | the locked limits, the configuration and the pending list |
+| layout/ | the TIA core's layout script, the CDL generator for the kit's LVS deck and the DRC report counter |
+| signoff/ | the locked limits, the configurations (the branch, and the drawn TIA core alone) and the pending list |
 | tests/ | unit tests (cases/ holds their inputs) and the planted faults (faults/) |
 | docs/ | datasheet, design review table, design failures |

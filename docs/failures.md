@@ -46,3 +46,26 @@ unless a block bench is named.
   operating point did not converge, and ngspice's fallback transient op left the Gm outputs at VDD (ifbw bench,
   parked gain -36 dB in code 01). A 1 MOhm rhigh across each C_F switch now holds the plate at the input's DC
   level.
+
+## TIA layout
+
+Runs are `make drc` and `make lvs` (the kit's KLayout decks) on the output of `make layout`, then
+`signoff run signoff/tia.toml`.
+
+- **Contacts off the gate strap (Cnt.d, Cnt.g, Cnt.h, M1.c, M1.c1).** The poly strap over the gate ends stopped
+  at the last gate's edge, and a 0.16 um contact over a 0.13 um gate stuck out of it (12 places in the switch
+  row). The strap and its Metal1 now run 0.15 um past the last gate.
+- **Metal1 notch at the ring corners (M1.b).** The ring's sides were drawn each with its Metal1 inset, which left
+  0.1 um notches at the corners. The vertical sides' Metal1 now overlaps the corners.
+- **Input pair and CMFB wells too close (NW.b).** The TAIL and CT wells of the pair row were 0.5 um apart. Groups
+  with a ring are now spaced so that their wells lie 3 um apart.
+- **Every PMOS drain on VDD (LVS).** The first extraction joined OUTP, OUTN, D1P, D1N, TAIL, CT, DS, CMC and G0B
+  to VDD. The pmos PCell draws some Metal1 columns twice, so taking every second column as a source took some
+  drains too, and the source strap tied them to the sources. Shapes are now read once each.
+- **Bent keeper measured long (LVS).** The kit's LVS deck reported the 1 MOhm keeper (rhigh, l = 72 um, b = 4)
+  as l = 72.915 um against 72 um in the schematic, and it compares l exactly. Each keeper is now five straight
+  72.5 um units in series, in the layout and in cells/tia.sp, which keeps the model's effective length
+  (362.7 um bent, 362.5 um straight).
+- **Capacitor units.** C_IN and C_F were split into equal units (four of 40.75 x 40.75 um a side for C_IN, two of
+  46.8 x 23.4 um for each C_F) for common-centroid placement; cells/tia.sp draws the same units, and
+  both LVS decks match them unit for unit.
