@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
-"""Draws the tia cell (OTA, CMFB, feedback network, input caps) on IHP SG13G2.
-
-Generates build/layout/tia.gds and docs/tia_layout.png. Devices are the kit's PCells (library SG13_dev),
-generated one at a time through the klayout module; placement and wiring are plain gdstk shapes.
-"""
+"""Generates build/layout/tia.gds, the tia cell on the kit's PCells, and its picture docs/tia_layout.png."""
 import math
 import os
 import sys
@@ -13,6 +9,9 @@ import gdstk
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "layout"
+if "PDK_ROOT" not in os.environ:
+    raise SystemExit("PDK_ROOT must name the folder that holds ihp-sg13g2")
+KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
 
 # DEVICES
 # name: (pcell, total W or cap w um, L or cap l um, fingers drawn, units, nets)
@@ -155,7 +154,7 @@ def pcell_key(pcell, params):
 
 def generate_pcells(wanted):
     """One GDS a PCell variant, each in a fresh klayout Layout."""
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
+    kit = KIT / "libs.tech" / "klayout"
     sys.path.append(str(kit / "python"))
     sys.path.append(str(kit / "python" / "pycell4klayout-api" / "source" / "python"))
     import klayout.db as db
@@ -236,7 +235,6 @@ def expand_units():
 class Drawing:
     def __init__(self, cell):
         self.cell = cell
-        self.stubs_up, self.stubs_down = [], []
 
     def rect(self, layer, x0, y0, x1, y1):
         x0, x1 = sorted((snap(x0), snap(x1)))
@@ -423,7 +421,6 @@ def build():
                 wanted[unit.key] = (unit.pcell, unit.params)
     files = generate_pcells(wanted)
 
-    library = gdstk.Library("tia_lib")
     cells = {}
     for key, path in files.items():
         source = gdstk.read_gds(str(path))
@@ -431,11 +428,9 @@ def build():
         cell.flatten()
         for sub in list(cell.references):
             cell.remove(sub)
-        library.add(cell)
         cells[key] = cell
 
     top = gdstk.Cell("tia")
-    library.add(top)
 
     # ROWS, each drawn at y = 0 in a cell of its own, then stacked with its channels
     row_cells = []
@@ -592,21 +587,19 @@ def connect(draw, pins, placed, key, offset, tracks):
         tracks[net].append((yt, x, half))
 
 
-def picture(cell, path):
+def picture(path):
     """docs/tia_layout.png, drawn by the klayout module from the GDS."""
-    import klayout.db as db
     import klayout.lay as lay
 
     view = lay.LayoutView()
     view.load_layout(str(BUILD / "tia.gds"))
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
-    view.load_layer_props(str(kit))
+    view.load_layer_props(str(KIT / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"))
     view.max_hier()
     view.zoom_fit()
     view.save_image(str(path), 900, 1200)
 
 
 if __name__ == "__main__":
-    flat = build()
+    build()
     if "--no-picture" not in sys.argv:
-        picture(flat, ROOT / "docs" / "tia_layout.png")
+        picture(ROOT / "docs" / "tia_layout.png")

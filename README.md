@@ -71,6 +71,7 @@ the schematic:
 | IF -3 dB bandwidth, parked (MHz) | at least 14 | 26.8 to 27.9 | 27.6 to 28.5 | 7 s / 62 s |
 | DM phase margin (deg) | at least 55 | 77.5 to 85.0 | 69.1 to 78.5 | 32 s / 234 s |
 | CM phase margin (deg) | at least 45 | 89.0 to 89.8 | 63.0 to 66.0 | |
+| start-up settling (us) | at most 10 | 2.66 | 2.63 | 81 s extracted |
 
 The extracted netlist holds each finger as a device (982 transistors and 728 wiring capacitors against about
 30 devices in the schematic), so the benches that simulate it run about seven times longer.
