@@ -4,9 +4,9 @@ TT_BENCHES := vcg ifbw loop noise startup
 PYTHON ?= python3
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech
 
-.PHONY: run test unit signoff gmid layout drc lvs crossings records clean
+.PHONY: run test unit signoff gmid layout extracted drc lvs crossings records clean
 
-run: build/layout/tia.gds
+run: build/layout/tia.gds build/extracted/tia_merged.spice
 	@for bench in $(TT_BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --corner tt || exit 1; done
 
 test: unit drc lvs signoff
@@ -14,7 +14,7 @@ test: unit drc lvs signoff
 unit:
 	python3 tests/run_unit.py
 
-signoff: build/layout/tia.gds
+signoff: build/layout/tia.gds build/extracted/tia_merged.spice
 	$(SIGNOFF) run $(CONFIG)
 	$(SIGNOFF) run signoff/tia.toml
 	@echo "== signoff/pending"
@@ -38,6 +38,13 @@ build/layout/tia.gds: layout/tia.py
 
 build/layout/tia.cdl: layout/cdl.py cells/tia.sp cells/ota.sp cells/cmfb.sp
 	$(PYTHON) layout/cdl.py tia $@
+
+# Magic's extraction with the fingers of each transistor merged, for the branch benches
+extracted: build/extracted/tia_merged.spice
+
+build/extracted/tia_merged.spice: build/layout/tia.gds layout/merge_fingers.py
+	$(SIGNOFF) extract signoff/tia.toml tia
+	$(PYTHON) layout/merge_fingers.py build/extracted/tia.spice $@
 
 # the kit's deck on one thread, density aside (a block, not a finished tile)
 drc: build/layout/tia.gds
