@@ -3,7 +3,7 @@
 .include cells/tia.sp
 .include cells/dolvik.sp
 
-.param tramp=10u dead=0 tpark=50u
+.param tramp=10u dead=0 tpark=50u abb=0 fbb=5e6
 
 * SUPPLIES
 * dead=1 holds the supply up from the start; otherwise it ramps from 0 over tramp
@@ -21,9 +21,11 @@ rlon lons lon 50
 rlop lop 0 50
 
 * RF SOURCE
-* 100 Ohm differential, no signal
-rsp rfp 0 50
-rsn rfn 0 50
+* 100 Ohm differential; a 5 MHz tone (abb) in the last case only
+vbbp sp 0 sin(0 {abb} {fbb})
+vbbn sn 0 sin(0 {-abb} {fbb})
+rsp sp rfp 50
+rsn sn rfn 50
 
 * BRANCH
 xi rfp rfn lop lon ifp ifn g1 g0 park 0 vddi vloi 0 dolvik
@@ -48,7 +50,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-save v(vddi) v(ifp) v(ifn) v(park) v(xi.xcore.xbias.rbp) v(xi.xcore.xbias.rbn) v(rbr)
+save v(vddi) v(ifp) v(ifn) v(park) v(rfp) v(rfn) v(xi.xcore.xbias.rbp) v(xi.xcore.xbias.rbn) v(rbr)
 
 * R_B AT THIS CORNER
 op
@@ -79,6 +81,16 @@ reset
 tran 20n 40u 0 50n
 let rb = v(xi.xcore.xbias.rbp)-v(xi.xcore.xbias.rbn)
 wrdata st_dead.dat v(vddi) rb v(ifp) v(ifn) v(park)
+destroy all
+
+* 10 US RAMP WITH THE 5 MHZ TONE, PARKED
+* the parked gain of the whole branch through the Gm's start-up; 4 ns steps for the tone
+alterparam dead=0
+alterparam tpark=1m
+alterparam abb=5m
+reset
+tran 4n 30u 0 4n uic
+wrdata st_tone.dat v(vddi) v(rfp) v(rfn) v(ifp) v(ifn)
 .endc
 
 .end

@@ -6,7 +6,12 @@
 * nmos_tt L=0.5 gm/ID=10: 9.8 uA/um (VBN unit, 20 uA in 2u)
 xmn1 VBN VBN VSS VSS sg13_lv_nmos w=2u l=0.5u ng=2
 * nmos_tt L=0.5 gm/ID=10: 9.8 uA/um; K = 11/2 fingers, set for 20 uA at tt
-xmn2 VBP VBN rbp VSS sg13_lv_nmos w=11u l=0.5u ng=11
+xmn2 d2 VBN rbp VSS sg13_lv_nmos w=14u l=0.5u ng=14
+xmn2c VBP vcn d2 VSS sg13_lv_nmos w=2u l=0.5u ng=2
+xmp5 vcn VBP VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1
+xmd2 vcn vcn vcd VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
+xmd1 vcd vcd VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
+xrcn VDD vcn VSS rhigh w=0.5u l=103u b=2
 * pmos_tt L=0.5 gm/ID=10: 2.69 uA/um (VBP unit, 20 uA in 8u)
 xmp3 VBP VBP VDD VDD sg13_lv_pmos w=8u l=0.5u ng=4
 * pmos_tt L=0.5 gm/ID=10: 2.69 uA/um
@@ -49,7 +54,7 @@ xcsk VDD su cap_cmim w=4.5u l=4.5u
 * pmos_tt L=0.25 gm/ID=10: 4.95 uA/um (20 uA in 4u, as the Gm PMOS)
 xmpr VPG VPG vtr VDD sg13_lv_pmos w=4u l=0.25u ng=2
 * pmos_tt L=0.75 gm/ID=4: 12.2 uA/um; at 20 uA/um it runs in triode on purpose
-xmtr vtr VPG VDD VDD sg13_lv_pmos w=1u l=0.75u ng=1
+xmtr vtr VPG VDD VDD sg13_lv_pmos w=1.5u l=0.75u ng=1
 * nmos_tt L=0.5 gm/ID=10: 9.8 uA/um (VBN unit sink)
 xmnr VPG VBN VSS VSS sg13_lv_nmos w=2u l=0.5u ng=2
 

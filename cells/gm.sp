@@ -69,18 +69,72 @@ xcbn RFN VSS cparasitic c=93f
 
 * GATE BIAS
 * Fixed half, NMOS from its own output: 5 MOhm x 3.1 pF = 16 us, so that the self-bias loop stays
-* overdamped and its corner below 0.1 MHz at fast_hot, where rhigh is 38% low; PMOS from VPG:
-* 3 MOhm x 2.1 pF = 6.4 us.
-* Switched half: 0.64 MOhm x 9.4 pF (NMOS) and 0.94 MOhm x 6.4 pF (PMOS), both 6 us, because these
-* gates start from the rails each time G1 rises and the test mode must wait for them (6 tau, 36 us).
+* overdamped and its corner below 0.1 MHz at fast_hot, where rhigh is 38% low. Switched half, NMOS:
+* 0.64 MOhm x 9.4 pF. In the linear range the loop settles in RC/(1 + gm r_o), about 1 us; only a
+* gate far from its point is slow, so the precharge below closes each gate on its output at power-up
+* and at each rising G1.
+* PMOS from VPG, no loop: 0.25 MOhm x 2.1 pF and 80 kOhm x 6.4 pF, both 0.5 us (0.3 MHz corner,
+* 0.02 dB at the 5 MHz test tone), so that they follow VPG while the supply ramps. The switched
+* pair's resistors hang on VPG through xmvs, open while G1=0 clamps their gates to VDD (else 12 uA
+* a side would pull VPG up). nmos_tt L=0.13 gm/ID=4: 168 uA/um (switch)
+xmvs VPG G1 vpgs VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xrnfp op gnfp VSS rhigh w=0.5u l=338u b=4
 xrnfn on gnfn VSS rhigh w=0.5u l=338u b=4
 xrnsp op gnsp VSS rhigh w=0.5u l=72u b=2
 xrnsn on gnsn VSS rhigh w=0.5u l=72u b=2
-xrpfp VPG gpfp VSS rhigh w=0.5u l=338u b=2
-xrpfn VPG gpfn VSS rhigh w=0.5u l=338u b=2
-xrpsp VPG gpsp VSS rhigh w=0.5u l=106u b=2
-xrpsn VPG gpsn VSS rhigh w=0.5u l=106u b=2
+xrpfp VPG gpfp VSS rhigh w=0.5u l=26u b=2
+xrpfn VPG gpfn VSS rhigh w=0.5u l=26u b=2
+xrpsp vpgs gpsp VSS rhigh w=0.5u l=8u b=2
+xrpsn vpgs gpsn VSS rhigh w=0.5u l=8u b=2
+
+* PRECHARGE TIMING
+* alb is high until the reference has run for about 1 us (a 1/8 VBP copy charging 3 pF against
+* 1 MOhm, which holds al low while the reference is dead); it precharges the fixed half. pres
+* precharges the switched half while G1 is high and either alb is high or G1 rose under 1 us ago,
+* so that a code change leaves the fixed half amplifying.
+* pmos_tt L=0.5 gm/ID=10: 2.69 uA/um (VBP unit density)
+xmda al VBP VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1
+xral al VSS VSS rhigh w=0.5u l=103u b=2
+xcal al VSS cap_cmim w=45u l=45u
+* G1 delayed by 1 MOhm x 1 pF
+xrgd G1 g1r VSS rhigh w=0.5u l=103u b=2
+xcgd g1r VSS cap_cmim w=26u l=26u
+* logic: minimum-length inverters and NANDs, pmos 2x nmos
+xial1p alb al VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xial1n alb al VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xial2p alg alb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xial2n alg alb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xig1p g1rb g1r VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xig1n g1rb g1r VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+* edge = NAND(G1, g1rb), low for 1 us after G1 rises
+xne1p edgeb G1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xne2p edgeb g1rb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xne1n edgeb G1 ne1 VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xne2n ne1 g1rb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+* pre = NAND(edgeb, alg)
+xnp1p pre edgeb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xnp2p pre alg VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xnp1n pre edgeb np1 VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xnp2n np1 alg VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+* pres = pre AND G1, for the switched half
+xns1p presb pre VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xns2p presb G1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xns1n presb pre ns1 VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xns2n ns1 G1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xisp pres presb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xisn pres presb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* PRECHARGE SWITCHES
+* NMOS gates onto their outputs, PMOS gates onto VPG; nmos L=0.5 to keep the charge injected into the
+* gates under 1 mV, about 5 kOhm on, 50 ns with the switched NMOS gates
+xsnfp op alb gnfp VSS sg13_lv_nmos w=2u l=0.5u ng=1
+xsnfn on alb gnfn VSS sg13_lv_nmos w=2u l=0.5u ng=1
+xspfp VPG alb gpfp VSS sg13_lv_nmos w=2u l=0.5u ng=1
+xspfn VPG alb gpfn VSS sg13_lv_nmos w=2u l=0.5u ng=1
+xsnsp op pres gnsp VSS sg13_lv_nmos w=4u l=0.5u ng=2
+xsnsn on pres gnsn VSS sg13_lv_nmos w=4u l=0.5u ng=2
+xspsp VPG pres gpsp VSS sg13_lv_nmos w=4u l=0.5u ng=2
+xspsn VPG pres gpsn VSS sg13_lv_nmos w=4u l=0.5u ng=2
 
 * OUTPUT COUPLING
 * Cc = 70 pF a side, bottom plate (MINUS) on the inverter output. With r_o = 2.0 kOhm in code 11

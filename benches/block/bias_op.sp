@@ -39,6 +39,7 @@ vq q0 0 1
 .save @n.xb.xmn1.nsg13_lv_nmos[gm] @n.xrn.nsg13_lv_nmos[gm] @n.xrp.nsg13_lv_pmos[gm]
 .save @n.xrt.nsg13_lv_pmos[ids] @n.xrt.nsg13_lv_pmos[vdss] @n.xrp.nsg13_lv_pmos[vdss]
 .save @n.xb.xmsw5.nsg13_lv_pmos[ids] @n.xb.xmsi.nsg13_lv_nmos[ids]
+.save v(xb.d2) @n.xb.xmn2c.nsg13_lv_nmos[vdss]
 
 .control
 set num_threads=1
@@ -52,6 +53,8 @@ let gnr = @n.xrn.nsg13_lv_nmos[gm]*rb
 let gpr = @n.xrp.nsg13_lv_pmos[gm]*rb
 let tmarg = v(vdd)-v(rt)-@n.xrt.nsg13_lv_pmos[vdss]
 let pmarg = v(rt)-v(ro)-@n.xrp.nsg13_lv_pmos[vdss]
+let vdsk = v(xb.d2)-v(xb.rbp)
+let cmarg = v(vbp)-v(xb.d2)-@n.xb.xmn2c.nsg13_lv_nmos[vdss]
 let istart = abs(@n.xb.xmsw5.nsg13_lv_pmos[ids])+abs(@n.xb.xmsi.nsg13_lv_nmos[ids])
 * bias current: the supply less the bench's VBP unit and replica inverter
 let ibias = -i(vdd)-abs(i(vup))-abs(@n.xrt.nsg13_lv_pmos[ids])
@@ -72,6 +75,8 @@ meas tran a_gmr_p avg gpr from=35u to=40u
 meas tran a_tail_margin_v avg tmarg from=35u to=40u
 meas tran a_pmos_margin_v avg pmarg from=35u to=40u
 meas tran a_istart_a avg istart from=35u to=40u
+meas tran a_vds_k avg vdsk from=35u to=40u
+meas tran a_cascode_margin_v avg cmarg from=35u to=40u
 meas tran a_ibias_a avg ibias from=35u to=40u
 
 * POWER-UP AND DEAD STATE
@@ -111,6 +116,8 @@ echo "gmr_p = $&a_gmr_p"
 echo "gmr = $&gmr"
 echo "tail_margin_v = $&a_tail_margin_v"
 echo "pmos_margin_v = $&a_pmos_margin_v"
+echo "core_vds_k_v = $&a_vds_k"
+echo "cascode_margin_v = $&a_cascode_margin_v"
 echo "istart_na = $&istart_na"
 echo "istart_ppm = $&istart_ppm"
 echo "ibias_ua = $&ibias_ua"

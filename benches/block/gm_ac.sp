@@ -61,11 +61,17 @@ foreach code 00 11
   let mf = v(vdd)-v(xg.tf)-@n.xg.xmt1.nsg13_lv_pmos[vdss]
   let ms = v(vdd)-v(xg.ts)-@n.xg.xmt2.nsg13_lv_pmos[vdss]
   let mp = v(xg.tf)-v(xg.op)-@n.xg.xmpfp.nsg13_lv_pmos[vdss]
+  let mps = v(xg.ts)-v(xg.op)-@n.xg.xmpsp.nsg13_lv_pmos[vdss]
+  let vpre = v(xg.pres)
+  echo "pre_v$code = $&vpre"
   echo "tail_margin_fixed_v$code = $&mf"
   if $code = 11
     echo "tail_margin_switched_v$code = $&ms"
   end
   echo "pmos_margin_v$code = $&mp"
+  if $code = 11
+    echo "pmos_margin_switched_v$code = $&mps"
+  end
   let gdev = @n.xg.xmnfp.nsg13_lv_nmos[gm]+@n.xg.xmpfp.nsg13_lv_pmos[gm]+@n.xg.xmnsp.nsg13_lv_nmos[gm]+@n.xg.xmpsp.nsg13_lv_pmos[gm]
   let gds = @n.xg.xmnfp.nsg13_lv_nmos[gds]+@n.xg.xmpfp.nsg13_lv_pmos[gds]+@n.xg.xmnsp.nsg13_lv_nmos[gds]+@n.xg.xmpsp.nsg13_lv_pmos[gds]
   let gm_device_ms = gdev*1e3

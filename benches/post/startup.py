@@ -8,12 +8,17 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from measure import settle  # noqa: E402
+from measure import envelope, settle  # noqa: E402
 from measure.wrdata import MeasureError, read  # noqa: E402
 
 COLUMNS = ["time", "v(vddi)", "rb", "v(ifp)", "v(ifn)", "v(park)"]
 IREF_BAND = 0.01            # settled within 1% of the final reference current
 CM_BAND = 5e-3              # TIA output common mode within 5 mV of its final value
+TONE_COLUMNS = ["time", "v(vddi)", "v(rfp)", "v(rfn)", "v(ifp)", "v(ifn)"]
+F_TONE = 5e6
+GAIN_BAND_DB = 0.5          # parked 5 MHz gain within 0.5 dB of its final value
+GAIN_WINDOW = 200e-9        # one period of the tone, centred
+GAIN_FINAL = 2e-6
 
 
 def iref(data, r_b):
@@ -54,6 +59,15 @@ def park_edge(data):
     return float(data["time"][fall[0] + 1])
 
 
+def gm_settle(data):
+    """Time from the supply at 90% until the parked 5 MHz gain stays within its band; and that gain."""
+    t = data["time"]
+    centres, gain = envelope.gain_track_db(t, data["v(rfp)"] - data["v(rfn)"], data["v(ifp)"] - data["v(ifn)"],
+                                           F_TONE, GAIN_WINDOW, 20e-9)
+    t90 = supply_at(data, 0.9)
+    return envelope.settle_after(centres, gain, t90, centres[-1], GAIN_BAND_DB, GAIN_FINAL)
+
+
 def main(folder):
     r_b = float((folder / "rb_ohm.txt").read_text().split()[-1])
     if not r_b > 0:
@@ -81,6 +95,10 @@ def main(folder):
         print(f"settle_us = {t_cm * 1e6:.4f}")
     print(f"settle_slow_us = {slow_case[1] * 1e6:.4f}")
     print(f"settle_slow_us = {slow_case[2] * 1e6:.4f}")
+
+    settle_time, final = gm_settle(read(folder / "st_tone.dat", TONE_COLUMNS))
+    print(f"gm_settle_us = {settle_time * 1e6:.4f}")
+    print(f"parked_gain_db = {final:.4f}")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,60 @@
+* Dolvik code-change settling: parked, LO static, 5 MHz tone, G1 and G0 stepped both ways
+
+.include cells/tia.sp
+.include cells/dolvik.sp
+
+.param fbb=5e6 abb=5m tctl=100p seg=5u
+.param e1={seg} e2={2*seg} e3={3*seg} e4={4*seg} e5={5*seg} tend={6*seg}
+
+* SUPPLIES
+vddi vddi 0 {vdd}
+vloi vloi 0 {vddlo}
+vddq vddq 0 {vdd}
+vloq vloq 0 {vddlo}
+
+* BASEBAND SOURCE
+* 100 Ohm differential, the tester's 5 MHz tone
+vbbp sp 0 sin(0 {abb} {fbb})
+vbbn sn 0 sin(0 {-abb} {fbb})
+rsp sp rfp 50
+rsn sn rfn 50
+
+* LO
+* static: LOP low and LON high from 50 Ohm
+vlop lops 0 0
+vlon lons 0 {vddlo}
+rlop lops lop 50
+rlon lons lon 50
+
+* CODE SEQUENCE
+* 01, then G1 up (11), G0 down (10), G1 down (00), G0 up (01), and G1 up with G0 down (10)
+vg1 g1b 0 pwl(0 0 {e1} 0 {e1+tctl} {vdd} {e3} {vdd} {e3+tctl} 0 {e5} 0 {e5+tctl} {vdd})
+vg0 g0b 0 pwl(0 {vdd} {e2} {vdd} {e2+tctl} 0 {e4} 0 {e4+tctl} {vdd} {e5} {vdd} {e5+tctl} 0)
+vpark parkb 0 {vdd}
+rg1 g1b g1 200
+rg0 g0b g0 200
+rpark parkb park 200
+
+* BRANCHES
+xi rfp rfn lop lon ifp ifn g1 g0 park 0 vddi vloi 0 dolvik
+xq rfp rfn 0 0 ifqp ifqn g1 g0 vddq 0 vddq vloq 0 dolvik
+
+* IF LOADS
+xlip ifp 0 cap_cmim w=36.5u l=36.5u
+xlin ifn 0 cap_cmim w=36.5u l=36.5u
+xlqp ifqp 0 cap_cmim w=36.5u l=36.5u
+xlqn ifqn 0 cap_cmim w=36.5u l=36.5u
+
+.options method=gear reltol=1e-3
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+save v(rfp) v(rfn) v(ifp) v(ifn) v(g1) v(g0)
+tran 4n 30u 0 4n
+wrdata cs.dat v(rfp) v(rfn) v(ifp) v(ifn) v(g1) v(g0)
+.endc
+
+.end
