@@ -61,10 +61,12 @@ def park_edge(data):
 
 def gm_settle(data):
     """Time from the supply at 90% until the parked 5 MHz gain stays within its band; and that gain."""
-    t = data["time"]
-    centres, gain = envelope.gain_track_db(t, data["v(rfp)"] - data["v(rfn)"], data["v(ifp)"] - data["v(ifn)"],
-                                           F_TONE, GAIN_WINDOW, 20e-9)
     t90 = supply_at(data, 0.9)
+    # before the supply is up the output holds no tone at all, so the track starts at 90%
+    keep = data["time"] >= t90 - GAIN_WINDOW
+    t = data["time"][keep]
+    centres, gain = envelope.gain_track_db(t, (data["v(rfp)"] - data["v(rfn)"])[keep],
+                                           (data["v(ifp)"] - data["v(ifn)"])[keep], F_TONE, GAIN_WINDOW, 20e-9)
     return envelope.settle_after(centres, gain, t90, centres[-1], GAIN_BAND_DB, GAIN_FINAL)
 
 
