@@ -1,13 +1,18 @@
 .subckt bias VDD VSS VBP VPG VBN VCM
 
 * CONSTANT-GM CORE
-* NMOS-core beta multiplier: gm(xmn1)*R_B = 1.19 at tt, 1.12 at slow_cold, 1.19 at fast_hot.
+* NMOS-core beta multiplier: gm(xmn1)*R_B = 1.21 at tt, 1.18 at slow_cold, 1.19 at fast_hot.
 * Every Gm NMOS copies xmn1's L and current density, so its gm follows 1/R_B the same way.
 * nmos_tt L=0.5 gm/ID=10: 9.8 uA/um (VBN unit, 20 uA in 2u)
 xmn1 VBN VBN VSS VSS sg13_lv_nmos w=2u l=0.5u ng=2
-* nmos_tt L=0.5 gm/ID=10: 9.8 uA/um; K = 11/2 fingers, set for 20 uA at tt
+* nmos_tt L=0.5 gm/ID=10: 9.8 uA/um; K = 14/2 fingers, set for 20 uA at tt with the cascode
 xmn2 d2 VBN rbp VSS sg13_lv_nmos w=14u l=0.5u ng=14
+* xmn2's drain would follow VBP, and so VDD: with gm*r_o = 26 at L=0.5 that moved gm*R_B by 8% from
+* 1.08 to 1.32 V. The cascode holds it near two V_GS and leaves 3% (tt); at 1.08 V it sits in triode.
+* nmos_tt L=0.5 gm/ID=10: 9.8 uA/um
 xmn2c VBP vcn d2 VSS sg13_lv_nmos w=2u l=0.5u ng=2
+* cascode gate, two VBN-density diodes at 5 uA from a quarter VBP unit; the 1 MOhm pull-up holds
+* vcn high while the reference is dead, so that the cascode never blocks the start-up
 xmp5 vcn VBP VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1
 xmd2 vcn vcn vcd VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
 xmd1 vcd vcd VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
@@ -50,10 +55,12 @@ xcsk VDD su cap_cmim w=4.5u l=4.5u
 
 * VPG REPLICA
 * xmpr is one Gm PMOS at the Gm's density, diode-connected on a tail replica xmtr that shares
-* its gate; the real tail then sits at xmtr's V_SD, V_DSsat + 90 mV at slow_cold.
+* its gate; the real tail then sits at xmtr's V_SD. xmtr's width splits the stack's headroom
+* between tail and PMOS: at 1.5u both keep 50 mV over V_DSsat at the 1.08 V corners (tail at
+* slow_cold, PMOS at 105 C); at 1u the PMOS had 17 mV at ff/105 C/1.08 V.
 * pmos_tt L=0.25 gm/ID=10: 4.95 uA/um (20 uA in 4u, as the Gm PMOS)
 xmpr VPG VPG vtr VDD sg13_lv_pmos w=4u l=0.25u ng=2
-* pmos_tt L=0.75 gm/ID=4: 12.2 uA/um; at 20 uA/um it runs in triode on purpose
+* pmos_tt L=0.75 gm/ID=4: 12.2 uA/um; at 13 uA/um it runs in triode on purpose
 xmtr vtr VPG VDD VDD sg13_lv_pmos w=1.5u l=0.75u ng=1
 * nmos_tt L=0.5 gm/ID=10: 9.8 uA/um (VBN unit sink)
 xmnr VPG VBN VSS VSS sg13_lv_nmos w=2u l=0.5u ng=2

@@ -1,13 +1,13 @@
 .subckt gm VDD VSS RFP RFN OUTP OUTN G1 VBP VPG
 
 * TAIL
-* four equal fingers of 19 VBP units (380 uA at tt): xmt1 feeds the fixed half of both sides,
+* four equal fingers of 20 VBP units (400 uA at tt): xmt1 feeds the fixed half of both sides,
 * xmt2..4 the switched half
 * pmos_tt L=0.5 gm/ID=10: 2.69 uA/um (VBP unit density, 2.5 uA/um)
-xmt1 tf VBP VDD VDD sg13_lv_pmos w=152u l=0.5u ng=76
-xmt2 ts vbs VDD VDD sg13_lv_pmos w=152u l=0.5u ng=76
-xmt3 ts vbs VDD VDD sg13_lv_pmos w=152u l=0.5u ng=76
-xmt4 ts vbs VDD VDD sg13_lv_pmos w=152u l=0.5u ng=76
+xmt1 tf VBP VDD VDD sg13_lv_pmos w=160u l=0.5u ng=80
+xmt2 ts vbs VDD VDD sg13_lv_pmos w=160u l=0.5u ng=80
+xmt3 ts vbs VDD VDD sg13_lv_pmos w=160u l=0.5u ng=80
+xmt4 ts vbs VDD VDD sg13_lv_pmos w=160u l=0.5u ng=80
 
 * G1 COMPLEMENT
 * pmos_tt L=0.13 gm/ID=4: 68 uA/um; nmos_tt L=0.13 gm/ID=4: 168 uA/um (logic)
@@ -32,17 +32,18 @@ xmcpn gpsn G1 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 * INVERTERS
 * Gm is set by the fixed-half widths: xmnf* w, xmpf* w and one tail finger w scale together at
 * constant density; the switched half is three times each, so the code step is a count.
-* 19 fingers rather than 17 (12.8 mS) put code 11 at 24 dB after the conversion loss.
-* nmos_tt L=0.5 gm/ID=10: 9.8 uA/um (core density 10 uA/um, 190 uA a fixed side)
+* 20 fingers rather than 17 (12.8 mS) put code 11 at 24 dB after the conversion loss, centred between
+* its low-supply hot corners and ff/-40 C/1.32 V (19 fingers left it 0.4 dB low of that centre).
+* nmos_tt L=0.5 gm/ID=10: 9.8 uA/um (core density 10 uA/um, 200 uA a fixed side)
 * pmos_tt L=0.25 gm/ID=10: 4.95 uA/um (replica xmpr density, 5 uA/um)
-xmnfp op gnfp VSS VSS sg13_lv_nmos w=19u l=0.5u ng=19
-xmpfp op gpfp tf VDD sg13_lv_pmos w=38u l=0.25u ng=19
-xmnfn on gnfn VSS VSS sg13_lv_nmos w=19u l=0.5u ng=19
-xmpfn on gpfn tf VDD sg13_lv_pmos w=38u l=0.25u ng=19
-xmnsp op gnsp VSS VSS sg13_lv_nmos w=57u l=0.5u ng=57
-xmpsp op gpsp ts VDD sg13_lv_pmos w=114u l=0.25u ng=57
-xmnsn on gnsn VSS VSS sg13_lv_nmos w=57u l=0.5u ng=57
-xmpsn on gpsn ts VDD sg13_lv_pmos w=114u l=0.25u ng=57
+xmnfp op gnfp VSS VSS sg13_lv_nmos w=20u l=0.5u ng=20
+xmpfp op gpfp tf VDD sg13_lv_pmos w=40u l=0.25u ng=20
+xmnfn on gnfn VSS VSS sg13_lv_nmos w=20u l=0.5u ng=20
+xmpfn on gpfn tf VDD sg13_lv_pmos w=40u l=0.25u ng=20
+xmnsp op gnsp VSS VSS sg13_lv_nmos w=60u l=0.5u ng=60
+xmpsp op gpsp ts VDD sg13_lv_pmos w=120u l=0.25u ng=60
+xmnsn on gnsn VSS VSS sg13_lv_nmos w=60u l=0.5u ng=60
+xmpsn on gpsn ts VDD sg13_lv_pmos w=120u l=0.25u ng=60
 
 * INPUT COUPLING
 * bottom plates on the RF pins; 3 pF an NMOS and 2 pF a PMOS fixed gate (over 100x its C_gd of
