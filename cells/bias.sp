@@ -8,11 +8,12 @@ xmn1 VBN VBN VSS VSS sg13_lv_nmos w=2u l=0.5u ng=2
 * nmos_tt L=0.5 gm/ID=10: 9.8 uA/um; K = 14/2 fingers, set for 20 uA at tt with the cascode
 xmn2 d2 VBN rbp VSS sg13_lv_nmos w=14u l=0.5u ng=14
 * xmn2's drain would follow VBP, and so VDD: with gm*r_o = 26 at L=0.5 that moved gm*R_B by 8% from
-* 1.08 to 1.32 V. The cascode holds it near two V_GS and leaves 3% (tt); at 1.08 V it sits in triode.
-* nmos_tt L=0.5 gm/ID=10: 9.8 uA/um
+* 1.08 to 1.32 V. The cascode holds it near two V_GS and leaves 3% (tt). At 1.08 V it sits in triode.
+* nmos_tt L=0.5 gm/ID=10: 9.8 uA/um (20 uA in 2u)
 xmn2c VBP vcn d2 VSS sg13_lv_nmos w=2u l=0.5u ng=2
-* cascode gate, two VBN-density diodes at 5 uA from a quarter VBP unit; the 1 MOhm pull-up holds
-* vcn high while the reference is dead, so that the cascode never blocks the start-up
+* cascode gate from two VBN-density diodes at 5 uA, fed by a quarter VBP unit. The 1 MOhm pull-up
+* holds vcn high while the reference is dead, so that the cascode never blocks the start-up.
+* pmos_tt L=0.5 gm/ID=10: 2.69 uA/um (quarter VBP unit); nmos_tt L=0.5 gm/ID=10: 9.8 uA/um (diodes)
 xmp5 vcn VBP VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1
 xmd2 vcn vcn vcd VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
 xmd1 vcd vcd VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1

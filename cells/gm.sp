@@ -69,15 +69,15 @@ xcbp RFP VSS cparasitic c=93f
 xcbn RFN VSS cparasitic c=93f
 
 * GATE BIAS
-* Fixed half, NMOS from its own output: 5 MOhm x 3.1 pF = 16 us, so that the self-bias loop stays
-* overdamped and its corner below 0.1 MHz at fast_hot, where rhigh is 38% low. Switched half, NMOS:
-* 0.64 MOhm x 9.4 pF. In the linear range the loop settles in RC/(1 + gm r_o), about 1 us; only a
-* gate far from its point is slow, so the precharge below closes each gate on its output at power-up
-* and at each rising G1.
-* PMOS from VPG, no loop: 0.25 MOhm x 2.1 pF and 80 kOhm x 6.4 pF, both 0.5 us (0.3 MHz corner,
-* 0.02 dB at the 5 MHz test tone), so that they follow VPG while the supply ramps. The switched
-* pair's resistors hang on VPG through xmvs, open while G1=0 clamps their gates to VDD (else 12 uA
-* a side would pull VPG up). nmos_tt L=0.13 gm/ID=4: 168 uA/um (switch)
+* NMOS gates from their own outputs: 5 MOhm x 3.1 pF = 16 us for the fixed half, so that the self-bias
+* loop stays overdamped and its corner below 0.1 MHz at fast_hot, where rhigh is 38% low, and
+* 0.64 MOhm x 9.4 pF for the switched half. In its linear range the loop settles in RC/(1 + gm r_o),
+* about 1 us. Only a gate far from its point is slow, so the precharge below closes each gate on its
+* output at power-up and at each rising G1.
+* PMOS gates from VPG with no loop, through 0.25 MOhm x 2.1 pF and 80 kOhm x 6.4 pF (0.5 us, a 0.3 MHz
+* corner and 0.02 dB at the 5 MHz test tone), so that they follow VPG while the supply ramps. The
+* switched pair's resistors reach VPG through xmvs, which G1=0 opens while the clamps hold those gates
+* at VDD (else 12 uA a side would pull VPG up). nmos_tt L=0.13 gm/ID=4: 168 uA/um (switch)
 xmvs VPG G1 vpgs VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xrnfp op gnfp VSS rhigh w=0.5u l=338u b=4
 xrnfn on gnfn VSS rhigh w=0.5u l=338u b=4
@@ -89,10 +89,10 @@ xrpsp vpgs gpsp VSS rhigh w=0.5u l=8u b=2
 xrpsn vpgs gpsn VSS rhigh w=0.5u l=8u b=2
 
 * PRECHARGE TIMING
-* alb is high until the reference has run for about 1 us (a 1/8 VBP copy charging 3 pF against
-* 1 MOhm, which holds al low while the reference is dead); it precharges the fixed half. pres
-* precharges the switched half while G1 is high and either alb is high or G1 rose under 1 us ago,
-* so that a code change leaves the fixed half amplifying.
+* alb precharges the fixed half. It stays high until the reference has run for about 1 us, the time
+* a 1/8 VBP copy takes to charge 3 pF against 1 MOhm (which holds al low while the reference is dead).
+* pres precharges the switched half while G1 is high and either alb is high or G1 rose under 1 us
+* ago, so that a code change leaves the fixed half amplifying.
 * pmos_tt L=0.5 gm/ID=10: 2.69 uA/um (VBP unit density)
 xmda al VBP VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1
 xral al VSS VSS rhigh w=0.5u l=103u b=2
@@ -112,7 +112,7 @@ xne1p edgeb G1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xne2p edgeb g1rb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xne1n edgeb G1 ne1 VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xne2n ne1 g1rb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-* pre = NAND(edgeb, alg)
+* pre = NAND(edgeb, alg), high for 1 us after G1 rises or while the reference is new
 xnp1p pre edgeb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xnp2p pre alg VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xnp1n pre edgeb np1 VSS sg13_lv_nmos w=1u l=0.13u ng=1
@@ -126,8 +126,8 @@ xisp pres presb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xisn pres presb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * PRECHARGE SWITCHES
-* NMOS gates onto their outputs, PMOS gates onto VPG; nmos L=0.5 to keep the charge injected into the
-* gates under 1 mV, about 5 kOhm on, 50 ns with the switched NMOS gates
+* NMOS gates onto their outputs and PMOS gates onto VPG. L=0.5 keeps the charge that a switch injects
+* into its gate under 1 mV, at a few kOhm on (tens of ns on the switched NMOS gates).
 xsnfp op alb gnfp VSS sg13_lv_nmos w=2u l=0.5u ng=1
 xsnfn on alb gnfn VSS sg13_lv_nmos w=2u l=0.5u ng=1
 xspfp VPG alb gpfp VSS sg13_lv_nmos w=2u l=0.5u ng=1

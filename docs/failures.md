@@ -15,6 +15,14 @@ unless a block bench is named.
   fifth of its current and then turns off at once. The forced dead state now settles in 0.7 us at slow_cold.
 - **Reference current off target.** With K = 4 and three R_B units the reference gave 16.6 uA, not 20, because
   the core runs in moderate inversion where the square law does not hold. K = 5.5 by finger count gives 20.08 uA.
+- **Reference gm·R_B moved with the supply.** The K device's drain sat on VBP, so its V_DS followed VDD, and
+  with gm·r_o of only 26 at L=0.5 the core's gm·R_B rose 8% from 1.08 to 1.32 V at tt (bias_op). This was the
+  larger half of the 2.06 dB spread of code 11 over the crossings. An NMOS cascode on the K device, with its
+  gate two V_GS up, now leaves 3% (1.14 to 1.18), and K went from 5.5 to 7 to keep 20 uA at tt.
+- **Cascode gate held the dead state.** Fed only from a VBP copy, the cascode gate sat at 0 V in the dead
+  state and blocked the core: the forced dead state took 16.7 us to recover at slow_cold (bias_op). A 1 MOhm
+  pull-up keeps the gate high while the reference is dead, and recovery is back to 3.6 us. A PMOS cascode on
+  the mirror side was tried as well; it gained 0.04 dB of tracking, started just as badly, and was dropped.
 
 ## Gm
 
@@ -28,6 +36,23 @@ unless a block bench is named.
   19-unit fingers at constant density, which keeps the mirror ratios as counts.
 - **Operating point lost in code 0x.** The switched tail node floated in code 0x (tail fingers and switched
   PMOS both off). It is now pulled to VDD by a small PMOS when G1 is low.
+- **Gm PMOS at the edge of saturation at 105 C and 1.08 V.** The tail replica gave the tail 107 mV over
+  V_DSsat at ss/105 C/1.08 V and the PMOS 29 mV (17 mV at ff), so r_o and gm fell and code 11 read 22.49 dB
+  there. The triode tail replica (xmtr) grew from 1u to 1.5u, which lifts VPG, and both now keep at least
+  50 mV at every corner and crossing (gm_ac: 51 mV tail at slow_cold, 53 mV PMOS at ff/105 C/1.08 V).
+- **Gain dead for tens of microseconds after power-up and after G1 rose.** The gates were biased through
+  RCs of 16 us and 6 us from the rails: parked 5 MHz gain 25 dB low 15 us after power-up at slow_cold, and
+  VCG 12.0 dB 2 us after G1 rose. In the linear range the NMOS self-bias loop settles in RC/(1 + gm·r_o),
+  about 1 us, and only a gate far from its point is slow. Switches now close each NMOS gate on its output and
+  each PMOS gate on VPG while the reference comes up and for about 1 us after G1 rises, and the PMOS bias
+  RCs are 0.5 us. Start-up gain settles in 1.2 us (slow_cold) and a code change in 1.3 us.
+- **Switched PMOS bias resistors pulled VPG up.** With the lower 80 kOhm resistors, the switched PMOS gates
+  clamped to VDD in code 0x fed 12 uA a side into VPG, which rose from 0.27 to 0.54 V and took the fixed tail
+  out of saturation (gm_ac, tail margin -75 mV in code 00). The resistors now reach VPG through a switch
+  that G1 opens.
+- **Precharge at a code change silenced the fixed half too.** The first cut precharged both halves at each
+  rising G1, so the gain fell to nothing for the whole 0.8 us pulse. Only the switched half is precharged
+  at a code change now; the fixed half is precharged at power-up alone.
 
 ## TIA
 
