@@ -7,6 +7,10 @@ import numpy as np
 from .wrdata import MeasureError
 
 
+class NotSettled(MeasureError):
+    """The gain still moves at the end of the interval: its settling time is at least the interval."""
+
+
 def tone_track(time, value, freq, window, step):
     """Amplitude of one tone in windows of the given length, centred every step seconds.
 
@@ -80,7 +84,7 @@ def settle_after(centres, gain_db, start, stop, band_db, final_window):
     tail = t >= stop - final_window
     final = float(np.mean(g[tail]))
     if np.max(np.abs(g[tail] - final)) > band_db / 2:
-        raise MeasureError(f"the gain has not settled by {stop:g} s")
+        raise NotSettled(f"the gain has not settled by {stop:g} s")
     outside = np.nonzero(np.abs(g - final) > band_db)[0]
     if len(outside) == 0:
         return 0.0, final

@@ -98,7 +98,7 @@ class Settling(unittest.TestCase):
     def test_unsettled_record_fails(self):
         t, source, output = stepped_record([(1e-6, 10.0, 20.0, 3e-6)], 5e-6)
         centres, gain = envelope.gain_track_db(t, source, output, F, WINDOW, STEP)
-        with self.assertRaises(MeasureError):
+        with self.assertRaises(envelope.NotSettled):
             envelope.settle_after(centres, gain, 1e-6, 4.9e-6, 0.5, 1e-6)
 
     def test_worst_in_both_orders(self):

@@ -45,11 +45,18 @@ def main(folder):
     settles = []
     holds = []
     for start, stop in zip(marks, stops):
-        settle, final = envelope.settle_after(centres, gain, start, stop, BAND_DB, FINAL)
-        fine, _ = envelope.settle_after(centres, gain, start, stop, HOLD_BAND_DB, FINAL)
+        # a gain still moving at the end of its segment has settled in no less than the segment
+        try:
+            settle, final = envelope.settle_after(centres, gain, start, stop, BAND_DB, FINAL)
+            print(f"code_gain_db = {final:.4f}")
+        except envelope.NotSettled:
+            settle = stop - start
+        try:
+            fine, _ = envelope.settle_after(centres, gain, start, stop, HOLD_BAND_DB, FINAL)
+        except envelope.NotSettled:
+            fine = stop - start
         settles.append(settle)
         holds.append(fine + READ_WINDOW)
-        print(f"code_gain_db = {final:.4f}")
     for settle in settles:
         print(f"code_settle_us = {settle * 1e6:.4f}")
     for hold in holds:

@@ -98,7 +98,13 @@ def main(folder):
     print(f"settle_slow_us = {slow_case[1] * 1e6:.4f}")
     print(f"settle_slow_us = {slow_case[2] * 1e6:.4f}")
 
-    settle_time, final = gm_settle(read(folder / "st_tone.dat", TONE_COLUMNS))
+    tone = read(folder / "st_tone.dat", TONE_COLUMNS)
+    try:
+        settle_time, final = gm_settle(tone)
+    except envelope.NotSettled:
+        # still moving at the end of the record: the settling time is at least the record from 90%
+        print(f"gm_settle_us = {(tone['time'][-1] - supply_at(tone, 0.9)) * 1e6:.4f}")
+        return
     print(f"gm_settle_us = {settle_time * 1e6:.4f}")
     print(f"parked_gain_db = {final:.4f}")
 
