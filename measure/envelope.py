@@ -11,6 +11,10 @@ class NotSettled(MeasureError):
     """The gain still moves at the end of the interval: its settling time is at least the interval."""
 
 
+class NotWorking(MeasureError):
+    """The gain settled, but not on a value that the branch gives when it works."""
+
+
 def tone_track(time, value, freq, window, step):
     """Amplitude of one tone in windows of the given length, centred every step seconds.
 
@@ -89,6 +93,15 @@ def settle_after(centres, gain_db, start, stop, band_db, final_window):
     if len(outside) == 0:
         return 0.0, final
     return float(t[outside[-1] + 1] - start), final
+
+
+def working(final_db, nominal_db, tolerance_db):
+    """Raise unless a settled gain lies within tolerance_db of the gain plan's value.
+
+    A dead branch settles too, on whatever leaks through it, so a settling time alone proves nothing.
+    """
+    if not math.isfinite(final_db) or abs(final_db - nominal_db) > tolerance_db:
+        raise NotWorking(f"settled gain {final_db:.2f} dB is not within {tolerance_db:g} dB of {nominal_db:.2f} dB")
 
 
 def worst(values):

@@ -101,6 +101,16 @@ class Settling(unittest.TestCase):
         with self.assertRaises(envelope.NotSettled):
             envelope.settle_after(centres, gain, 1e-6, 4.9e-6, 0.5, 1e-6)
 
+    def test_dead_branch_is_not_a_working_gain(self):
+        envelope.working(27.6, 28.16, 3.0)
+        envelope.working(29.0, 28.16, 3.0)
+        with self.assertRaises(envelope.NotWorking):
+            envelope.working(-8.6, 28.16, 3.0)
+        with self.assertRaises(envelope.NotWorking):
+            envelope.working(34.2, 28.16, 3.0)
+        with self.assertRaises(envelope.NotWorking):
+            envelope.working(float("nan"), 28.16, 3.0)
+
     def test_worst_in_both_orders(self):
         self.assertEqual(envelope.worst([0.4e-6, 1.3e-6]), 1.3e-6)
         self.assertEqual(envelope.worst([1.3e-6, 0.4e-6]), 1.3e-6)

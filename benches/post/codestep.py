@@ -1,5 +1,6 @@
 """Code-change settling from the record of the codestep bench in SIGNOFF_DIR."""
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -18,6 +19,14 @@ HOLD_BAND_DB = 0.05      # what a test-mode step needs before its 400 ns reading
 READ_WINDOW = 400e-9
 FINAL = 1e-6
 EDGES = 5                # G1 up, G0 down, G1 down, G0 up, then G1 up with G0 down
+CODES = ["11", "10", "00", "01", "10"]
+GM = {"0": 3.2e-3, "1": 12.8e-3}
+R_TIA = {"0": 1e3, "1": 2e3}
+TOLERANCE_DB = 3.0       # a working branch lies within this of the gain plan in every code
+
+
+def plan_db(code):
+    return 20 * math.log10(GM[code[0]] * R_TIA[code[1]])
 
 
 def code_edges(data, vdd):
@@ -44,10 +53,11 @@ def main(folder):
     stops = [mark - WINDOW / 2 for mark in marks[1:]] + [t[-1] - WINDOW / 2]
     settles = []
     holds = []
-    for start, stop in zip(marks, stops):
+    for start, stop, code in zip(marks, stops, CODES):
         # a gain still moving at the end of its segment has settled in no less than the segment
         try:
             settle, final = envelope.settle_after(centres, gain, start, stop, BAND_DB, FINAL)
+            envelope.working(final, plan_db(code), TOLERANCE_DB)
             print(f"code_gain_db = {final:.4f}")
         except envelope.NotSettled:
             settle = stop - start

@@ -1,5 +1,6 @@
 """Start-up figures from the records of the startup bench in SIGNOFF_DIR."""
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -19,6 +20,8 @@ F_TONE = 5e6
 GAIN_BAND_DB = 0.5          # parked 5 MHz gain within 0.5 dB of its final value
 GAIN_WINDOW = 200e-9        # one period of the tone, centred
 GAIN_FINAL = 2e-6
+GAIN_PLAN_DB = 20 * math.log10(12.8e-3 * 2e3)   # parked Gm R_TIA in code 11, 28.2 dB
+GAIN_TOLERANCE_DB = 3.0
 
 
 def iref(data, r_b):
@@ -101,8 +104,10 @@ def main(folder):
     tone = read(folder / "st_tone.dat", TONE_COLUMNS)
     try:
         settle_time, final = gm_settle(tone)
-    except envelope.NotSettled:
-        # still moving at the end of the record: the settling time is at least the record from 90%
+        envelope.working(final, GAIN_PLAN_DB, GAIN_TOLERANCE_DB)
+    except (envelope.NotSettled, envelope.NotWorking):
+        # still moving, or settled on a dead branch's leakage, at the end of the record: the gain has
+        # taken at least the record from 90% to come up
         print(f"gm_settle_us = {(tone['time'][-1] - supply_at(tone, 0.9)) * 1e6:.4f}")
         return
     print(f"gm_settle_us = {settle_time * 1e6:.4f}")
