@@ -47,7 +47,7 @@ xmpsn on gpsn ts VDD sg13_lv_pmos w=120u l=0.25u ng=60
 
 * INPUT COUPLING
 * bottom plates on the RF pins; 3 pF an NMOS and 2 pF a PMOS fixed gate (over 100x its C_gd of
-* 7 and 14 fF), three such caps a switched gate
+* 8 and 16 fF), three such caps a switched gate
 xcnfp gnfp RFP cap_cmim w=44.7u l=44.7u
 xcpfp gpfp RFP cap_cmim w=36.5u l=36.5u
 xcnfn gnfn RFN cap_cmim w=44.7u l=44.7u
@@ -138,10 +138,10 @@ xspsp VPG pres gpsp VSS sg13_lv_nmos w=4u l=0.5u ng=2
 xspsn VPG pres gpsn VSS sg13_lv_nmos w=4u l=0.5u ng=2
 
 * OUTPUT COUPLING
-* Cc = 70 pF a side, bottom plate (MINUS) on the inverter output. With r_o = 2.0 kOhm in code 11
-* the corner is 1.16 MHz (0.22 dB at 5 MHz; 1.9 MHz and 0.58 dB at fast_hot, r_o = 1.3 kOhm).
-* C_RF = plate 326 fF + drains (overlap 84 fF, junction about 28 fF) = 0.44 pF a side:
-* 1/(4 f_LO C_RF) = 0.81 kOhm, which with r_o leaves 0.58 kOhm against the 40 Ohm switch path.
+* Cc = 70 pF a side, bottom plate (MINUS) on the inverter output. With r_o = 1.8 kOhm in code 11
+* the corner is 1.27 MHz (0.26 dB at 5 MHz; 1.9 MHz and 0.58 dB at fast_hot, r_o = 1.3 kOhm).
+* C_RF = plate 326 fF + drains and precharge switches, 0.46 pF a side:
+* 1/(4 f_LO C_RF) = 0.78 kOhm, which with r_o leaves 0.54 kOhm against the 40 Ohm switch path.
 xccp1 OUTP op cap_cmim w=57.7u l=57.7u
 xccp2 OUTP op cap_cmim w=57.7u l=57.7u
 xccp3 OUTP op cap_cmim w=57.7u l=57.7u
