@@ -1,6 +1,6 @@
 .param flo=700e6 frf={flo+5e6} fbb=5e6 tedge={0.042/flo} tctl=100p
 .param arf=5m abb=0 vac=0 lodelay=0 code1=1 code0=1 tm=0
-.param hold=2u holdg1=36u
+.param hold=1u holdg1=3u
 .param e1={hold} e2={2*hold} e3={3*hold} e4={4*hold}
 .param e5={4*hold+holdg1} e6={5*hold+holdg1} e7={6*hold+holdg1} tend={7*hold+holdg1}
 

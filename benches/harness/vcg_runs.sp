@@ -60,7 +60,8 @@ alterparam iac=0
 alterparam abb=5m
 reset
 save v(rfp) v(rfn) v(ifp) v(ifn) v(g1) v(g0) v(psel) v(park)
-* 50 us is tend = 7*hold + holdg1
-tran 4n 50u 0 4n
+* 10 us is tend = 7*hold + holdg1: each step held past its settling (codestep bench) plus the
+* 0.4 us reading window
+tran 4n 10u 0 4n
 wrdata tm.dat v(rfp) v(rfn) v(ifp) v(ifn) v(g1) v(g0) v(psel) v(park)
 .endc
