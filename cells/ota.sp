@@ -11,14 +11,14 @@ XMT TAIL VBP VDD VDD sg13_lv_pmos w=160u l=0.5u ng=80
 
 * INPUT PAIR
 * bulk at source for tail headroom at 0.27 V input CM; pmos_tt L=0.25 gm/ID=16: 1.42 uA/um, 200 uA
-XM1P D1P INP TAIL TAIL sg13_lv_pmos w=144u l=0.25u ng=18
-XM1N D1N INN TAIL TAIL sg13_lv_pmos w=144u l=0.25u ng=18
+XM1P D1P INP TAIL TAIL sg13_lv_pmos w=252u l=0.5u ng=28
+XM1N D1N INN TAIL TAIL sg13_lv_pmos w=252u l=0.5u ng=28
 
 * FIRST-STAGE LOADS
 * gates at the midpoint of R1P/R1N: diodes for CM, current sinks for DM
 * nmos_tt L=0.25 gm/ID=12: 9.77 uA/um, 200 uA
-XM3P D1P XM VSS VSS sg13_lv_nmos w=20u l=0.25u ng=10
-XM3N D1N XM VSS VSS sg13_lv_nmos w=20u l=0.25u ng=10
+XM3P D1P XM VSS VSS sg13_lv_nmos w=20u l=0.5u ng=10
+XM3N D1N XM VSS VSS sg13_lv_nmos w=20u l=0.5u ng=10
 XR1P D1P XM VSS rhigh w=1u l=28u b=0
 XR1N D1N XM VSS rhigh w=1u l=28u b=0
 
@@ -37,6 +37,6 @@ XM7N OUTN VBP VDD VDD sg13_lv_pmos w=416u l=0.5u ng=208
 * 1.0 pF; 0.8 kOhm puts the zero near 230 MHz, on the second-stage pole
 XCCP D1P ZP cap_cmim w=26u l=26u
 XCCN D1N ZN cap_cmim w=26u l=26u
-XRZP ZP OUTP VSS rppd w=2u l=6u b=0
-XRZN ZN OUTN VSS rppd w=2u l=6u b=0
+XRZP ZP OUTP VSS rppd w=2u l=9u b=0
+XRZN ZN OUTN VSS rppd w=2u l=9u b=0
 .ends ota

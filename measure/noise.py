@@ -6,10 +6,17 @@ the pins to that node. The TIA side (quad switches, OTA, CMFB, feedback) adds it
 itself, so it is taken from a .noise at the IF output and referred through the RF path's gain, which
 is 2/pi times the parked passband gain. The Gm's white noise is folded from every odd LO harmonic
 by the square-wave mixer: with the signal converted at 2/pi, that is a factor pi/2 on the Gm side.
+
+While the LO runs, the TIA inputs see the quad's switching admittance (r_o, C_RF swapped at every
+edge, the overlap) in place of the parked path through Cc, and the OTA's noise gain follows it. The
+IF-side .noise is therefore run with a noiseless equivalent across the TIA inputs: the switching
+admittance measured on the quad at the LO rate, less the parked admittance that the circuit still has.
 """
 
 import math
 import re
+
+import numpy as np
 
 from .wrdata import MeasureError
 
@@ -81,3 +88,66 @@ def estimate(values_if, values_rf, h_if, h_rf):
     gm_side = math.pi / 2 * at_rf["gm"] / h_rf
     tia_side = math.hypot(at_if["tia"], at_if["other"]) / (2 / math.pi * h_if)
     return math.hypot(gm_side, tia_side), gm_side, tia_side
+
+
+def phasor(time, value, freq, start, stop):
+    """Complex amplitude of the freq component over [start, stop], by trapezoid Fourier integral.
+
+    The window must hold whole periods; value(t) = |p| cos(w t + arg p) + others.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.ndim != 1:
+        raise MeasureError("time and value differ in shape")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time is not increasing")
+    if freq <= 0 or stop <= start:
+        raise MeasureError("empty window or non-positive frequency")
+    periods = (stop - start) * freq
+    if periods < 0.999 or abs(periods - round(periods)) > 1e-3:
+        raise MeasureError(f"window holds {periods:.4g} periods, not a whole number")
+    if time[0] > start + 1e-15 or time[-1] < stop - 1e-15:
+        raise MeasureError("the record does not cover the window")
+    keep = (time >= start) & (time <= stop)
+    t, v = time[keep], value[keep]
+    if len(t) < 16:
+        raise MeasureError("too few samples in the window")
+    if np.max(np.diff(t)) * freq > 0.02:
+        raise MeasureError("samples too sparse for the frequency")
+    w = 2 * np.pi * freq
+    return 2 / (stop - start) * complex(np.trapezoid(v * np.exp(-1j * w * t), t))
+
+
+def admittance(time, voltage, current, freq, start, stop):
+    """Admittance current/voltage at freq, from a drive and the current it causes."""
+    v = phasor(time, voltage, freq, start, stop)
+    if abs(v) == 0:
+        raise MeasureError("no drive at the frequency")
+    return phasor(time, current, freq, start, stop) / v
+
+
+def equivalent(y_switching, y_parked):
+    """Admittance to add to the parked circuit so that it shows the switching one; its conductance must be positive."""
+    y = complex(y_switching) - complex(y_parked)
+    if not y.real > 0:
+        raise MeasureError(f"switching conductance {complex(y_switching).real:.4g} S is not above the parked "
+                           f"{complex(y_parked).real:.4g} S")
+    return y
+
+
+def noise_gain(v_out, v_in, v_far):
+    """Closed-loop gain from a voltage in series with the OTA input to its output.
+
+    From one run with a voltage probe in series between the OTA output (v_out) and the feedback
+    side (v_far), v_in being the OTA's differential input: A = v_out/v_in, beta = -v_in/v_far,
+    and the gain is |A/(1 + A beta)|.
+    """
+    v_out, v_in, v_far = complex(v_out), complex(v_in), complex(v_far)
+    if abs(v_in) == 0 or abs(v_far) == 0:
+        raise MeasureError("the probe run left the OTA input or the feedback side at zero")
+    a = v_out / v_in
+    beta = -v_in / v_far
+    loop = 1 + a * beta
+    if abs(loop) < 1e-12:
+        raise MeasureError("the probe run is degenerate")
+    return abs(a / loop)
