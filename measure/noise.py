@@ -121,7 +121,7 @@ def phasor(time, value, freq, start, stop):
 def admittance(time, voltage, current, freq, start, stop):
     """Admittance current/voltage at freq, from a drive and the current it causes."""
     v = phasor(time, voltage, freq, start, stop)
-    if abs(v) == 0:
+    if abs(v) < 1e-9:
         raise MeasureError("no drive at the frequency")
     return phasor(time, current, freq, start, stop) / v
 

@@ -30,11 +30,12 @@ def main(folder):
         if name not in used:
             raise MeasureError(f"equivalent.txt has no {name}: the deck applied no equivalent")
 
-    # the deck's own figures against the record of its switching run
+    # the deck's own figures against the record of its switching run; ngspice's meas integ and a
+    # trapezoid over the written points differ by up to 2% on the current spikes at the LO edges
     record = read(folder / "quad_switching.dat", ["time", "vd", "id"])
     y_sw = noise.admittance(record["time"], record["vd"], record["id"], DRIVE_HZ, *WINDOW)
     y_deck = complex(used["g_sw"], used["b_sw"])
-    if abs(y_sw - y_deck) > 0.01 * abs(y_sw):
+    if abs(y_sw - y_deck) > 0.03 * abs(y_sw):
         raise MeasureError(f"switching admittance {y_sw:.4g} S from the record, {y_deck:.4g} S in the deck")
     y_eq = noise.equivalent(y_deck, complex(used["g_park"], used["b_park"]))
     if abs(y_eq - complex(used["g_eq"], used["b_eq"])) > 1e-3 * abs(y_eq):

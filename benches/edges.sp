@@ -1,0 +1,73 @@
+* Dolvik quad gate edges: switch-gate overlap at LO crossings and at PARK and PSEL edges, code 11
+
+.include cells/tia.sp
+.include cells/dolvik.sp
+
+.param flo=700e6 tedge=60p tctl=100p tlo={1/flo}
+.param tpk1={2.25*tlo} tps1={3.25*tlo} tps2={4.25*tlo} tpk2={5.25*tlo}
+.param tps3={6.25*tlo} tpk3={7.75*tlo} tpk4={8.75*tlo}
+
+* SUPPLIES
+vddi vddi 0 {vdd}
+vloi vloi 0 {vddlo}
+vddq vddq 0 {vdd}
+vloq vloq 0 {vddlo}
+
+* RF SOURCE
+* 100 Ohm differential, no signal
+rsp rfp 0 50
+rsn rfn 0 50
+
+* LO
+* square wave with 60 ps edges from 50 Ohm; LOP rises at half periods, falls at whole ones
+vlop lops 0 pulse(0 {vddlo} {0.5*tlo} {tedge} {tedge} {0.5*tlo-tedge} {tlo})
+vlon lons 0 pulse({vddlo} 0 {0.5*tlo} {tedge} {tedge} {0.5*tlo-tedge} {tlo})
+rlop lops lop 50
+rlon lons lon 50
+
+* CONTROL PINS
+* PARK edges a quarter period from the LO's, each into the LO state that moves the switches:
+* parks straight from crossed, runs from straight, PSEL toggled parked and running,
+* parks crossed from straight, runs from crossed
+vpark parks 0 pwl(0 0 {tpk1} 0 {tpk1+tctl} {vdd} {tpk2} {vdd} {tpk2+tctl} 0 {tpk3} 0 {tpk3+tctl} {vdd}
++ {tpk4} {vdd} {tpk4+tctl} 0)
+vpsel psels 0 pwl(0 0 {tps1} 0 {tps1+tctl} {vdd} {tps2} {vdd} {tps2+tctl} 0 {tps3} 0 {tps3+tctl} {vdd})
+rpark parks park 200
+rpsel psels psel 200
+rg1 vddi g1 200
+rg0 vddi g0 200
+
+* BRANCHES
+xi rfp rfn lop lon ifp ifn g1 g0 park psel vddi vloi 0 dolvik
+xq rfp rfn 0 0 ifqp ifqn g1 g0 vddq 0 vddq vloq 0 dolvik
+
+* IF LOADS
+xlip ifp 0 cap_cmim w=36.5u l=36.5u
+xlin ifn 0 cap_cmim w=36.5u l=36.5u
+xlqp ifqp 0 cap_cmim w=36.5u l=36.5u
+xlqn ifqn 0 cap_cmim w=36.5u l=36.5u
+
+.options method=gear reltol=1e-4
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+
+* SWITCH THRESHOLD
+* the conducting switch's source level plus its threshold with that source-bulk voltage
+save all @n.xi.xcore.xquad.xsx1.nsg13_lv_nmos[vth]
+op
+let vt_gate = v(xi.xcore.tin)+@n.xi.xcore.xquad.xsx1.nsg13_lv_nmos[vth]
+let gb_op = v(xi.xcore.xquad.gb)
+echo "vt_gate_v = $&vt_gate" > threshold.txt
+echo "gb_op_v = $&gb_op" >> threshold.txt
+destroy all
+
+save v(xi.xcore.xquad.ga) v(xi.xcore.xquad.gb) v(lop) v(lon) v(park) v(psel)
+tran 1p 15.2n 0 2p
+wrdata gates.dat v(xi.xcore.xquad.ga) v(xi.xcore.xquad.gb) v(lop) v(lon) v(park) v(psel)
+.endc
+
+.end

@@ -29,6 +29,46 @@ unless a block bench is named.
 - **Operating point lost in code 0x.** The switched tail node floated in code 0x (tail fingers and switched
   PMOS both off). It is now pulled to VDD by a small PMOS when G1 is low.
 
+## Noise estimate
+
+- **Noise estimate low by a third.** The parked .noise referred the OTA's noise with the parked source impedance
+  at the TIA inputs (Cc in series with the Gm's r_o, 4.0 kOhm a side at tt), which gives a noise gain of 1.7.
+  With the LO running the inputs see r_o, the C_RF swap at every edge and the switch overlap instead (0.40 kOhm
+  a side, measured on the switching quad at 700 MHz), and the noise gain is 5.7. The noise bench now measures
+  that admittance at each corner and runs the IF-side .noise with a noiseless equivalent of it across the TIA
+  inputs. The estimate went from 2.78 to 4.20 nV/rtHz at tt, under the specification's 5 but with less than 20%
+  margin.
+- **OTA flicker noise.** At 1 MHz most of the OTA's noise was flicker from the L=0.25 input pair and first-stage
+  loads. Both moved to L=0.5 and the first stage to 1.5x the current, with Cc 1.5 pF so that the GBW holds. The
+  estimate is 3.31 nV/rtHz at tt (noise bench).
+- **Phase margin at slow_cold with the longer loads.** With L=0.5 loads the second-stage mirror no longer shares
+  their length, so at slow_cold it runs about a quarter below its current and the second pole drops: the DM
+  margin fell from 72.8 to 60.4 deg (loop bench). The nulling resistor went from 0.8 to 1.2 kOhm, which brings
+  it back to 75 deg with the final sizes.
+- **Switching admittance in the deck and in the post differ.** ngspice's meas integ and a trapezoid over the
+  written points differ by 1.7% at slow_cold on the current spikes at the LO edges. The post checks the deck's
+  figure against the record within 3%.
+
+## Quad
+
+- **Both pairs off at PARK and PSEL edges.** PARK and PSEL reached one gating NAND directly and the other through
+  an inverter, so at the falling edges the pair going off broke one inverter delay before the other made: 42 to
+  51 ps with both gates under the switch threshold at tt, 110 ps at slow_cold (edges bench). Each now enters
+  through a pair of outputs that both stay high for six inverter delays at either edge.
+- **No LO overlap at the switch threshold at slow_cold.** The LO overlap was one inverter delay at mid-rail, but
+  the switch threshold (TIA input level plus V_T) sits at 78% of VDDLO at slow_cold: 12.8 ps with both gates
+  below it at every LO crossing. The gate drivers are twice as strong, for sharper edges, and the LO
+  complements come through a slower inverter (L=0.17). Overlap above the threshold is 8.5 / 21.3 / 30.4 ps at
+  slow_cold / tt / fast_hot.
+- **Control pair shorted to its own pin.** The first control pair named its outputs park and psel, which ngspice
+  reads as the PARK and PSEL ports, so each pair drove its own input. The outputs are pk, pkb, ps, psb.
+- **Operating point lost at slow_cold with cross-coupled control pairs.** A cross-coupled NAND pair with delayed
+  feedback failed the .op at slow_cold (gmin and source stepping, then the transient op). The pairs are now
+  feed-forward: the input ORed and NANDed with its own delayed copy.
+- **More overlap, more noise.** Three inverters in the LO complements gave 57 ps of overlap at tt, which shorts the
+  TIA inputs for longer and raises the OTA's noise gain. One inverter at L=0.17 was kept. The overlap still
+  raises the noise gain from 5.7 to 6.0 at tt and 5.9 to 6.6 at fast_hot.
+
 ## TIA
 
 - **Output common mode 56 mV above VCM at tt.** The second-stage mirror runs at V_DS 0.3 V against 0.46 V on
