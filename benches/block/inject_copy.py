@@ -1,0 +1,39 @@
+"""Write the injection bench's copy of the branch: the TIA with a source in series with each OTA input.
+
+The copy is made from cells/tia.sp and cells/dolvik.sp each time, so that it follows them; it goes
+to the folder named on the command line and is never part of the IP.
+"""
+
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+
+
+def replace_once(text, old, new, where):
+    if text.count(old) != 1:
+        sys.exit(f"inject_copy: {where} holds '{old.strip()}' {text.count(old)} times, not once")
+    return text.replace(old, new)
+
+
+def main(folder):
+    tia = (ROOT / "cells/tia.sp").read_text()
+    dolvik = (ROOT / "cells/dolvik.sp").read_text()
+    tia = "\n".join(line for line in tia.splitlines() if not line.lower().startswith(".include")) + "\n"
+    tia = replace_once(tia, ".subckt tia ", ".subckt tia_inject ", "cells/tia.sp")
+    tia = replace_once(tia, ".ends tia", ".ends tia_inject", "cells/tia.sp")
+    tia = replace_once(tia, "XA VDD VSS INP INN ", "XA VDD VSS INPX INNX ", "cells/tia.sp")
+    tia = replace_once(tia, "\n* INPUT CAPS", "\n* INJECTION, DIFFERENTIAL, IN SERIES WITH THE OTA INPUTS\n"
+                       "VJP INPX INP sin(0 {ainj/2} {finj})\nVJN INNX INN sin(0 {-ainj/2} {finj})\n\n* INPUT CAPS",
+                       "cells/tia.sp")
+    dolvik = dolvik.replace("dolvik_core", "dolvik_core_inject")
+    dolvik = replace_once(dolvik, ".subckt dolvik ", ".subckt dolvik_inject ", "cells/dolvik.sp")
+    dolvik = replace_once(dolvik, ".ends dolvik\n", ".ends dolvik_inject\n", "cells/dolvik.sp")
+    dolvik = replace_once(dolvik, " vcm tia\n", " vcm tia_inject\n", "cells/dolvik.sp")
+    out = Path(folder)
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "branch_inject.sp").write_text(tia + "\n" + dolvik)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1])

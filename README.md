@@ -19,29 +19,34 @@ RFN ──┤     ▲ G1 VBP VPG   ▲ LOP LON PARK PSEL      ▲ G0         ▲
 ## Results
 
 First cut, schematic with estimated wire loads, every analog block as transistors. All figures come from the
-schematic netlist (no layout exists yet) and were printed by `signoff sim signoff/dolvik.toml BENCH --corner C`;
-the CI run (`make test`) prints the same figures at every corner. Noise is an estimate from parked-state
-.noise, not a periodic noise analysis.
+schematic netlist (no layout exists yet) and were printed by `signoff sim signoff/dolvik.toml BENCH --corner C`
+at the three sign-off corners; the CI run (`make test`) prints the same figures. Noise is an estimate from
+parked-state .noise, not a periodic noise analysis: the TIA side is taken with a noiseless equivalent of the
+switching quad's admittance across the TIA inputs, and `make noise-inject` checks the OTA noise gain that this
+gives against a transient with the LO running (docs/noise-injection.md).
 
 | row | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| VCG code 11 (dB) | 22.5 to 25.5 | 23.82 | 22.87 | 24.02 |
-| VCG code 11, 10 mismatch samples at tt (dB) | 22.5 to 25.5 | 23.40 to 24.30 | | |
-| code steps (dB) | 5.4 to 6.6 | 5.79 to 6.07 | 5.78 to 6.06 | 5.72 to 5.98 |
-| code steps, 10 mismatch samples at tt (dB) | 5.4 to 6.6 | 5.77 to 6.13 | | |
-| IF -3 dB bandwidth, parked (MHz) | at least 14 | 26.8 to 27.9 | 22.6 to 24.0 | 32.6 to 33.8 |
-| DM phase margin (deg) | at least 55 | 77.4 to 85.0 | 72.8 to 80.5 | 79.7 to 88.6 |
-| CM phase margin (deg) | at least 45 | 89.0 to 89.8 | 98.7 to 99.1 | 88.2 to 90.1 |
-| input noise at 1 MHz, code 11, estimate (nV/rtHz) | at most 5 | 2.78 | 2.67 | 2.97 |
-| test-mode prediction error (dB) | -0.8 to 0.8 | 0.13 to 0.44 | 0.34 to 0.58 | -0.27 to 0.42 |
-| power, code 11, VDD only (mW) | at most 6.5 | 5.21 | | |
+| VCG code 11 (dB) | 22.5 to 25.5 | 23.96 | 22.86 | 24.13 |
+| VCG code 11, 10 mismatch samples at tt (dB) | 22.5 to 25.5 | 23.40 to 24.30 (before the OTA and quad changes) | | |
+| code steps (dB) | 5.4 to 6.6 | 5.81 to 6.06 | 5.78 to 6.04 | 5.72 to 6.02 |
+| code steps, 10 mismatch samples at tt (dB) | 5.4 to 6.6 | 5.77 to 6.13 (before the OTA and quad changes) | | |
+| IF -3 dB bandwidth, parked (MHz) | at least 14 | 26.2 to 26.9 | 22.5 to 23.4 | 31.7 to 32.8 |
+| DM phase margin (deg) | at least 55 | 77.3 to 97.3 | 75.4 to 86.8 | 74.0 to 102.1 |
+| CM phase margin (deg) | at least 45 | 94.4 to 97.5 | 105.4 to 110.6 | 90.6 to 93.7 |
+| input noise at 1 MHz, code 11, estimate (nV/rtHz) | at most 5 | 3.31 | 3.18 | 3.70 |
+| test-mode prediction error (dB) | -0.8 to 0.8 | 0.08 to 0.36 | 0.35 to 0.58 | -0.28 to 0.42 |
+| power, code 11, VDD only (mW) | at most 6.5 | 5.45 | | |
+| switch-gate overlap above the switch threshold at LO crossings (ps) | at least 1 | 21.3 | 8.5 | 30.4 |
+| both switch gates below the threshold after a PARK or PSEL edge (ps) | 0 | 0 | 0 | 0 |
 | reference current after start-up (uA) | at least 1 | 20.08 | 12.49 | 32.03 |
 | start-up settling (us) | at most 10 | 2.66 | 7.02 | 0.90 |
-| gain droop 700 MHz to 2.6 GHz LO, stretch (dB) | at most 3 | 1.35 | 2.33 | 1.29 |
+| gain droop 700 MHz to 2.6 GHz LO, stretch (dB) | at most 3 | 1.35 | 2.33 | 1.29 (before the OTA and quad changes) |
 
-Each range holds one value per code (or per start-up case). Source: schematic, `signoff run signoff/dolvik.toml`
-(all benches, three corners, 10 fixed-seed mismatch samples), which took 12 minutes of wall time on 8 cores
-(88 CPU minutes). One 700 MHz transient (300 ns, code 11, I and Q branches) takes about 1.5 minutes of one core
+Each range holds one value per code (or per start-up case). The mismatch and droop rows come from the last
+whole `signoff run signoff/dolvik.toml` (all benches, three corners, 10 fixed-seed mismatch samples, 12 minutes
+of wall time on 8 cores, 88 CPU minutes), made before the OTA's first stage and the quad's control gating were
+changed; they have not been run since. One 700 MHz transient (300 ns, code 11, I and Q branches) takes about 1.5 minutes of one core
 at tt; the test-mode transient (50 us, LO static) about 45 s.
 
 Rows not met yet, and parts of the specification not built yet, are listed in `signoff/pending`, which CI
@@ -52,9 +57,10 @@ go with them.
 
 | command | does |
 |---|---|
-| `make run` | simulates the branch at the typical corner (benches vcg, ifbw, loop, noise, startup) and prints each figure |
+| `make run` | simulates the branch at the typical corner (benches vcg, ifbw, loop, noise, edges, startup) and prints each figure |
 | `make test` | the CI command: unit tests of the measurement code, then `signoff run signoff/dolvik.toml` and the pending list |
 | `make gmid` | rebuilds the gm/ID tables in design/gmid/tables from ngspice sweeps |
+| `make noise-inject CORNER=tt` | checks the noise bench's OTA noise gain against a 1 MHz tone injected at the OTA inputs with the LO running (about 11 minutes), recorded in docs/noise-injection.md |
 
 The project needs ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with NumPy, and `signoff`, the
 project's sign-off tool. signoff runs each bench at the corners of the specification, holds every figure to
@@ -66,9 +72,10 @@ that failed is on the pending list.
 | folder | holds |
 |---|---|
 | cells/ | one SPICE subcircuit a block: bias, gm, quad, ota, cmfb, tia, and the branch dolvik |
-| benches/ | ngspice decks of the sign-off (vcg, mismatch, ifbw, loop, noise, startup, droop) and their post scripts; benches/block/ holds the block benches |
-| measure/ | the measurement code the post scripts use (tone fit, band edge, loop gain, settling, noise grouping) |
+| benches/ | ngspice decks of the sign-off (vcg, mismatch, ifbw, loop, noise, edges, startup, droop) and their post scripts; benches/block/ holds the block benches and the noise injection |
+| measure/ | the measurement code the post scripts use (tone fit, band edge, loop gain, settling, noise grouping and noise gain, switch-gate overlap) |
 | design/gmid/ | the gm/ID sweep script and the tables it generated |
+| design/crossings/, design/injection/ | configurations of the design runs outside CI: the crossings of the supply and temperature ranges, and the noise injection |
 | signoff/ | the locked limits, the configuration and the pending list |
 | tests/ | unit tests (cases/ holds their inputs) and the planted faults (faults/) |
 | docs/ | datasheet, design review table, design failures |
