@@ -47,7 +47,8 @@ vtn snsn ifn dc 0 ac 0 180
 * SWITCHING EQUIVALENT
 * Open until the switching quad has been measured. It then holds, across the TIA inputs, the
 * admittance that the quad adds while the LO runs over what the parked path gives at 1 MHz.
-* Noiseless: the quad's and Gm's own noise is counted elsewhere.
+* Noiseless: the quad's and Gm's own noise is counted elsewhere. A negative susceptance goes into
+* leq, whose 1 F series cap keeps it off the operating point.
 req xi.tip xi.tin 1e15 noisy=0
 leq xi.tip lqb 1e9
 cqb lqb xi.tin 1
@@ -81,7 +82,8 @@ vfzn ftin fzn 0
 vfdp fzp 0 dc {vdd/4} sin({vdd/4} {az/2} {fz}) ac 0.5
 vfdn fzn 0 dc {vdd/4} sin({vdd/4} {-az/2} {fz}) ac 0.5 180
 
-* gear at reltol 1e-3: 5 MHz admittance within 0.01% of a 1 MHz drive over 1 us at tt
+* gear at reltol 1e-3. A 5 MHz drive over 200 ns gave the quad's admittance within 0.01% of a 1 MHz
+* drive over 1 us (tt, first-cut quad), at a quarter of the time.
 .options method=gear reltol=1e-3
 
 .control

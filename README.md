@@ -40,7 +40,7 @@ gives against a transient with the LO running (docs/noise-injection.md).
 | switch-gate overlap above the switch threshold at LO crossings (ps) | at least 1 | 21.3 | 8.5 | 30.4 |
 | both switch gates below the threshold after a PARK or PSEL edge (ps) | 0 | 0 | 0 | 0 |
 | reference current after start-up (uA) | at least 1 | 20.08 | 12.49 | 32.03 |
-| start-up settling (us) | at most 10 | 2.66 | 7.02 | 0.90 |
+| start-up settling (us) | at most 10 | 2.65 | 6.95 | 2.11 |
 | gain droop 700 MHz to 2.6 GHz LO, stretch (dB) | at most 3 | 1.35 | 2.33 | 1.29 (before the OTA and quad changes) |
 
 Each range holds one value per code (or per start-up case). The mismatch and droop rows come from the last
