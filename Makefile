@@ -1,10 +1,10 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/dolvik.toml
-TT_BENCHES := vcg ifbw loop noise startup
+TT_BENCHES := vcg ifbw loop noise edges startup codestep
 PYTHON ?= python3
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech
 
-.PHONY: run test unit signoff gmid layout extracted drc lvs crossings records clean
+.PHONY: run test unit signoff gmid layout extracted drc lvs crossings records noise-inject clean
 
 run: build/layout/tia.gds build/extracted/tia_merged.spice
 	@for bench in $(TT_BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --corner tt || exit 1; done
@@ -59,6 +59,13 @@ lvs: build/layout/tia.gds build/layout/tia.cdl
 	  --topcell=tia --run_dir=build/lvs > build/lvs/run.log 2>&1 || { tail -20 build/lvs/run.log; exit 1; }
 	@grep -q "Netlists match" build/lvs/run.log || { grep -E "Outcome|ERROR" build/lvs/run.log; echo "LVS: netlists do not match"; exit 1; }
 	@echo "LVS: netlists match"
+
+# OTA noise gain with the LO running against the noise bench's estimate (about 7 minutes at tt)
+CORNER ?= tt
+noise-inject:
+	python3 benches/block/inject_copy.py build/inject
+	$(SIGNOFF) sim design/injection/injection.toml noise noise_inject -j 1 --corner $(CORNER) --out build/inject/run
+	python3 benches/post/noise_compare.py build/inject/run $(CORNER)
 
 clean:
 	rm -rf build
