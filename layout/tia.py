@@ -19,11 +19,11 @@ KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
 # LVS merges the units of a device. Where the drawn finger count differs from the schematic's ng, W and L agree.
 DEVICES = {
     # OTA
-    "A.MT": ("pmos", 160, 0.5, 80, 4, ("TAIL", "VBP", "VDD", "VDD")),
-    "A.M1P": ("pmos", 144, 0.25, 18, 2, ("D1P", "INP", "TAIL", "TAIL")),
-    "A.M1N": ("pmos", 144, 0.25, 18, 2, ("D1N", "INN", "TAIL", "TAIL")),
-    "A.M3P": ("nmos", 20, 0.25, 10, 2, ("D1P", "XM", "VSS", "VSS")),
-    "A.M3N": ("nmos", 20, 0.25, 10, 2, ("D1N", "XM", "VSS", "VSS")),
+    "A.MT": ("pmos", 240, 0.5, 120, 4, ("TAIL", "VBP", "VDD", "VDD")),
+    "A.M1P": ("pmos", 378, 0.5, 42, 2, ("D1P", "INP", "TAIL", "TAIL")),
+    "A.M1N": ("pmos", 378, 0.5, 42, 2, ("D1N", "INN", "TAIL", "TAIL")),
+    "A.M3P": ("nmos", 30, 0.5, 10, 2, ("D1P", "XM", "VSS", "VSS")),
+    "A.M3N": ("nmos", 30, 0.5, 10, 2, ("D1N", "XM", "VSS", "VSS")),
     "A.M5P": ("nmos", 84, 0.25, 42, 6, ("OUTP", "D1P", "VSS", "VSS")),
     "A.M5N": ("nmos", 84, 0.25, 42, 6, ("OUTN", "D1N", "VSS", "VSS")),
     "A.M6P": ("nmos", 36, 0.25, 18, 2, ("OUTP", "CMC", "VSS", "VSS")),
@@ -32,11 +32,12 @@ DEVICES = {
     "A.M7N": ("pmos", 416, 0.5, 208, 8, ("OUTN", "VBP", "VDD", "VDD")),
     "A.R1P": ("rhigh", 1, 28, 0, 1, ("D1P", "XM")),
     "A.R1N": ("rhigh", 1, 28, 0, 1, ("D1N", "XM")),
-    "A.RZP": ("rppd", 2, 6, 0, 1, ("ZP", "OUTP")),
-    "A.RZN": ("rppd", 2, 6, 0, 1, ("ZN", "OUTN")),
+    "A.RZP": ("rppd", 2, 9, 0, 1, ("ZP", "OUTP")),
+    "A.RZN": ("rppd", 2, 9, 0, 1, ("ZN", "OUTN")),
     "A.CVB": ("cmim", 36, 36, 0, 1, ("VBP", "VDD")),
-    "A.CCP": ("cmim", 26, 26, 0, 1, ("D1P", "ZP")),
-    "A.CCN": ("cmim", 26, 26, 0, 1, ("D1N", "ZN")),
+    "A.CCP": ("cmim", 31.8, 31.8, 0, 1, ("D1P", "ZP")),
+    "A.CCN": ("cmim", 31.8, 31.8, 0, 1, ("D1N", "ZN")),
+    # A.M3P/N: 10 fingers of 3 um where the schematic has 15 of 2 um, so that two equal units hold
     # CMFB (42 fingers of 2 um where the schematic has 21 of 4 um, so that ABBA holds)
     "C.MT": ("pmos", 96, 0.5, 48, 2, ("CT", "VBP", "VDD", "VDD")),
     "C.M1": ("pmos", 84, 0.25, 42, 2, ("DS", "SMID", "CT", "CT")),
@@ -97,7 +98,7 @@ DUMMY = {
     "dn25": ("nmos", 2, 0.25, 2, "VSS"),
     "dn50": ("nmos", 1, 0.5, 2, "VSS"),
     "dp50": ("pmos", 2, 0.5, 2, "VDD"),
-    "dpt": ("pmos", 8, 0.25, 2, "TAIL"),
+    "dpt": ("pmos", 9, 0.5, 2, "TAIL"),
     "dpc": ("pmos", 2, 0.25, 2, "CT"),
     "dr": ("rppd", 1, 7.5, 0, "VSS"),
 }
