@@ -6,12 +6,6 @@
 .param fbb=5e6 abb=5m tctl=100p seg=5u
 .param e1={seg} e2={2*seg} e3={3*seg} e4={4*seg} e5={5*seg} tend={6*seg}
 
-* SUPPLIES
-vddi vddi 0 {vdd}
-vloi vloi 0 {vddlo}
-vddq vddq 0 {vdd}
-vloq vloq 0 {vddlo}
-
 * BASEBAND SOURCE
 * 100 Ohm differential, the tester's 5 MHz tone
 vbbp sp 0 sin(0 {abb} {fbb})
@@ -35,15 +29,10 @@ rg1 g1b g1 200
 rg0 g0b g0 200
 rpark parkb park 200
 
-* BRANCHES
+* I BRANCH
 xi rfp rfn lop lon ifp ifn g1 g0 park 0 vddi vloi 0 dolvik
-xq rfp rfn 0 0 ifqp ifqn g1 g0 vddq 0 vddq vloq 0 dolvik
 
-* IF LOADS
-xlip ifp 0 cap_cmim w=36.5u l=36.5u
-xlin ifn 0 cap_cmim w=36.5u l=36.5u
-xlqp ifqp 0 cap_cmim w=36.5u l=36.5u
-xlqn ifqn 0 cap_cmim w=36.5u l=36.5u
+.include benches/harness/branches.sp
 
 .options method=gear reltol=1e-3
 

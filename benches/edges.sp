@@ -7,12 +7,6 @@
 .param tpk1={2.25*tlo} tps1={3.25*tlo} tps2={4.25*tlo} tpk2={5.25*tlo}
 .param tps3={6.25*tlo} tpk3={7.75*tlo} tpk4={8.75*tlo}
 
-* SUPPLIES
-vddi vddi 0 {vdd}
-vloi vloi 0 {vddlo}
-vddq vddq 0 {vdd}
-vloq vloq 0 {vddlo}
-
 * RF SOURCE
 * 100 Ohm differential, no signal
 rsp rfp 0 50
@@ -37,15 +31,10 @@ rpsel psels psel 200
 rg1 vddi g1 200
 rg0 vddi g0 200
 
-* BRANCHES
+* I BRANCH
 xi rfp rfn lop lon ifp ifn g1 g0 park psel vddi vloi 0 dolvik
-xq rfp rfn 0 0 ifqp ifqn g1 g0 vddq 0 vddq vloq 0 dolvik
 
-* IF LOADS
-xlip ifp 0 cap_cmim w=36.5u l=36.5u
-xlin ifn 0 cap_cmim w=36.5u l=36.5u
-xlqp ifqp 0 cap_cmim w=36.5u l=36.5u
-xlqn ifqn 0 cap_cmim w=36.5u l=36.5u
+.include benches/harness/branches.sp
 
 .options method=gear reltol=1e-4
 

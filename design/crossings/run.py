@@ -1,6 +1,6 @@
 """Run the short benches at the crossings of the supply and temperature ranges and write docs/crossings.md.
 
-Usage: python3 design/crossings/run.py [--jobs N] [--benches vcg,ifbw,...] [--corners a,b]
+Usage: python3 design/crossings/run.py [--jobs N] [--benches vcg,ifbw,...] [--corners a,b] [--reuse]
 Each bench runs once at each corner through `signoff sim design/crossings/crossings.toml BENCH --corner C`,
 in its own folder under build/crossings/. The figures are read from each run's log and post log, held
 to the rows of signoff/dolvik.toml and to the design aims below, and written as a table.
@@ -63,15 +63,26 @@ def figures(folder):
     return values
 
 
-def run(bench, corner, out):
+def run(bench, corner, out, reuse=False):
+    """Figures of one bench at one corner. signoff sim exits 1 when a row is missed, which is a result
+    here; a run whose folder or logs are missing, or whose bench printed nothing, is a failure."""
     folder = out / f"{corner}_{bench}"
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(folder)]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    (out / f"{corner}_{bench}.txt").write_text(result.stdout + result.stderr)
+    if not (reuse and folder.is_dir()):
+        command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(folder)]
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        (out / f"{corner}_{bench}.txt").write_text(result.stdout + result.stderr)
+        if result.returncode not in (0, 1):
+            raise CrossingError(f"{bench} at {corner}: signoff sim exited {result.returncode}")
     runs = list((folder / "spec" / bench).glob("*"))
-    if result.returncode != 0 or len(runs) != 1:
-        raise CrossingError(f"{bench} at {corner}: signoff sim exited {result.returncode}")
-    return figures(runs[0])
+    if len(runs) != 1:
+        raise CrossingError(f"{bench} at {corner}: no run folder")
+    post = runs[0] / "post.log"
+    if post.is_file() and "Traceback" in post.read_text(errors="replace"):
+        raise CrossingError(f"{bench} at {corner}: its post script failed")
+    values = figures(runs[0])
+    if not values:
+        raise CrossingError(f"{bench} at {corner}: no figure was printed")
+    return values
 
 
 def judge(value, low, high):
@@ -126,6 +137,7 @@ def main():
     parser.add_argument("--benches", default=",".join(BENCHES))
     parser.add_argument("--corners", default=",".join(CORNERS))
     parser.add_argument("--out", default="build/crossings")
+    parser.add_argument("--reuse", action="store_true", help="read runs already in the out folder")
     args = parser.parse_args()
     benches = args.benches.split(",")
     corners = args.corners.split(",")
@@ -136,7 +148,7 @@ def main():
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         for bench in benches:
             for corner in corners:
-                jobs[bench, corner] = pool.submit(run, bench, corner, out)
+                jobs[bench, corner] = pool.submit(run, bench, corner, out, args.reuse)
     results = {}
     for key, job in jobs.items():
         try:
