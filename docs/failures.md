@@ -155,3 +155,9 @@ Runs are `make drc` and `make lvs` (the kit's KLayout decks) on the output of `m
 - **Capacitor units.** C_IN and C_F were split into equal units (four of 40.75 x 40.75 um a side for C_IN, two of
   46.8 x 23.4 um for each C_F) for common-centroid placement; cells/tia.sp draws the same units, and
   both LVS decks match them unit for unit.
+- **Branch benches seven times slower on the extracted TIA.** Magic extracts every finger of a drawn transistor
+  as a device of its own, so the TIA came back as about a thousand PSP instances against the schematic's 24,
+  and the loop bench took 3 min 54 s instead of 32 s at tt. layout/merge_fingers.py writes each transistor's
+  fingers as one multi-finger device with the junction areas summed and drops the shorted dummies; the branch
+  configuration simulates that netlist, with all of Magic's wiring capacitance. The loop bench then takes 32 s,
+  and its margins differ from the per-finger netlist's by about 1 degree.
