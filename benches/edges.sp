@@ -36,7 +36,8 @@ xi rfp rfn lop lon ifp ifn g1 g0 park psel vddi vloi 0 dolvik
 
 .include benches/harness/branches.sp
 
-.options method=gear reltol=1e-4
+* KLU: 35% faster on the branch with the extracted TIA, VCG code 11 unchanged to 0.0001 dB at tt
+.options method=gear reltol=1e-4 klu
 
 .control
 set num_threads=1

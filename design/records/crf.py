@@ -1,6 +1,6 @@
 """Record the vcg bench with and without 0.2 pF more on each Gm output; write docs/records/crf.md.
 
-Usage: python3 design/records/crf.py [--corner tt]
+Usage: python3 design/records/crf.py [--corner tt] [--reuse]
 """
 
 import argparse
@@ -18,21 +18,28 @@ CONFIG = "design/records/records.toml"
 CODES = ("00", "01", "10", "11")
 
 
-def run(bench, corner):
+def run(bench, corner, reuse):
+    """Figures of one run; signoff sim exits 1 when a row is missed, which is a result here."""
     folder = ROOT / "build/records" / f"{bench}_{corner}"
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(folder)]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise SystemExit(f"crf record: {bench} at {corner} failed\n{result.stdout}{result.stderr}")
-    return figures(folder / "spec" / bench / corner)
+    if not (reuse and (folder / "spec" / bench / corner / "post.log").is_file()):
+        command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(folder)]
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        if result.returncode not in (0, 1):
+            raise SystemExit(f"crf record: {bench} at {corner} failed\n{result.stdout}{result.stderr}")
+    values = figures(folder / "spec" / bench / corner)
+    if "vcg11_db" not in values:
+        raise SystemExit(f"crf record: {bench} at {corner} printed no VCG")
+    return values
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt")
-    corner = parser.parse_args().corner
+    parser.add_argument("--reuse", action="store_true", help="read runs already in build/records")
+    args = parser.parse_args()
+    corner = args.corner
     with ThreadPoolExecutor(max_workers=2) as pool:
-        base, more = pool.map(lambda bench: run(bench, corner), ["vcg", "vcg_crf"])
+        base, more = pool.map(lambda bench: run(bench, corner, args.reuse), ["vcg", "vcg_crf"])
     vcg = {"base": {}, "more": {}}
     for label, values in (("base", base), ("more", more)):
         vcg[label] = dict(zip(CODES, [values[f"vcg{code}_db"][0] for code in CODES[:3]] + values["vcg11_db"]))

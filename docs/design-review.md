@@ -1,10 +1,10 @@
 # Design review
 
-The plan was reviewed before any circuit existed (findings DR1 to DR12), and a second reading added two cases
-(R1, R2). Each row names the run that covers the finding and what it printed on the schematic. Figures are from
-`signoff run signoff/dolvik.toml` at tt, slow_cold and fast_hot unless another run is named. The crossings
-outside the three corners (ss/-40 C/1.08 V with rppd bcs, ss and ff at 105 C and 1.08 V) have not been run
-yet, so every row that names them stays open on those.
+The plan was reviewed before any circuit existed (findings DR1 to DR12), and a second reading of the plan added
+two cases (R1, R2). The table below keeps what the first landing showed for each, on the schematic, from
+`signoff run signoff/dolvik.toml` at tt, slow_cold and fast_hot unless another run is named. The first landing
+was then reviewed in turn (V1 to V8, next section), which moved several of these figures; the second table has
+the current ones.
 
 | id | failing case | severity | fix | run and result |
 |---|---|---|---|---|
@@ -22,5 +22,3 @@ yet, so every row that names them stays open on those.
 | DR12 | test step read before the switched half settles | medium | switched-half gate bias at 6 us, 36 us hold after G1 rises | vcg: both PSEL states of each code agree within 0.01 dB after the hold. The parked .ac of the Gm from 0.1 to 30 MHz (gm_ac) shows no peaking |
 | R1 | first-stage CM of the OTA set by nothing, margin falls with mismatch | high | first-stage NMOS loads biased from the midpoint of resistors across the outputs | tia_loop block bench with 20 mismatch samples: DM margin 77.1 to 82.7 deg; a 3% tail offset moves the first-stage CM 2.2 mV |
 | R2 | a 0.3 MHz Cc corner needs plates that break the conversion loss budget | high | Cc corner about 1.2 MHz in code 11 (70 pF), bottom plate on the Gm side | gm_ac: C_RF 0.44 pF a side; vcg rf_loss_db and test-mode prediction within the row at the three corners |
-| V2 | noise estimate refers the OTA's noise through the parked source impedance (noise gain 1.7 at 1 MHz) where the LO running gives about 6 | high | the noise bench measures the quad's switching admittance at 700 MHz and runs the IF-side .noise with a noiseless equivalent of it across the TIA inputs; OTA input pair and loads at L=0.5, first stage at 1.5x current | noise: 3.31 / 3.18 / 3.70 nV/rtHz at tt / slow_cold / fast_hot, noise gain 6.0 / 5.9 / 6.6 (parked 1.7 / 1.8 / 1.5); `make noise-inject`: injected 6.06 against 6.03 estimated at tt, 6.84 against 6.60 at fast_hot (docs/noise-injection.md). Crossings: 4.46 (ss/105 C/1.08 V), 2.90 (ss/-40 C/1.08 V, rppd bcs), 4.13 (ff/105 C/1.08 V), 2.62 (ff/-40 C/1.32 V) nV/rtHz; the first is under 5 but with 11% margin |
-| V5 | both switch pairs off after PARK and PSEL edges; no overlap above the switch threshold at slow_cold | high | PARK and PSEL enter through feed-forward overlapping pairs; stronger gate drivers; LO complements through an L=0.17 inverter | edges: overlap 8.5 / 21.3 / 30.4 ps at slow_cold / tt / fast_hot, 8.8 / 21.2 / 34.7 / 21.1 ps at the crossings ss/-40 C/1.08 V with rppd bcs, ss/105 C/1.08 V, ff/105 C/1.08 V, ff/-40 C/1.32 V; gap 0 ps after every PARK and PSEL edge; vcg code 11 23.96 dB at tt |
