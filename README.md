@@ -18,82 +18,74 @@ RFN ──┤     ▲ G1 VBP VPG   ▲ LOP LON PARK PSEL      ▲ G0         ▲
 
 ## Results
 
-First cut, schematic with estimated wire loads, every analog block as transistors. The figures in this table
-come from the schematic netlist, before the TIA core was drawn, and were printed by
-`signoff sim signoff/dolvik.toml BENCH --corner C`. signoff/dolvik.toml now simulates the extracted TIA core in
-every row, so the CI run (`make test`) prints the same rows with the drawn TIA; only the loop and ifbw benches
-have been rerun that way so far (at tt, next section). Noise is an estimate from parked-state .noise, not a
-periodic noise analysis.
-First cut, schematic with estimated wire loads, every analog block as transistors. All figures come from the
-schematic netlist (no layout exists yet) and were printed by `signoff sim signoff/dolvik.toml BENCH --corner C`
-at the three sign-off corners; the CI run (`make test`) prints the same figures. Noise is an estimate from
-parked-state .noise, not a periodic noise analysis: the TIA side is taken with a noiseless equivalent of the
-switching quad's admittance across the TIA inputs, and `make noise-inject` checks the OTA noise gain that this
-gives against a transient with the LO running (docs/noise-injection.md).
+All analog blocks are transistors. The TIA core is drawn (layout/tia.py) and simulated from its extracted
+netlist (Magic, wiring capacitance, fingers merged); bias, Gm and quad are the schematic with estimated wire
+loads. The three corners below are the sign-off corners, printed by `signoff run signoff/dolvik.toml` in CI
+(`make test`). The four crossings (ss/105 C/1.08 V with rppd and MIM wcs, ss/-40 C/1.08 V with bcs,
+ff/105 C/1.08 V, ff/-40 C/1.32 V) were run once with `make crossings` and are in docs/crossings.md; the
+mismatch rows are 10 fixed-seed samples at tt. No other combination of supply and temperature has been run.
+Noise is an estimate from parked-state .noise with a noiseless equivalent of the switching quad at the TIA
+inputs, not a periodic noise analysis; `make noise-inject` checks its noise gain against a transient with the
+LO running (docs/noise-injection.md).
 
-| row | limit | tt | slow_cold | fast_hot |
-|---|---|---|---|---|
-| VCG code 11 (dB) | 22.5 to 25.5 | 23.96 | 22.86 | 24.13 |
-| VCG code 11, 10 mismatch samples at tt (dB) | 22.5 to 25.5 | 23.40 to 24.30 (before the OTA and quad changes) | | |
-| code steps (dB) | 5.4 to 6.6 | 5.81 to 6.06 | 5.78 to 6.04 | 5.72 to 6.02 |
-| code steps, 10 mismatch samples at tt (dB) | 5.4 to 6.6 | 5.77 to 6.13 (before the OTA and quad changes) | | |
-| IF -3 dB bandwidth, parked (MHz) | at least 14 | 26.2 to 26.9 | 22.5 to 23.4 | 31.7 to 32.8 |
-| DM phase margin (deg) | at least 55 | 77.3 to 97.3 | 75.4 to 86.8 | 74.0 to 102.1 |
-| CM phase margin (deg) | at least 45 | 94.4 to 97.5 | 105.4 to 110.6 | 90.6 to 93.7 |
-| input noise at 1 MHz, code 11, estimate (nV/rtHz) | at most 5 | 3.31 | 3.18 | 3.70 |
-| test-mode prediction error (dB) | -0.8 to 0.8 | 0.08 to 0.36 | 0.35 to 0.58 | -0.28 to 0.42 |
-| power, code 11, VDD only (mW) | at most 6.5 | 5.45 | | |
-| switch-gate overlap above the switch threshold at LO crossings (ps) | at least 1 | 21.3 | 8.5 | 30.4 |
-| both switch gates below the threshold after a PARK or PSEL edge (ps) | 0 | 0 | 0 | 0 |
-| reference current after start-up (uA) | at least 1 | 20.08 | 12.49 | 32.03 |
-| start-up settling (us) | at most 10 | 2.65 | 6.95 | 2.11 |
-| gain droop 700 MHz to 2.6 GHz LO, stretch (dB) | at most 3 | 1.35 | 2.33 | 1.29 (before the OTA and quad changes) |
+| row | limit | tt | slow_cold | fast_hot | crossings |
+|---|---|---|---|---|---|
+| VCG code 11 (dB) | 22.5 to 25.5 | 24.51 | 23.61 | 24.65 | 23.51 to 24.77 |
+| VCG code 11, 10 mismatch samples at tt (dB) | 22.5 to 25.5 | 24.20 to 24.91 | | | |
+| code steps (dB) | 5.4 to 6.6 | 5.81 to 5.99 | 5.77 to 5.96 | 5.73 to 5.99 | 5.60 to 6.02 |
+| code steps, 10 mismatch samples (dB) | 5.4 to 6.6 | 5.79 to 6.02 | | | |
+| IF -3 dB bandwidth, parked (MHz) | at least 14 | 26.7 to 27.3 | 23.1 to 23.8 | 32.0 to 33.1 | 21.6 to 35.7 |
+| DM phase margin (deg) | at least 55 | 64.0 to 88.7 | 65.5 to 80.3 | 61.2 to 92.5 | 60.2 to 96.0 |
+| DM phase margin, 10 mismatch samples (deg) | at least 55 | 62.9 to 89.0 | | | |
+| CM phase margin (deg) | at least 45 | 79.2 to 81.3 | 93.7 to 98.4 | 71.3 to 75.2 | 78.1 to 89.4 |
+| CM phase margin, 10 mismatch samples (deg) | at least 45 | 78.7 to 82.0 | | | |
+| input noise at 1 MHz, code 11, estimate (nV/rtHz) | at most 5 | 3.17 | 3.00 | 3.51 | 2.59 to 4.13 |
+| test-mode prediction error (dB) | -0.8 to 0.8 | 0.07 to 0.37 | 0.36 to 0.61 | -0.20 to 0.37 | -0.54 to 0.60 |
+| test-mode prediction error, 10 mismatch samples (dB) | -0.8 to 0.8 | 0.01 to 0.39 | | | |
+| IF output offset, code 11, 10 mismatch samples (mV) | -10 to 10 | -1.1 to 2.2 | | | |
+| power, code 11, VDD only (mW) | at most 6.5 | 5.68 | | | |
+| RF-only loss, per code (dB) | at most 0.3 | 0.30 to 0.55 | 0.37 to 0.63 | 0.36 to 0.70 | up to 0.91 (missed, pending) |
+| test-only loss, per code (dB) | at most 0.3 | 0.09 to 0.28 | -0.03 to 0.02 | 0.18 to 0.64 | up to 1.08 (missed, pending) |
+| switch-gate overlap at LO crossings (ps) | at least 1 | 21.0 | 7.9 | 30.0 | |
+| both switch gates off after a PARK or PSEL edge (ps) | 0 | 0 | 0 | 0 | |
+| reference current after start-up (uA) | at least 1 | 20.7 | 13.6 | 31.9 | 17.8 to 30.4 |
+| start-up settling, bias and TIA CM (us) | at most 10 | 0.90 | 1.11 | 0.90 | 0.95 or less |
+| Gm start-up, gain within 0.5 dB (us) | at most 10 | 0.20 | 1.24 | 0.52 | 1.52 or less |
+| code change, gain within 0.5 dB (us) | at most 2 | 0.88 | 1.30 | 0.58 | |
+| gain droop 700 MHz to 2.6 GHz LO, stretch (dB) | at most 3 | 1.36 | 27.5 (missed) | 1.39 | |
 
-Each range holds one value per code (or per start-up case). The mismatch and droop rows come from the last
-whole `signoff run signoff/dolvik.toml` (all benches, three corners, 10 fixed-seed mismatch samples, 12 minutes
-of wall time on 8 cores, 88 CPU minutes), made before the OTA's first stage and the quad's control gating were
-changed; they have not been run since. One 700 MHz transient (300 ns, code 11, I and Q branches) takes about 1.5 minutes of one core
-at tt; the test-mode transient (50 us, LO static) about 45 s.
-
-### Drawn TIA core
+Each range holds one value per code (or per start-up case or edge). The crossings column comes from the
+schematic with the same extracted TIA, before the transients were switched to KLU, which moves no figure by
+more than 0.0001 dB at tt. At a 2.6 GHz LO the branch stops converting at slow_cold since the quad's LO
+complements were slowed for overlap at 700 MHz; this stretch row gates nothing and is open in docs/failures.md.
+The TIA core's own configuration (signoff/tia.toml) passes the kit's DRC, LVS and its loop row at the three
+corners.
 
 ![TIA core layout](docs/tia_layout.png)
 
-The TIA core (OTA, CMFB, R_F and C_F legs with their switches, keepers, C_IN and the G0 inverter) is drawn by
-layout/tia.py on the kit's PCells: 273 x 466 um, of which the MIM capacitors take the upper half. The input
-pair and the CMFB error pair are common-centroid (ABBA) with dummies, the second stage and the first-stage
-loads are interdigitated, the R_F units alternate between the two sides between dummies, C_F and C_IN are
-common-centroid arrays of equal units, and every transistor group sits in its own tap ring.
+The TIA core (OTA, CMFB, R_F and C_F legs with their switches, keepers, C_IN and the G0 inverter) is drawn on
+the kit's PCells in 273 x 468 um, of which the MIM capacitors take the upper half. The input pair and the CMFB
+error pair are common-centroid (ABBA) with dummies, the second stage and the first-stage loads are
+interdigitated, the R_F units alternate between the two sides between dummies, C_F and C_IN are
+common-centroid arrays of equal units, and every transistor group sits in its own tap ring. Magic extracts
+every finger as a device, so the branch benches simulate that netlist with each transistor's fingers merged
+into one device (layout/merge_fingers.py) and all of its wiring capacitance.
 
-| check | result |
-|---|---|
-| `make drc` (kit KLayout deck, density aside) | 0 errors |
-| `make lvs` (kit KLayout deck) | netlists match |
-| `signoff run signoff/tia.toml` (kit DRC, Magic and netgen LVS, extraction, loop at three corners, fault) | SIGNOFF PASS |
-| DM phase margin of the TIA block bench, extracted (deg) | 69.1 to 74.8 at tt, 70.4 to 79.1 at slow_cold, 65.7 to 69.8 at fast_hot |
-
-On the whole branch at tt (`signoff sim signoff/dolvik.toml BENCH --corner tt`), with the extracted TIA against
-the schematic:
-
-| row | limit | schematic | extracted TIA | run time, schematic / extracted |
-|---|---|---|---|---|
-| IF -3 dB bandwidth, parked (MHz) | at least 14 | 26.8 to 27.9 | 27.6 to 28.5 | 7 s / 62 s |
-| DM phase margin (deg) | at least 55 | 77.5 to 85.0 | 69.1 to 78.5 | 32 s / 234 s |
-| CM phase margin (deg) | at least 45 | 89.0 to 89.8 | 63.0 to 66.0 | |
-| start-up settling (us) | at most 10 | 2.66 | 2.63 | 81 s extracted |
-
-The extracted netlist holds each finger as a device (982 transistors and 728 wiring capacitors against about
-30 devices in the schematic), so the benches that simulate it run about seven times longer.
+CI_COST_LINE
 
 Rows not met yet, and parts of the specification not built yet, are listed in `signoff/pending`, which CI
-prints. Those include the model, the test-mode sequencer, its flow and the faults that go with them.
+prints: the RF-only and test-only loss rows, the closest crossing, the design aims missed at the crossings,
+the CI budget, the model, the test-mode sequencer, its flow and the faults that go with them.
 
 ## Use
 
 | command | does |
 |---|---|
-| `make run` | simulates the branch at the typical corner (benches vcg, ifbw, loop, noise, edges, startup) and prints each figure |
-| `make test` | the CI command: unit tests of the measurement code, then `signoff run signoff/dolvik.toml` and the pending list |
+| `make run` | simulates the branch at the typical corner (benches vcg, ifbw, loop, noise, edges, startup, codestep) and prints each figure |
+| `make test` | the CI command: unit tests, the TIA core's DRC and LVS, then `signoff run` on signoff/dolvik.toml and signoff/tia.toml, and the pending list |
+| `make extracted` | extracts the drawn TIA with signoff and merges each transistor's fingers (build/extracted/tia_merged.spice) |
+| `make crossings` | runs vcg, ifbw, loop, noise and startup at the four crossings side by side and writes docs/crossings.md |
+| `make records` | runs the vcg bench with and without 0.2 pF more on each Gm output and writes docs/records/crf.md |
 | `make gmid` | rebuilds the gm/ID tables in design/gmid/tables from ngspice sweeps |
 | `make layout` | draws the TIA core into build/layout/tia.gds and redraws docs/tia_layout.png |
 | `make drc` | the kit's KLayout DRC deck on the TIA core, one thread; fails on any error |
@@ -110,11 +102,11 @@ that failed is on the pending list.
 | folder | holds |
 |---|---|
 | cells/ | one SPICE subcircuit a block: bias, gm, quad, ota, cmfb, tia, and the branch dolvik |
-| benches/ | ngspice decks of the sign-off (vcg, mismatch, ifbw, loop, noise, edges, startup, droop) and their post scripts; benches/block/ holds the block benches and the noise injection |
+| benches/ | ngspice decks of the sign-off (vcg, mismatch, ifbw, loop, loop_mismatch, noise, edges, startup, codestep, droop) and their post scripts; benches/harness/ holds what the branch decks share; benches/block/ holds the block benches and the noise injection |
 | measure/ | the measurement code the post scripts use (tone fit, band edge, loop gain, settling, noise grouping and noise gain, switch-gate overlap) |
 | design/gmid/ | the gm/ID sweep script and the tables it generated |
-| layout/ | the TIA core's layout script, the CDL generator for the kit's LVS deck and the DRC report counter |
+| layout/ | the TIA core's layout script, the CDL generator for the kit's LVS deck, the DRC report counter and the finger merge |
 | signoff/ | the locked limits, the configurations (the branch, and the drawn TIA core alone) and the pending list |
-| design/crossings/, design/injection/ | configurations of the design runs outside CI: the crossings of the supply and temperature ranges, and the noise injection |
+| design/crossings/, design/injection/, design/records/ | the design runs outside CI: the crossings of the supply and temperature ranges, the noise injection and the C_RF record |
 | tests/ | unit tests (cases/ holds their inputs) and the planted faults (faults/) |
 | docs/ | datasheet, design review table, design failures |

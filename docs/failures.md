@@ -161,3 +161,14 @@ Runs are `make drc` and `make lvs` (the kit's KLayout decks) on the output of `m
   fingers as one multi-finger device with the junction areas summed and drops the shorted dummies; the branch
   configuration simulates that netlist, with all of Magic's wiring capacitance. The loop bench then takes 32 s,
   and its margins differ from the per-finger netlist's by about 1 degree.
+
+## Open at the last run
+
+- **No conversion at a 2.6 GHz LO at slow_cold.** The stretch droop row read 2.34 dB at slow_cold before the
+  quad's gating changed and 27.5 dB after it (VCG code 11 at 2.6 GHz -3.9 dB against 20.5 before; droop bench,
+  `signoff run signoff/dolvik.toml`). tt and fast_hot still read 1.36 and 1.39 dB. The change put the LO
+  complements through an L=0.17 inverter and doubled the gate drivers to hold the LO overlap at slow_cold, and
+  at 2.6 GHz and -40 C that path no longer completes an edge inside the 192 ps half period. Not fixed yet: the
+  complement path needs a delay that holds the 700 MHz overlap without slowing the edges, for example a
+  capacitive load on a minimum-length inverter instead of a longer channel. The row is a stretch row and
+  gates nothing, so it is printed as missed.
