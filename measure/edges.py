@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from .wrdata import MeasureError
+from .wrdata import MeasureError, waveform
 
 
 def crossings(time, value, level):
@@ -15,12 +15,7 @@ def crossings(time, value, level):
 
 def intervals(time, value):
     """(start, end) of each stretch where value > 0, the ends interpolated."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.shape != value.shape or time.ndim != 1 or len(time) < 2:
-        raise MeasureError("time and value differ in shape or are too short")
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError("time is not increasing")
+    time, value = waveform(time, value)
     edges = list(crossings(time, value, 0.0))
     above = value[0] > 0
     start = time[0] if above else None

@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from .wrdata import MeasureError
+from .wrdata import MeasureError, waveform
 
 
 class NotSettled(MeasureError):
@@ -21,12 +21,7 @@ def tone_track(time, value, freq, window, step):
     Each window is fitted with an offset, a slope and the tone, so that a drifting DC level does not
     leak into the amplitude. Returns (centres, amplitudes).
     """
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.shape != value.shape or time.ndim != 1 or len(time) < 8:
-        raise MeasureError("time and value are not a waveform")
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError("time is not increasing")
+    time, value = waveform(time, value, min_points=8)
     if not np.all(np.isfinite(value)):
         raise MeasureError("a value is not finite")
     if freq <= 0 or window * freq < 0.999 or step <= 0:

@@ -18,7 +18,7 @@ import re
 
 import numpy as np
 
-from .wrdata import MeasureError
+from .wrdata import MeasureError, waveform
 
 GM_SIDE = ("xgm", "xbias")
 TIA_SIDE = ("xquad", "xtia")
@@ -95,12 +95,7 @@ def phasor(time, value, freq, start, stop):
 
     The window must hold whole periods; value(t) = |p| cos(w t + arg p) + others.
     """
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.shape != value.shape or time.ndim != 1:
-        raise MeasureError("time and value differ in shape")
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError("time is not increasing")
+    time, value = waveform(time, value)
     if freq <= 0 or stop <= start:
         raise MeasureError("empty window or non-positive frequency")
     periods = (stop - start) * freq

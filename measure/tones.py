@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from .wrdata import MeasureError
+from .wrdata import MeasureError, waveform
 
 
 def fit(time, value, freqs, start=None, stop=None):
@@ -11,12 +11,7 @@ def fit(time, value, freqs, start=None, stop=None):
     The window [start, stop] should hold whole periods of every tone; the fit stays exact
     for tones that are resolved (window longer than 1/spacing) even when it does not.
     """
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.shape != value.shape or time.ndim != 1:
-        raise MeasureError("time and value differ in shape")
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError("time is not increasing")
+    time, value = waveform(time, value)
     start = time[0] if start is None else start
     stop = time[-1] if stop is None else stop
     keep = (time >= start) & (time <= stop)

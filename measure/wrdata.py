@@ -37,3 +37,14 @@ def read(path, names=None):
         if name not in columns:
             raise MeasureError(f"{path}: no column {name}; has {', '.join(header)}")
     return columns
+
+
+def waveform(time, value, min_points=2):
+    """time and value as float arrays, checked to be one waveform on an increasing time axis."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.ndim != 1 or len(time) < min_points:
+        raise MeasureError("time and value are not one waveform")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time is not increasing")
+    return time, value

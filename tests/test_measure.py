@@ -177,3 +177,15 @@ class Reader(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class Waveform(unittest.TestCase):
+    def test_checked_waveform_comes_back_as_floats(self):
+        time, value = wrdata.waveform([0, 1, 2], [1, 2, 3])
+        self.assertEqual(time.dtype, np.float64)
+        self.assertEqual(list(value), [1.0, 2.0, 3.0])
+
+    def test_shape_order_and_length_fail(self):
+        for time, value in (([0, 1, 2], [1, 2]), ([0, 2, 1], [1, 2, 3]), ([0], [1])):
+            with self.assertRaises(MeasureError):
+                wrdata.waveform(time, value)
