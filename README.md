@@ -71,8 +71,8 @@ common-centroid arrays of equal units, and every transistor group sits in its ow
 every finger as a device, so the branch benches simulate that netlist with each transistor's fingers merged
 into one device (layout/merge_fingers.py) and all of its wiring capacitance.
 
-The last CI run on a clean clone (`bash .ci/run`, 8 cores) took 28 min 22 s of wall time and 206 CPU minutes,
-over the 170 CPU minutes that the project aims at; on a 2-core machine that is about 105 minutes of the 120
+The last CI run on a clean clone (`bash .ci/run`, 8 cores) took 26 min 5 s of wall time and 191 CPU minutes,
+over the 170 CPU minutes that the project aims at; on a 2-core machine that is about 96 minutes of the 120
 that CI allows. Ten mismatch samples of four 700 MHz transients take about half of it. One code-11 transient
 (240 ns, I and Q branches, extracted TIA, KLU) takes about 2.3 minutes of one core at tt.
 
