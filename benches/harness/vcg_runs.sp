@@ -12,7 +12,9 @@ foreach code 00 01 10 11
   alterparam code1=$&c1
   alterparam code0=$&c0
   reset
-  tran 20p 240n 40n 20p
+  * 30 ns to settle, then one IF period: VCG within 0.004 dB of 40 ns in codes 00 and 11 at the
+  * three corners
+  tran 20p 230n 30n 20p
   wrdata rf_{$code}.dat v(rfp) v(rfn) v(ifp) v(ifn) i(vddi) i(vddq)
   destroy all
 end

@@ -162,13 +162,34 @@ Runs are `make drc` and `make lvs` (the kit's KLayout decks) on the output of `m
   configuration simulates that netlist, with all of Magic's wiring capacitance. The loop bench then takes 32 s,
   and its margins differ from the per-finger netlist's by about 1 degree.
 
+## CI cost
+
+- **CI at 191 CPU minutes against 170.** With the drawn TIA in, the last clean-clone CI took 26 min 5 s on
+  8 cores and 191 CPU minutes, of which the vcg, mismatch and droop benches took 160 (31, 104 for ten
+  samples, and 25), nearly all in 700 MHz branch transients. One code-11 transient at tt took 137 s: 16254
+  accepted and 2819 rejected time points, 4.1 Newton iterations each, about 2 ms an iteration. The parked Q
+  branch, which the bench keeps as the RF load, is half of each iteration (50 s without it, measured once
+  and not used). Gear's truncation error rejected one step in six; trapezoidal integration rejected one in
+  twenty and took 104 s, and 30 ns of settling before the window does what 40 ns did. Fix: trapezoidal at
+  reltol 1e-3 and 20 ps steps, and 230 ns transients. VCG moved by at most 0.023 dB in any code at the three
+  corners (`signoff sim signoff/dolvik.toml vcg` at each, against the last CI's figures); code 11 at
+  fast_hot reads 24.673 dB trapezoidal and 24.650 gear, against 24.658 and 24.653 at reltol 1e-4 and 10 ps;
+  30 ns of settling moved codes 00 and 11 by at most 0.004 dB at the three corners.
+
 ## Open at the last run
 
 - **No conversion at a 2.6 GHz LO at slow_cold.** The stretch droop row read 2.34 dB at slow_cold before the
   quad's gating changed and 27.5 dB after it (VCG code 11 at 2.6 GHz -3.9 dB against 20.5 before; droop bench,
   `signoff run signoff/dolvik.toml`). tt and fast_hot still read 1.36 and 1.39 dB. The change put the LO
   complements through an L=0.17 inverter and doubled the gate drivers to hold the LO overlap at slow_cold, and
-  at 2.6 GHz and -40 C that path no longer completes an edge inside the 192 ps half period. Not fixed yet: the
-  complement path needs a delay that holds the 700 MHz overlap without slowing the edges, for example a
-  capacitive load on a minimum-length inverter instead of a longer channel. The row is a stretch row and
-  gates nothing, so it is printed as missed.
+  at 2.6 GHz and -40 C that path no longer completes an edge inside the 192 ps half period. A quad-only
+  transient at slow_cold (the quad alone, LO from 50 Ohm with 4.2% edges, switches held at the TIA input
+  level; not committed) then swept the complement inverter's length (0.13 to 0.3 um), the last gating NAND
+  (1x and 1.5x), the driver's first stage (1x to 2x) and its last stage (12/4 to 36/12 um P/N). No sizing of
+  this topology gave both: every case with at least 1 ps of overlap above the 0.85 V switch threshold at
+  700 MHz left the gates high through the whole 2.6 GHz period (lowest swing to 0.50 V), and the first cut's
+  sizes that still switched at 2.6 GHz (down to 0.32 V) had no overlap at 700 MHz. The overlap comes from a
+  fixed delay plus the gating chain's stretch, and at 2.6 GHz the off time left (about 100 ps at the driver
+  input) is too short a pulse for the NAND that drives the gate driver. Not fixed: it needs a shorter chain
+  (one complex gate for the LO, PARK and PSEL terms) or a driver that skews its own edges. The row is a
+  stretch row and gates nothing, so it is printed as missed.
