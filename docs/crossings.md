@@ -20,32 +20,32 @@ within 6.0 ± 0.4 dB).
 
 | figure | ss_hot_low | ss_cold_low_bcs | ff_hot_low | ff_cold_high |
 |---|---|---|---|---|
-| p11_mw | 5.416 | 4.268 | 7.556 | 5.924 |
-| plan_dev00_db | 0.0619 | -0.2342 | 0.2827 | 0.8013 |
-| plan_dev01_db | -0.2002 | -0.4048 | -0.0037 | 0.6854 |
-| plan_dev10_db | -0.3188 | -0.5251 | -0.1463 | 0.6868 |
-| plan_dev11_db | -0.6655 | -0.7308 | -0.5664 | 0.5307 |
-| pq11_mw | 5.417 | 4.269 | 7.559 | 5.926 |
-| pred_err_db | 0.3334, 0.6047 (near testmode_prediction), 0.1336, 0.3998 | 0.2419, 0.3808, 0.0578, 0.1966 | 0.224, 0.4836, -0.5429, -0.2424 | 0.1315, 0.2641, -0.0146, 0.1288 |
-| rf_loss_db | 0.4111 (fails rf_only_loss), 0.672 (fails rf_only_loss), 0.4674 (fails rf_only_loss), 0.7697 (fails rf_only_loss) | 0.2532 (near rf_only_loss), 0.3802 (fails rf_only_loss), 0.2901 (near rf_only_loss), 0.4344 (fails rf_only_loss) | 0.4431 (fails rf_only_loss), 0.7004 (fails rf_only_loss), 0.5686 (fails rf_only_loss), 0.9148 (fails rf_only_loss) | 0.2528 (near rf_only_loss), 0.3724 (fails rf_only_loss), 0.3211 (fails rf_only_loss), 0.4672 (fails rf_only_loss) |
+| p11_mw | 5.415 | 4.268 | 7.556 | 5.924 |
+| plan_dev00_db | 0.0618 | -0.2356 | 0.2798 | 0.8064 |
+| plan_dev01_db | -0.1995 | -0.4057 | -0.0091 | 0.6876 |
+| plan_dev10_db | -0.3187 | -0.5265 | -0.1485 | 0.6923 |
+| plan_dev11_db | -0.6644 | -0.7317 | -0.5712 | 0.5339 |
+| pq11_mw | 5.417 | 4.269 | 7.559 | 5.925 |
+| pred_err_db | 0.3366, 0.6069 (near testmode_prediction), 0.1352, 0.4006 | 0.245, 0.3833, 0.0599, 0.1981 | 0.2284, 0.4905, -0.5442, -0.241 | 0.1283, 0.2634, -0.0191, 0.1264 |
+| rf_loss_db | 0.4111 (fails rf_only_loss), 0.6713 (fails rf_only_loss), 0.4674 (fails rf_only_loss), 0.7687 (fails rf_only_loss) | 0.2546 (near rf_only_loss), 0.3811 (fails rf_only_loss), 0.2916 (near rf_only_loss), 0.4353 (fails rf_only_loss) | 0.446 (fails rf_only_loss), 0.7059 (fails rf_only_loss), 0.5707 (fails rf_only_loss), 0.9195 (fails rf_only_loss) | 0.2478 (near rf_only_loss), 0.3702 (fails rf_only_loss), 0.3157 (fails rf_only_loss), 0.4639 (fails rf_only_loss) |
 | shared00_db | 6.654 | 6.2 | 6.906 | 7.235 |
 | shared01_db | 12.67 | 12.18 | 12.9 | 13.26 |
 | shared10_db | 18.37 | 17.99 | 18.64 | 19.23 |
 | shared11_db | 24.35 | 23.95 | 24.59 | 25.24 |
-| step_db | 5.758, 5.902, 5.674 | 5.85, 5.9, 5.815 | 5.734, 5.878, 5.601 | 5.905, 6.022, 5.864 |
+| step_db | 5.759, 5.901, 5.675 | 5.851, 5.9, 5.815 | 5.732, 5.881, 5.598 (near gain_step) | 5.902, 6.025, 5.862 |
 | test_loss_db | 0.0621, 0.0622, 0.3296 (fails test_only_loss), 0.33 (fails test_only_loss) | -0.0042, -0.0041, 0.2317 (near test_only_loss), 0.2319 (near test_only_loss) | 0.2117 (near test_only_loss), 0.2117 (near test_only_loss), 1.08 (fails test_only_loss), 1.08 (fails test_only_loss) | 0.1049 (near test_only_loss), 0.105 (near test_only_loss), 0.333 (fails test_only_loss), 0.3335 (fails test_only_loss) |
-| tm00_psel0_db | 10.49 | 10.1 | 10.6 | 11.02 |
-| tm00_psel1_db | 10.51 | 10.12 | 10.61 | 11.05 |
-| tm01_psel0_db | 16.53 | 16.1 | 16.6 | 17.07 |
-| tm01_psel1_db | 16.53 | 16.1 | 16.6 | 17.07 |
-| tm10_psel0_db | 21.96 | 21.68 | 21.46 | 22.82 |
-| tm10_psel1_db | 21.95 | 21.68 | 21.45 | 22.82 |
-| tm11_psel0_db | 27.9 | 27.63 | 27.36 | 28.82 |
-| tm11_psel1_db | 27.9 | 27.63 | 27.36 | 28.82 |
-| vcg00_db | 6.242 | 5.946 | 6.463 | 6.982 |
-| vcg01_db | 12 | 11.8 | 12.2 | 12.89 |
-| vcg10_db | 17.9 | 17.7 | 18.08 | 18.91 |
-| vcg11_db | 23.58 | 23.51 | 23.68 | 24.77 (outside aim) |
+| tm00_psel0_db | 10.49 | 10.1 | 10.61 | 11.03 |
+| tm00_psel1_db | 10.51 | 10.12 | 10.62 | 11.05 |
+| tm01_psel0_db | 16.53 | 16.1 | 16.61 | 17.08 |
+| tm01_psel1_db | 16.53 | 16.1 | 16.61 | 17.07 |
+| tm10_psel0_db | 21.97 | 21.68 | 21.45 | 22.82 |
+| tm10_psel1_db | 21.96 | 21.68 | 21.45 | 22.82 |
+| tm11_psel0_db | 27.9 | 27.63 | 27.35 | 28.82 |
+| tm11_psel1_db | 27.9 | 27.63 | 27.35 | 28.83 |
+| vcg00_db | 6.242 | 5.945 | 6.46 | 6.987 |
+| vcg01_db | 12 | 11.8 | 12.19 | 12.89 |
+| vcg10_db | 17.9 | 17.7 | 18.07 | 18.91 |
+| vcg11_db | 23.58 | 23.51 | 23.67 | 24.78 (outside aim) |
 
 ### ifbw
 
@@ -104,23 +104,24 @@ within 6.0 ± 0.4 dB).
 
 ## Marked cases
 
-- ss_hot_low: vcg.pred_err_db = 0.6047, near testmode_prediction
+- ss_hot_low: vcg.pred_err_db = 0.6069, near testmode_prediction
 - ss_hot_low: vcg.rf_loss_db = 0.4111, fails rf_only_loss
-- ss_hot_low: vcg.rf_loss_db = 0.672, fails rf_only_loss
+- ss_hot_low: vcg.rf_loss_db = 0.6713, fails rf_only_loss
 - ss_hot_low: vcg.rf_loss_db = 0.4674, fails rf_only_loss
-- ss_hot_low: vcg.rf_loss_db = 0.7697, fails rf_only_loss
-- ss_cold_low_bcs: vcg.rf_loss_db = 0.2532, near rf_only_loss
-- ss_cold_low_bcs: vcg.rf_loss_db = 0.3802, fails rf_only_loss
-- ss_cold_low_bcs: vcg.rf_loss_db = 0.2901, near rf_only_loss
-- ss_cold_low_bcs: vcg.rf_loss_db = 0.4344, fails rf_only_loss
-- ff_hot_low: vcg.rf_loss_db = 0.4431, fails rf_only_loss
-- ff_hot_low: vcg.rf_loss_db = 0.7004, fails rf_only_loss
-- ff_hot_low: vcg.rf_loss_db = 0.5686, fails rf_only_loss
-- ff_hot_low: vcg.rf_loss_db = 0.9148, fails rf_only_loss
-- ff_cold_high: vcg.rf_loss_db = 0.2528, near rf_only_loss
-- ff_cold_high: vcg.rf_loss_db = 0.3724, fails rf_only_loss
-- ff_cold_high: vcg.rf_loss_db = 0.3211, fails rf_only_loss
-- ff_cold_high: vcg.rf_loss_db = 0.4672, fails rf_only_loss
+- ss_hot_low: vcg.rf_loss_db = 0.7687, fails rf_only_loss
+- ss_cold_low_bcs: vcg.rf_loss_db = 0.2546, near rf_only_loss
+- ss_cold_low_bcs: vcg.rf_loss_db = 0.3811, fails rf_only_loss
+- ss_cold_low_bcs: vcg.rf_loss_db = 0.2916, near rf_only_loss
+- ss_cold_low_bcs: vcg.rf_loss_db = 0.4353, fails rf_only_loss
+- ff_hot_low: vcg.rf_loss_db = 0.446, fails rf_only_loss
+- ff_hot_low: vcg.rf_loss_db = 0.7059, fails rf_only_loss
+- ff_hot_low: vcg.rf_loss_db = 0.5707, fails rf_only_loss
+- ff_hot_low: vcg.rf_loss_db = 0.9195, fails rf_only_loss
+- ff_cold_high: vcg.rf_loss_db = 0.2478, near rf_only_loss
+- ff_cold_high: vcg.rf_loss_db = 0.3702, fails rf_only_loss
+- ff_cold_high: vcg.rf_loss_db = 0.3157, fails rf_only_loss
+- ff_cold_high: vcg.rf_loss_db = 0.4639, fails rf_only_loss
+- ff_hot_low: vcg.step_db = 5.598, near gain_step
 - ss_hot_low: vcg.test_loss_db = 0.3296, fails test_only_loss
 - ss_hot_low: vcg.test_loss_db = 0.33, fails test_only_loss
 - ss_cold_low_bcs: vcg.test_loss_db = 0.2317, near test_only_loss
@@ -133,4 +134,4 @@ within 6.0 ± 0.4 dB).
 - ff_cold_high: vcg.test_loss_db = 0.105, near test_only_loss
 - ff_cold_high: vcg.test_loss_db = 0.333, fails test_only_loss
 - ff_cold_high: vcg.test_loss_db = 0.3335, fails test_only_loss
-- ff_cold_high: vcg.vcg11_db = 24.77, outside the design aim
+- ff_cold_high: vcg.vcg11_db = 24.78, outside the design aim
