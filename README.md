@@ -30,21 +30,21 @@ LO running (docs/noise-injection.md).
 
 | row | limit | tt | slow_cold | fast_hot | crossings |
 |---|---|---|---|---|---|
-| VCG code 11 (dB) | 22.5 to 25.5 | 24.51 | 23.61 | 24.65 | 23.51 to 24.77 |
-| VCG code 11, 10 mismatch samples at tt (dB) | 22.5 to 25.5 | 24.20 to 24.91 | | | |
-| code steps (dB) | 5.4 to 6.6 | 5.81 to 5.99 | 5.77 to 5.96 | 5.73 to 5.99 | 5.60 to 6.02 |
-| code steps, 10 mismatch samples (dB) | 5.4 to 6.6 | 5.79 to 6.02 | | | |
+| VCG code 11 (dB) | 22.5 to 25.5 | 24.53 | 23.61 | 24.67 | 23.51 to 24.78 |
+| VCG code 11, 10 mismatch samples at tt (dB) | 22.5 to 25.5 | 24.22 to 24.92 | | | |
+| code steps (dB) | 5.4 to 6.6 | 5.81 to 5.99 | 5.77 to 5.95 | 5.73 to 5.99 | 5.60 to 6.03 |
+| code steps, 10 mismatch samples (dB) | 5.4 to 6.6 | 5.80 to 6.02 | | | |
 | IF -3 dB bandwidth, parked (MHz) | at least 14 | 26.7 to 27.3 | 23.1 to 23.8 | 32.0 to 33.1 | 21.6 to 35.7 |
 | DM phase margin (deg) | at least 55 | 64.0 to 88.7 | 65.5 to 80.3 | 61.2 to 92.5 | 60.2 to 96.0 |
 | DM phase margin, 10 mismatch samples (deg) | at least 55 | 62.9 to 89.0 | | | |
 | CM phase margin (deg) | at least 45 | 79.2 to 81.3 | 93.7 to 98.4 | 71.3 to 75.2 | 78.1 to 89.4 |
 | CM phase margin, 10 mismatch samples (deg) | at least 45 | 78.7 to 82.0 | | | |
 | input noise at 1 MHz, code 11, estimate (nV/rtHz) | at most 5 | 3.17 | 3.00 | 3.51 | 2.59 to 4.13 |
-| test-mode prediction error (dB) | -0.8 to 0.8 | 0.07 to 0.37 | 0.36 to 0.61 | -0.20 to 0.37 | -0.54 to 0.60 |
-| test-mode prediction error, 10 mismatch samples (dB) | -0.8 to 0.8 | 0.01 to 0.39 | | | |
+| test-mode prediction error (dB) | -0.8 to 0.8 | 0.06 to 0.35 | 0.36 to 0.61 | -0.22 to 0.36 | -0.54 to 0.61 |
+| test-mode prediction error, 10 mismatch samples (dB) | -0.8 to 0.8 | 0.00 to 0.38 | | | |
 | IF output offset, code 11, 10 mismatch samples (mV) | -10 to 10 | -1.1 to 2.2 | | | |
 | power, code 11, VDD only (mW) | at most 6.5 | 5.68 | | | |
-| RF-only loss, per code (dB) | at most 0.3 | 0.30 to 0.55 | 0.37 to 0.63 | 0.36 to 0.70 | up to 0.91 (missed, pending) |
+| RF-only loss, per code (dB) | at most 0.3 | 0.28 to 0.53 | 0.37 to 0.63 | 0.34 to 0.68 | up to 0.92 (missed, pending) |
 | test-only loss, per code (dB) | at most 0.3 | 0.09 to 0.28 | -0.03 to 0.02 | 0.18 to 0.64 | up to 1.08 (missed, pending) |
 | switch-gate overlap at LO crossings (ps) | at least 1 | 21.0 | 7.9 | 30.0 | |
 | both switch gates off after a PARK or PSEL edge (ps) | 0 | 0 | 0 | 0 | |
@@ -52,11 +52,12 @@ LO running (docs/noise-injection.md).
 | start-up settling, bias and TIA CM (us) | at most 10 | 0.90 | 1.11 | 0.90 | 0.95 or less |
 | Gm start-up, gain within 0.5 dB (us) | at most 10 | 0.20 | 1.24 | 0.52 | 1.52 or less |
 | code change, gain within 0.5 dB (us) | at most 2 | 0.88 | 1.30 | 0.58 | |
-| gain droop 700 MHz to 2.6 GHz LO, stretch (dB) | at most 3 | 1.36 | 27.5 (missed) | 1.39 | |
+| gain droop 700 MHz to 2.6 GHz LO, stretch (dB) | at most 3 | 1.41 | 27.3 (missed) | 1.39 | |
 
-Each range holds one value per code (or per start-up case or edge). The crossings column comes from the
-schematic with the same extracted TIA, before the transients were switched to KLU, which moves no figure by
-more than 0.0001 dB at tt. At a 2.6 GHz LO the branch stops converting at slow_cold since the quad's LO
+Each range holds one value per code (or per start-up case or edge). The crossings column comes from
+`make crossings`, with the same extracted TIA and the same deck settings as CI. Two crossings are also rows of
+CI, on a sign-off corner moved by signoff's `at`: the prediction error at ss/105 C/1.08 V (0.14 to 0.61 dB) and
+the steps at ff/105 C/1.08 V. At a 2.6 GHz LO the branch stops converting at slow_cold since the quad's LO
 complements were slowed for overlap at 700 MHz; this stretch row gates nothing and is open in docs/failures.md.
 The TIA core's own configuration (signoff/tia.toml) passes the kit's DRC, LVS and its loop row at the three
 corners.
@@ -71,23 +72,25 @@ common-centroid arrays of equal units, and every transistor group sits in its ow
 every finger as a device, so the branch benches simulate that netlist with each transistor's fingers merged
 into one device (layout/merge_fingers.py) and all of its wiring capacitance.
 
-The last CI run on a clean clone (`bash .ci/run`, 8 cores) took 26 min 5 s of wall time and 191 CPU minutes,
-over the 170 CPU minutes that the project aims at; on a 2-core machine that is about 96 minutes of the 120
-that CI allows. Ten mismatch samples of four 700 MHz transients take about half of it. One code-11 transient
-(240 ns, I and Q branches, extracted TIA, KLU) takes about 2.3 minutes of one core at tt.
+The last CI run on a clean clone (`bash .ci/run`, 8 cores) took 28 min 1 s of wall time and 159.5 CPU
+minutes, within the 170 CPU minutes that the project aims at; on a 2-core machine that is about 80 minutes of
+the 120 that CI allows. Ten mismatch samples of four 700 MHz transients take half of it. One code-11
+transient (230 ns, I and Q branches, extracted TIA, KLU, trapezoidal rule) takes about 1.7 minutes of one core
+at tt; the parked Q branch, kept as the RF load, is half of that.
 
 Rows not met yet, and parts of the specification not built yet, are listed in `signoff/pending`, which CI
-prints: the RF-only and test-only loss rows, the closest crossing, the design aims missed at the crossings,
-the CI budget, the model, the test-mode sequencer, its flow and the faults that go with them.
+prints: the RF-only and test-only loss rows, the design aims missed at the crossings, the model, the test-mode
+sequencer, its flow and the faults that go with them.
 
 ## Use
 
 | command | does |
 |---|---|
-| `make run` | simulates the branch at the typical corner (benches vcg, ifbw, loop, noise, edges, startup, codestep) and prints each figure |
+| `make run` | simulates the branch at the typical corner, benches vcg, ifbw, loop, noise, edges, startup and codestep side by side on the cores (`JOBS=N` to change), prints each bench's figures as it ends and then the table of rows (build/run/spec/table.md) |
 | `make test` | the CI command: unit tests, the TIA core's DRC and LVS, then `signoff run` on signoff/dolvik.toml and signoff/tia.toml, and the pending list |
 | `make extracted` | extracts the drawn TIA with signoff and merges each transistor's fingers (build/extracted/tia_merged.spice) |
 | `make crossings` | runs vcg, ifbw, loop, noise and startup at the four crossings side by side and writes docs/crossings.md |
+| `make plots` | redraws the datasheet plots in docs/plots/ from the records of the last `make test` (needs matplotlib) |
 | `make records` | runs the vcg bench with and without 0.2 pF more on each Gm output and writes docs/records/crf.md |
 | `make gmid` | rebuilds the gm/ID tables in design/gmid/tables from ngspice sweeps |
 | `make layout` | draws the TIA core into build/layout/tia.gds and redraws docs/tia_layout.png |
