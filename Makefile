@@ -4,10 +4,15 @@ TT_BENCHES := vcg ifbw loop noise edges startup codestep
 PYTHON ?= python3
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech
 
-.PHONY: run test unit signoff gmid layout extracted drc lvs crossings records noise-inject clean
+.PHONY: run test unit signoff gmid layout extracted drc lvs crossings records noise-inject plots clean
 
+JOBS ?= $(shell nproc)
+
+# the benches side by side at tt; each prints its figures as it ends, then the table of rows
 run: build/layout/tia.gds build/extracted/tia_merged.spice
-	@for bench in $(TT_BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --corner tt || exit 1; done
+	@echo "make run: $(TT_BENCHES) at tt, side by side on $(JOBS) cores"
+	$(SIGNOFF) sim $(CONFIG) $(TT_BENCHES) --corner tt -j $(JOBS) --out build/run || test $$? -eq 1
+	@cat build/run/spec/table.md
 
 test: unit drc lvs signoff
 
@@ -28,6 +33,10 @@ crossings:
 
 records:
 	python3 design/records/crf.py
+
+# datasheet plots from the last `make test` (docs/plots/)
+plots:
+	$(PYTHON) design/datasheet/plots.py build/signoff/dolvik docs/plots
 
 # LAYOUT
 layout:
