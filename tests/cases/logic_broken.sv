@@ -1,0 +1,3 @@
+// Unit-test input: a sequencer source that does not compile.
+module dolvik_seq (input logic clk
+endmodule
