@@ -4,7 +4,7 @@ TT_BENCHES := vcg ifbw loop noise edges startup codestep
 PYTHON ?= python3
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech
 
-.PHONY: run test unit signoff gmid layout extracted drc lvs crossings records noise-inject clean
+.PHONY: run test unit signoff gmid layout extracted drc lvs crossings records noise-inject logic flow clean
 
 run: build/layout/tia.gds build/extracted/tia_merged.spice
 	@for bench in $(TT_BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --corner tt || exit 1; done
@@ -66,6 +66,14 @@ noise-inject:
 	python3 benches/block/inject_copy.py build/inject
 	$(SIGNOFF) sim design/injection/injection.toml noise noise_inject -j 1 --corner $(CORNER) --out build/inject/run
 	python3 benches/post/noise_compare.py build/inject/run $(CORNER)
+
+# TEST-MODE SEQUENCER
+# the Icarus testbench and reset test, then the stock OpenROAD flow (build/flow)
+logic:
+	$(PYTHON) tb/logic.py
+
+flow:
+	$(PYTHON) flow/run.py
 
 clean:
 	rm -rf build
