@@ -176,6 +176,17 @@ Runs are `make drc` and `make lvs` (the kit's KLayout decks) on the output of `m
   fast_hot reads 24.673 dB trapezoidal and 24.650 gear, against 24.658 and 24.653 at reltol 1e-4 and 10 ps;
   30 ns of settling moved codes 00 and 11 by at most 0.004 dB at the three corners.
 
+## Test-mode sequencer
+
+- **Reset test ended early under the planted fault.** The reset test counted a fixed 13 cycles from start to
+  reach step 3 before it asserted reset mid-run. With each step one cycle longer (the off-by-one fault) step 3
+  had not begun, so the test stopped on its own check and the logic bench failed as a crash rather than on a
+  figure. The test now waits for step 3 and for the end of each run by bounded cycle counts, and only a case
+  that is never reached within them stops it.
+- **Power-on reset missed by the reference model.** With rst_n given its value in its declaration, Icarus
+  raises no falling edge at time 0, so neither the model nor the sequencer saw the first reset, and the first
+  check found every output unknown. The testbench now drives rst_n low from its initial block.
+
 ## Open at the last run
 
 - **No conversion at a 2.6 GHz LO at slow_cold.** The stretch droop row read 2.34 dB at slow_cold before the
