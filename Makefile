@@ -4,7 +4,7 @@ TT_BENCHES := vcg ifbw loop noise edges startup codestep
 PYTHON ?= python3
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech
 
-.PHONY: run test unit signoff gmid layout extracted drc lvs crossings records noise-inject logic flow clean
+.PHONY: run test unit signoff gmid layout extracted drc lvs crossings records noise-inject logic flow flow-picture clean
 
 run: build/layout/tia.gds build/extracted/tia_merged.spice
 	@for bench in $(TT_BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --corner tt || exit 1; done
@@ -74,6 +74,10 @@ logic:
 
 flow:
 	$(PYTHON) flow/run.py
+
+# the flow, then its picture of the routed block into docs/seq_layout.png
+flow-picture:
+	$(PYTHON) flow/run.py --picture
 
 clean:
 	rm -rf build

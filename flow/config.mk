@@ -17,8 +17,8 @@ export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 export HOLD_SLACK_MARGIN = 0.1
 
 # FLOORPLAN
-export CORE_UTILIZATION = 35
-export PLACE_DENSITY = 0.6
+export CORE_UTILIZATION = 55
+export PLACE_DENSITY = 0.7
 
 # CLOCK TREE
 # Liberty's fanout limit of 8 binds the tree too.

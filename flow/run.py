@@ -72,6 +72,17 @@ def run(command, log, cwd, env):
         raise FlowError(f"{command[0]} exited with {result.returncode}, see {log}:\n{tail}")
 
 
+def picture(source, target):
+    """The flow's own picture of the routed block, scaled down and on a palette to keep it small."""
+    from PIL import Image
+
+    if not source.is_file():
+        raise FlowError(f"the flow drew no {source.name}")
+    image = Image.open(source).convert("RGB")
+    image = image.resize((480, 480), Image.LANCZOS).quantize(colors=32)
+    image.save(target, optimize=True)
+
+
 def main():
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home or not Path(flow_home, "Makefile").is_file():
@@ -107,6 +118,9 @@ def main():
     run(["openroad", "-no_init", "-no_splash", "-threads", THREADS, "-exit", str(FLOW / "report.tcl")],
         report, work, env)
     slack, antenna = report_figures(report.read_text())
+
+    if "--picture" in sys.argv[1:]:
+        picture(reports / "final_all.webp.png", ROOT / "docs" / "seq_layout.png")
 
     print(f"violations = {route_violations(metrics.read_text(), drc.read_text()) + antenna}")
     for corner in CORNERS:
