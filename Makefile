@@ -4,7 +4,7 @@ TT_BENCHES := vcg ifbw loop noise edges startup codestep
 PYTHON ?= python3
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech
 
-.PHONY: run test unit signoff gmid layout extracted drc lvs crossings records noise-inject plots clean
+.PHONY: run test unit signoff gmid layout extracted drc lvs crossings records noise-inject plots logic flow flow-picture clean
 
 JOBS ?= $(shell nproc)
 
@@ -75,6 +75,18 @@ noise-inject:
 	python3 benches/block/inject_copy.py build/inject
 	$(SIGNOFF) sim design/injection/injection.toml noise noise_inject -j 1 --corner $(CORNER) --out build/inject/run
 	python3 benches/post/noise_compare.py build/inject/run $(CORNER)
+
+# TEST-MODE SEQUENCER
+# the Icarus testbench and reset test, then the stock OpenROAD flow (build/flow)
+logic:
+	$(PYTHON) tb/logic.py
+
+flow:
+	$(PYTHON) flow/run.py
+
+# the flow, then its picture of the routed block into docs/seq_layout.png
+flow-picture:
+	$(PYTHON) flow/run.py --picture
 
 clean:
 	rm -rf build
