@@ -4,7 +4,7 @@ TT_BENCHES := vcg ifbw loop noise edges startup codestep
 PYTHON ?= python3
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech
 
-.PHONY: run test unit signoff gmid layout extracted drc lvs crossings records noise-inject clean
+.PHONY: run test unit signoff gmid layout extracted drc lvs crossings records noise-inject model model-records clean
 
 run: build/layout/tia.gds build/extracted/tia_merged.spice
 	@for bench in $(TT_BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --corner tt || exit 1; done
@@ -66,6 +66,18 @@ noise-inject:
 	python3 benches/block/inject_copy.py build/inject
 	$(SIGNOFF) sim design/injection/injection.toml noise noise_inject -j 1 --corner $(CORNER) --out build/inject/run
 	python3 benches/post/noise_compare.py build/inject/run $(CORNER)
+
+# MODEL
+# the baseband Verilog-A model; the model bench compiles it too when the source is newer
+model: build/model/dolvik_bb.osdi
+
+build/model/dolvik_bb.osdi: model/dolvik_bb.va
+	mkdir -p build/model
+	openvaf model/dolvik_bb.va -o $@
+
+# IM3 against tone level and the output spectrum on the model at tt, after the model bench (about 4 minutes)
+model-records: build/model/dolvik_bb.osdi build/extracted/tia_merged.spice
+	python3 design/records/model.py
 
 clean:
 	rm -rf build

@@ -1,0 +1,201 @@
+"""Model bench: the baseband model's parameters from block runs at this corner, the model against one
+transistor code-11 transient, and the model's two-tone IM3 in code 00.
+
+Runs in SIGNOFF_DIR with the corner's models and cells ($SIGNOFF_HEADER, $SIGNOFF_NETLIST).
+"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from measure import branch, model  # noqa: E402
+from measure.wrdata import MeasureError, read  # noqa: E402
+
+DECKS = ROOT / "benches/model"
+SOURCE = ROOT / "model/dolvik_bb.va"
+OSDI = ROOT / "build/model/dolvik_bb.osdi"
+
+F_LO = 700e6
+F_RF = 705e6
+F_IF = 5e6
+F_IF_QUAD = 20e6          # IF of the quad runs; the TIA stand-in holds the 5 MHz input impedance there
+F_LO_RATE = 2 * F_LO      # where the TIA input takes the charge that each LO edge moves
+V_RF = 0.01               # differential RF at the pins in the vcg bench, 5 mV a side
+CODES = ("00", "01", "10", "11")
+
+
+class BenchError(Exception):
+    """A block run or the model could not be simulated."""
+
+
+def compile_model(out=OSDI):
+    """Compile the model when its source is newer than the build; a failed compile fails the bench."""
+    if out.is_file() and out.stat().st_mtime >= SOURCE.stat().st_mtime:
+        return
+    out.parent.mkdir(parents=True, exist_ok=True)
+    partial = out.with_name(f"{out.name}.{os.getpid()}")
+    result = subprocess.run(["openvaf", str(SOURCE), "-o", str(partial)], capture_output=True, text=True)
+    if result.returncode != 0 or not partial.is_file():
+        raise BenchError(f"openvaf failed on {SOURCE.name}\n{result.stdout}{result.stderr}")
+    os.replace(partial, out)
+
+
+def write_deck(folder, template, name, params=""):
+    """The template under the corner's header and cells, its relative paths made absolute."""
+    lines = (DECKS / template).read_text().splitlines()
+    body = []
+    for line in lines[1:]:
+        match = re.match(r"^(\.include|pre_osdi)\s+(\S+)\s*$", line)
+        if match and not Path(match.group(2)).is_absolute():
+            line = f"{match.group(1)} {ROOT / match.group(2)}"
+        body.append(line)
+    if params:
+        # after the template's own .param defaults, which it would otherwise override
+        if ".control" not in body:
+            raise BenchError(f"{template} has no .control section")
+        at = body.index(".control")
+        body = body[:at] + [params, ""] + body[at:]
+    text = [lines[0], f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"] + body
+    path = folder / name
+    path.write_text("\n".join(text) + "\n")
+    return path
+
+
+def simulate(folder, deck):
+    """Run ngspice on a deck; any error in its log voids the run."""
+    log = deck.with_suffix(".log")
+    result = subprocess.run(["ngspice", "-b", deck.name, "-o", log.name], cwd=folder, capture_output=True, text=True)
+    text = log.read_text(errors="replace") if log.is_file() else ""
+    bad = [line for line in text.splitlines()
+           if re.search(r"\berror\b|aborted|timestep too small", line, re.IGNORECASE)]
+    if result.returncode != 0 or bad or not text:
+        raise BenchError(f"{deck.name}: ngspice failed (exit {result.returncode})\n" + "\n".join(bad[:10]))
+    return text
+
+
+def echoed(text, name):
+    found = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", text, re.MULTILINE)
+    if len(found) != 1:
+        raise MeasureError(f"{name} is printed {len(found)} times")
+    return float(found[0])
+
+
+def point(path, names, freq):
+    """Complex values of the named r/i column pairs at one frequency of an AC record."""
+    data = read(path, ["frequency", *[f"{name}{part}" for name in names for part in "ri"]])
+    found = [k for k, f in enumerate(data["frequency"]) if abs(f - freq) <= 1e-6 * freq]
+    if len(found) != 1:
+        raise MeasureError(f"{path.name}: no single point at {freq:g} Hz")
+    return [complex(data[f"{name}r"][found[0]], data[f"{name}i"][found[0]]) for name in names]
+
+
+def gm_block(folder):
+    """g1 and g3 (differential current per differential volt) and the output admittance, per G1."""
+    simulate(folder, write_deck(folder, "gm.sp", "gm.sp"))
+    result = {}
+    for g1 in "01":
+        transconductance, = point(folder / f"gm_ac_{g1}.dat", ["g"], F_RF)
+        admittance, = point(folder / f"gm_yout_{g1}.dat", ["y"], F_RF)
+        tran = read(folder / f"gm_tran_{g1}.dat", ["time", "vd", "id"])
+        stop = tran["time"][-1]
+        g3 = model.third_order(tran["time"], tran["vd"], tran["id"], F_RF, stop - 10 / F_RF, stop)
+        if admittance.real <= 0 or admittance.imag <= 0:
+            raise MeasureError(f"Gm output admittance {admittance:.3g} S in G1={g1} is not an RC")
+        result[g1] = {"gm1": abs(transconductance), "gm3": g3, "yout": admittance}
+    return result
+
+
+def tia_block(folder):
+    """R_F, C_F, second pole, output limit, input level and input admittances, per G0."""
+    log = simulate(folder, write_deck(folder, "tia.sp", "tia.sp"))
+    result = {}
+    for g0 in "01":
+        ac = read(folder / f"tia_ac_{g0}.dat", ["frequency", "zr", "zi"])
+        r_f, c_f, f_p2, damping = model.transimpedance_fit(ac["frequency"], ac["zr"] + 1j * ac["zi"])
+        dc = read(folder / f"tia_dc_{g0}.dat", ["vd"])
+        sweep = next(iter(dc.values()))
+        vlim, vknee = model.output_limit(2 * sweep, dc["vd"])
+        _, y_if = point(folder / f"tia_points_{g0}.dat", ["z", "y"], F_IF)
+        _, y_hf = point(folder / f"tia_points_{g0}.dat", ["z", "y"], F_LO_RATE)
+        result[g0] = {"rf": r_f, "cf": c_f, "fp2": f_p2, "damping": damping, "vlim": vlim, "vknee": vknee, "y_if": y_if,
+                      "y_hf": y_hf, "vin": echoed(log, f"tia_input_v{g0}"), "vcm": echoed(log, f"tia_output_cm_v{g0}")}
+    return result
+
+
+def quad_block(folder, gm, tia, code):
+    """eta of one code: the quad between the Gm's Norton equivalent and the TIA's input, both at this corner."""
+    source, load = gm[code[0]], tia[code[1]]
+    # the TIA stand-in keeps the input impedance of 5 MHz at the quad run's IF
+    c_hf = load["y_hf"].imag / (2 * math.pi * F_LO_RATE)
+    z_if = 1 / (load["y_if"] - 2j * math.pi * F_IF * c_hf)
+    y_run = 1 / z_if + 2j * math.pi * F_IF_QUAD * c_hf
+    c_hf, r_vg, l_vg, r_damp = model.tia_input_standin(y_run, F_IF_QUAD, load["y_hf"], F_LO_RATE)
+    i_rf = 0.5 * source["gm1"] * V_RF
+    params = (f".param fif={F_IF_QUAD:.6g} irf={i_rf:.6g} ro={1 / source['yout'].real:.6g} "
+              f"co={source['yout'].imag / (2 * math.pi * F_RF):.6g} vin={load['vin']:.6g} chf={c_hf:.6g} "
+              f"rvg={r_vg:.6g} lvg={l_vg:.6g} rdamp={r_damp:.6g}")
+    deck = write_deck(folder, "quad.sp", f"quad_{code}.sp", params)
+    simulate(folder, deck)
+    data = read(folder / "quad_tran.dat", ["time", "id"])
+    (folder / "quad_tran.dat").rename(folder / f"quad_tran_{code}.dat")
+    stop = data["time"][-1]
+    return model.eta(data["time"], data["id"], 2 * i_rf, F_LO, F_IF_QUAD, stop - 1 / F_IF_QUAD, stop)
+
+
+def model_card(gm, tia, eta, vdd):
+    values = {}
+    for code in CODES:
+        source, load = gm[code[0]], tia[code[1]]
+        values.update({f"gm1_{code}": source["gm1"], f"gm3_{code}": source["gm3"], f"eta_{code}": eta[code],
+                       f"rf_{code}": load["rf"], f"cf_{code}": load["cf"], f"fp2_{code}": load["fp2"],
+                       f"vlim_{code}": load["vlim"], f"vknee_{code}": load["vknee"]})
+    values["vdd"] = vdd
+    values["vcm"] = 0.5 * (tia["0"]["vcm"] + tia["1"]["vcm"])
+    card = ".model dolvik_bb_model dolvik_bb"
+    for name, value in values.items():
+        card += f"\n+ {name}={value:.8g}"
+    return card, values
+
+
+def main(folder):
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    compile_model()
+
+    # BLOCKS
+    gm = gm_block(folder)
+    tia = tia_block(folder)
+    eta = {code: quad_block(folder, gm, tia, code) for code in CODES}
+
+    # MODEL
+    card, values = model_card(gm, tia, eta, vdd)
+    simulate(folder, write_deck(folder, "bb.sp", "bb.sp", card))
+    gain = read(folder / "bb_gain.dat", ["time", "vin", "vout"])
+    stop = gain["time"][-1]
+    vcg_model = model.gain_db(gain["time"], gain["vin"], gain["vout"], F_IF, stop - 1 / F_IF, stop)
+    tones = read(folder / "bb_im3.dat", ["time", "vout"])
+    stop = tones["time"][-1]
+    im3 = model.im3_dbc(tones["time"], tones["vout"], 5e6, 5.5e6, stop - 2e-6, stop)
+
+    # TRANSISTORS
+    simulate(folder, write_deck(folder, "branch.sp", "branch.sp"))
+    vcg_transistors = branch.vcg_db(read(folder / "rf_11.dat", ["time", "v(rfp)", "v(rfn)", "v(ifp)", "v(ifn)"]))
+
+    print(f"err_db = {vcg_model - vcg_transistors:.4f}")
+    print(f"im3_dbc = {im3:.2f}")
+    print(f"vcg11_model_db = {vcg_model:.4f}")
+    print(f"vcg11_transistors_db = {vcg_transistors:.4f}")
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main(Path(os.environ["SIGNOFF_DIR"]))
+    except (BenchError, MeasureError, KeyError, OSError) as error:
+        sys.exit(f"model bench: {error}")
