@@ -5,6 +5,7 @@ import math
 import numpy as np
 
 from . import tones
+from .noise import phasor
 from .wrdata import MeasureError
 
 
@@ -109,13 +110,16 @@ def tia_input_standin(y_if, f_if, y_hf, f_hf, damping=4.0):
     return c_hf, r_vg, x_l / (2 * math.pi * f_if), r_damp
 
 
-def eta(time, i_if, i_rf, f_lo, f_if, start, stop):
-    """Conversion efficiency of the quad: IF current over (2/pi) times the RF current, both differential."""
+def eta(time, i_if, i_rf, f_if, start, stop):
+    """Conversion efficiency of the quad: IF current over (2/pi) times the RF current, both differential.
+
+    The current into the TIA carries a spike at every LO edge, where the simulator crowds its time points,
+    so a least-squares tone fit weights the spikes and misreads the IF; the trapezoid Fourier integral
+    over whole periods does not.
+    """
     if i_rf <= 0:
         raise MeasureError("no RF current for the conversion")
-    f_rf = f_lo + f_if
-    a_if = tones.fit(time, i_if, [f_if, f_lo, f_rf, 2 * f_lo, 2 * f_lo + f_if], start, stop)[0][0]
-    return a_if / (2 / math.pi * i_rf)
+    return abs(phasor(time, i_if, f_if, start, stop)) / (2 / math.pi * i_rf)
 
 
 def gain_db(time, v_in, v_out, freq, start, stop):

@@ -9,7 +9,8 @@ module dolvik_bb(inp, inn, outp, outn, g1, g0, vss);
     electrical x, y;
 
     // GAIN PLAN, PER CODE
-    // Gm: differential output current over differential input voltage, and its cubic term
+    // Gm: differential output current over differential input voltage (g1 of the equation; the pins
+    // G1 and G0 take the names g1 and g0 here), and its cubic term g3
     parameter real gm1_00 = 3.2e-3 from (0:inf);
     parameter real gm1_01 = 3.2e-3 from (0:inf);
     parameter real gm1_10 = 12.8e-3 from (0:inf);

@@ -122,17 +122,48 @@ class TiaInputStandIn(unittest.TestCase):
 
 
 class Conversion(unittest.TestCase):
-    def test_eta_from_the_if_current(self):
-        t = np.arange(0, 70e-9, 20e-12)
-        i_rf = 1.5e-4
-        i_if = 0.9 * 2 / np.pi * i_rf * np.cos(2 * np.pi * 20e6 * t + 0.3) + 3e-5 * np.sin(2 * np.pi * 1.4e9 * t)
-        eta = model.eta(t, i_if, i_rf, 700e6, 20e6, 20e-9, 70e-9)
-        self.assertAlmostEqual(eta / 0.9, 1, delta=1e-3)
+    i_rf = 1e-4
+
+    def record(self, eta, step=None):
+        """IF current plus a 20 ps spike at every LO edge whose height the IF modulates, as the charge that
+        each edge moves does; on a time axis crowded at the edges as a simulator's is, or a uniform one."""
+        if step:
+            t = np.arange(0, 70e-9 + step / 2, step)
+        else:
+            coarse = np.arange(0, 70e-9 + 1e-12, 20e-12)
+            edges = np.arange(0, 71e-9, 0.5 / 700e6)
+            fine = (edges[:, None] + np.linspace(-10e-12, 10e-12, 21)[None, :]).ravel()
+            t = np.unique(np.round(np.concatenate([coarse, fine[(fine >= 0) & (fine <= 70e-9)]]), 16))
+        nearest = np.abs(t - np.round(t * 1400e6) / 1400e6)
+        wave = np.cos(2 * np.pi * 20e6 * t + 0.3)
+        spikes = 2e-3 * np.maximum(0, 1 - nearest / 10e-12) * (1 + 0.5 * wave)
+        return t, eta * 2 / np.pi * self.i_rf * wave + spikes
+
+    def test_eta_against_a_uniform_grid(self):
+        for eta in (0.9, 0.45):
+            t, i_if = self.record(eta)
+            fine_t, fine_i = self.record(eta, step=0.1e-12)
+            measured = model.eta(t, i_if, self.i_rf, 20e6, 20e-9, 70e-9)
+            reference = model.eta(fine_t, fine_i, self.i_rf, 20e6, 20e-9, 70e-9)
+            self.assertAlmostEqual(measured / reference, 1, delta=1e-3)
+            # the spikes' own IF content: 20 fC a spike, 1400 MHz, half of it modulated
+            self.assertAlmostEqual(reference - eta, 2e-14 * 1400e6 * 0.5 / (2 / np.pi * self.i_rf), delta=0.005)
+
+    def test_least_squares_fit_would_misread_the_crowded_record(self):
+        t, i_if = self.record(0.9)
+        fitted = model.tones.fit(t, i_if, [20e6, 700e6, 720e6, 1400e6], 20e-9, 70e-9)[0][0]
+        measured = model.eta(t, i_if, self.i_rf, 20e6, 20e-9, 70e-9)
+        self.assertGreater(abs(fitted / (2 / np.pi * self.i_rf) / measured - 1), 0.05)
+
+    def test_window_of_no_whole_period_fails(self):
+        t, i_if = self.record(0.9)
+        with self.assertRaises(MeasureError):
+            model.eta(t, i_if, self.i_rf, 20e6, 30e-9, 70e-9)
 
     def test_no_rf_current_fails(self):
-        t = np.arange(0, 70e-9, 20e-12)
+        t, i_if = self.record(0.9)
         with self.assertRaises(MeasureError):
-            model.eta(t, np.cos(2 * np.pi * 20e6 * t), 0, 700e6, 20e6, 20e-9, 70e-9)
+            model.eta(t, i_if, 0, 20e6, 20e-9, 70e-9)
 
 
 class TwoTone(unittest.TestCase):

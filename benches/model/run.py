@@ -145,7 +145,7 @@ def quad_block(folder, gm, tia, code):
     data = read(folder / "quad_tran.dat", ["time", "id"])
     (folder / "quad_tran.dat").rename(folder / f"quad_tran_{code}.dat")
     stop = data["time"][-1]
-    return model.eta(data["time"], data["id"], 2 * i_rf, F_LO, F_IF_QUAD, stop - 1 / F_IF_QUAD, stop)
+    return model.eta(data["time"], data["id"], 2 * i_rf, F_IF_QUAD, stop - 1 / F_IF_QUAD, stop)
 
 
 def model_card(gm, tia, eta, vdd):
