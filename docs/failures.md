@@ -176,6 +176,31 @@ Runs are `make drc` and `make lvs` (the kit's KLayout decks) on the output of `m
   fast_hot reads 24.673 dB trapezoidal and 24.650 gear, against 24.658 and 24.653 at reltol 1e-4 and 10 ps;
   30 ns of settling moved codes 00 and 11 by at most 0.004 dB at the three corners.
 
+## Model
+
+- **eta misread by the tone fit.** The first cut took eta from a least-squares tone fit of the current into
+  the TIA. The simulator crowds its time points at every LO edge, where that current spikes, so the fit
+  weighted the spikes: at slow_cold it read 0.806 in code 11 where the trapezoid Fourier integral over one
+  IF period reads 0.859, and the model missed the transistors by -0.744 dB (model bench, slow_cold). eta is
+  now the integral, held by a unit test with edge spikes on a crowded time axis, and err_db at slow_cold is
+  -0.189 dB. The same fit had made a TIA stand-in of a plain series R and L look 0.18 dB off the extracted
+  TIA at tt; by the integral it is 0.02 dB off (0.9061 against 0.9080, one run each, not committed). The
+  stand-in keeps a damping resistor across its L, which follows the TIA's input above the IF more closely.
+- **Quad run too slow.** A quad-only transient of 230 ns took 54 s of CPU at gear and reltol 1e-4, and 19 s
+  at the vcg bench's trapezoidal rule, reltol 1e-3 and KLU, so four codes would have taken over a minute a
+  corner. The quad runs now use a 20 MHz IF, with the stand-in holding the TIA's 5 MHz input impedance at
+  that IF, for 70 ns each (6 s). In code 11, eta reads 0.9050 at tt against 0.9080 with the extracted TIA
+  itself as the load and a 5 MHz IF, and 0.8591 at slow_cold against 0.8656 (one run each, not committed).
+  The stand-in with a 5 MHz IF reads 0.8880 at slow_cold, 0.22 dB over the extracted TIA, so the stand-in
+  and not the IF sets most of what is left; the branch itself, read from the TIA input voltage and the tia
+  block's input admittance, gives 0.872 there.
+- **No two real poles in the TIA fit.** The model's R_F || C_F with a second pole has two real poles, but the
+  TIA's closed loop in G0=1 is a pair with a damping of 0.98 at tt, so the fit found no real roots and the
+  bench stopped. Where the damping is under 1 the model now takes a double real pole with the same sum of
+  time constants, which keeps the phase at the IF and the magnitude at 5 MHz within 0.012 dB. C_F is then an
+  effective 1.87 pF, not the drawn 3.3 pF, and the second pole sits at 43 MHz. The model's TIA parameters
+  are fitted values, and the record lists them.
+
 ## Open at the last run
 
 - **No conversion at a 2.6 GHz LO at slow_cold.** The stretch droop row read 2.34 dB at slow_cold before the
