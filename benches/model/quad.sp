@@ -1,7 +1,8 @@
 * Quad block for the model: conversion of an RF current into IF current, LO 700 MHz, IF 20 MHz
 
-* the Gm's Norton equivalent at the RF and the TIA's input at the IF and at the LO rate, both from the
-* block runs at this corner
+* The Gm's Norton equivalent at the RF and the TIA's input at the IF and at the LO rate come from the
+* block runs at this corner. A 20 MHz IF keeps the run to 70 ns; the stand-in holds the TIA's 5 MHz input
+* impedance at that IF.
 .param flo=700e6 fif=20e6 frf={flo+fif} tedge={0.042/flo}
 .param irf=74u ro=1.4k co=0.6p vin=0.3 chf=13p rvg=18 lvg=0.8u rdamp=100
 

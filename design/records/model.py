@@ -41,7 +41,7 @@ def bench_run(corner, reuse, commands):
     folder = ROOT / "build/records" / f"model_{corner}"
     log = folder / "spec" / "model" / corner / "command.log"
     command = ["signoff", "sim", CONFIG, "model", "--corner", corner, "--out", str(folder.relative_to(ROOT))]
-    commands.append(" ".join(command))
+    commands.append((" ".join(command), ""))
     if not (reuse and log.is_file()):
         result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
         (ROOT / "build/records").mkdir(parents=True, exist_ok=True)
@@ -73,7 +73,7 @@ def tones_run(values, commands):
     text = [lines[0], f".param vdd={values['vdd']:.6g}", *body[:at], card, "", *body[at:]]
     deck = folder / "model_tones.sp"
     deck.write_text("\n".join(text) + "\n")
-    commands.append(f"ngspice -b {deck.relative_to(ROOT)} (the deck {DECK} with the bench's parameters)")
+    commands.append((f"ngspice -b {deck.relative_to(ROOT)}", f"the deck {DECK} with the bench's parameters"))
     bench.compile_model()
     result = subprocess.run(["ngspice", "-b", deck.name, "-o", "model_tones.log"], cwd=folder,
                             capture_output=True, text=True)
@@ -132,7 +132,7 @@ def write(corner, commands, values, sweep, lines, failure):
         "each tone's differential amplitude at the pins, and IM3 is the worse of the two third-order products",
         "against the tone next to it. Commands:",
         "",
-        *[f"- `{command}`" for command in commands],
+        *[f"- `{command}`" + (f" ({note})" if note else "") for command, note in commands],
         "",
     ]
     if failure:
@@ -166,6 +166,10 @@ def write(corner, commands, values, sweep, lines, failure):
             low, high = sweep[("00", level)], sweep[("11", level)]
             text.append(f"| {low[0] * 1e3:.1f} | {low[1] * 1e3:.1f} | {low[2]:.1f} | {high[1] * 1e3:.1f} | {high[2]:.1f} |")
         text.append("")
+        over = [sweep[("11", level)][0] for level in LEVELS if sweep[("11", level)][2] > -40]
+        if over:
+            text += [f"In code 11 the IM3 passes -40 dBc from {over[0] * 1e3:.0f} mV a tone, where the output meets the",
+                     "TIA's output limit (knee and limit above); the stretch row is held in code 00.", ""]
     if lines:
         strong = [(freq, level) for freq, level in lines if level > -120]
         text += [
@@ -194,7 +198,7 @@ def main():
         lines = spectrum(folder)
         plot(sweep)
     except (RecordError, MeasureError, bench.BenchError, OSError, ValueError) as error:
-        failure = str(error)
+        failure = str(error).replace(f"{ROOT}/", "")
     write(args.corner, commands, values, sweep, lines, failure)
     print(f"model record written to {OUT.relative_to(ROOT)}")
     if failure:
