@@ -6,6 +6,8 @@ KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech
 
 .PHONY: run test unit signoff gmid layout extracted drc lvs crossings records noise-inject plots logic flow flow-picture clean
 
+.PHONY: run test unit signoff gmid layout extracted drc lvs crossings records noise-inject model model-records clean
+
 JOBS ?= $(shell nproc)
 
 # the benches side by side at tt; each prints its figures as it ends, then the table of rows
@@ -87,6 +89,18 @@ flow:
 # the flow, then its picture of the routed block into docs/seq_layout.png
 flow-picture:
 	$(PYTHON) flow/run.py --picture
+
+# MODEL
+# the baseband Verilog-A model; the model bench compiles it too when the source is newer
+model: build/model/dolvik_bb.osdi
+
+build/model/dolvik_bb.osdi: model/dolvik_bb.va
+	mkdir -p build/model
+	openvaf model/dolvik_bb.va -o $@
+
+# IM3 against tone level and the output spectrum on the model at tt, after the model bench (about 4 minutes)
+model-records: build/model/dolvik_bb.osdi build/extracted/tia_merged.spice
+	python3 design/records/model.py
 
 clean:
 	rm -rf build
