@@ -166,11 +166,32 @@ def startup(run, out):
     finish(fig, cm, out, "startup.png", f"start-up on a 10 us supply ramp ({SOURCE}, startup bench)")
 
 
+def model_against_transistors(run, out):
+    fig, ax = plt.subplots(figsize=SIZE)
+    x = np.arange(len(CORNERS))
+    model, transistors = [], []
+    for corner in CORNERS:
+        path = run / "spec/model" / corner / "command.log"
+        found = figures(path)
+        model.append(one(found, "vcg11_model_db", path))
+        transistors.append(one(found, "vcg11_transistors_db", path))
+    ax.bar(x - 0.2, transistors, 0.4, label="transistors, 700 MHz transient")
+    ax.bar(x + 0.2, model, 0.4, label="model, parameters from block runs")
+    for k, (m, t) in enumerate(zip(model, transistors)):
+        ax.annotate(f"{m - t:+.2f} dB", (x[k], max(m, t) + 0.1), ha="center", fontsize=8)
+    ax.set_xticks(x, CORNERS)
+    ax.set_ylabel("VCG code 11 (dB)")
+    ax.set_ylim(min(model + transistors) - 1.5, max(model + transistors) + 1)
+    ax.legend(fontsize=7, loc="lower right")
+    finish(fig, ax, out, "model.png", f"baseband model against transistors, code 11 ({SOURCE}, model bench)")
+
+
 def main():
     run = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/signoff/dolvik"
     out = Path(sys.argv[2]) if len(sys.argv) > 2 else ROOT / "docs/plots"
     out.mkdir(parents=True, exist_ok=True)
-    for plot in (vcg_by_code, prediction_error, if_response, loop_gains, noise, startup):
+    for plot in (vcg_by_code, prediction_error, if_response, loop_gains, noise, startup,
+                 model_against_transistors):
         plot(run, out)
         print(f"plots: {plot.__name__} written")
 
