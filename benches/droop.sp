@@ -25,10 +25,11 @@ wrdata lo_700.dat v(rfp) v(rfn) v(ifp) v(ifn) i(vddi) i(vddq)
 destroy all
 
 * LO 2.6 GHZ
-* RF 5 MHz above, edges 4.2% of the period as at 700 MHz
+* RF 5 MHz above, edges 4.2% of the period as at 700 MHz; 10 ps steps moved VCG by +0.010 dB at tt and
+* -0.011 dB at fast_hot against 6 ps, and saved a quarter of this run
 alterparam flo=2.6e9
 reset
-tran 6p 230n 30n 6p
+tran 10p 230n 30n 10p
 wrdata lo_2600.dat v(rfp) v(rfn) v(ifp) v(ifn) i(vddi) i(vddq)
 .endc
 
