@@ -88,28 +88,6 @@ def output_limit(current, v_out, share=0.99):
     return limit, knee
 
 
-def tia_input_standin(y_if, f_if, y_hf, f_hf, damping=4.0):
-    """Stand-in for the TIA's input, per side: C_hf beside R_vg + (L_vg || R_damp).
-
-    C_hf is the input capacitance that the admittance y_hf shows at the LO rate; the rest reproduces the
-    input impedance at the IF exactly, with R_damp = damping * X, X the reactance left at the IF.
-    Returns (C_hf, R_vg, L_vg, R_damp).
-    """
-    c_hf = complex(y_hf).imag / (2 * math.pi * f_hf)
-    if c_hf <= 0:
-        raise MeasureError("the TIA input is not capacitive at the LO rate")
-    z = 1 / (complex(y_if) - 2j * math.pi * f_if * c_hf)
-    resistance, reactance = z.real, z.imag
-    if reactance <= 0 or damping < 2:
-        raise MeasureError("the TIA input is not inductive at the IF")
-    r_damp = damping * reactance
-    x_l = (r_damp ** 2 - math.sqrt(r_damp ** 4 - 4 * reactance ** 2 * r_damp ** 2)) / (2 * reactance)
-    r_vg = resistance - x_l ** 2 * r_damp / (r_damp ** 2 + x_l ** 2)
-    if r_vg <= 0:
-        raise MeasureError("the TIA input's resistance at the IF is below what the damping leaves")
-    return c_hf, r_vg, x_l / (2 * math.pi * f_if), r_damp
-
-
 def eta(time, i_if, i_rf, f_if, start, stop):
     """Conversion efficiency of the quad: IF current over (2/pi) times the RF current, both differential.
 

@@ -105,22 +105,6 @@ class OutputLimit(unittest.TestCase):
             model.output_limit(self.current[220:], np.tanh(self.current[220:]))
 
 
-class TiaInputStandIn(unittest.TestCase):
-    def test_impedance_at_the_if_is_kept(self):
-        y_if = 1 / complex(24.3, 24.4) + 2j * np.pi * 20e6 * 13e-12
-        y_hf = 2j * np.pi * 1.4e9 * 13e-12
-        c_hf, r_vg, l_vg, r_damp = model.tia_input_standin(y_if, 20e6, y_hf, 1.4e9)
-        w = 2 * np.pi * 20e6
-        z_core = r_vg + 1 / (1 / (1j * w * l_vg) + 1 / r_damp)
-        self.assertAlmostEqual(c_hf / 13e-12, 1, delta=1e-9)
-        self.assertAlmostEqual(abs(1 / z_core - (y_if - 1j * w * c_hf)), 0, delta=1e-9)
-        self.assertAlmostEqual(r_damp / 24.4, 4, delta=1e-9)
-
-    def test_capacitive_input_at_the_if_fails(self):
-        with self.assertRaises(MeasureError):
-            model.tia_input_standin(1 / complex(24, -24), 5e6, 0.1j, 1.4e9)
-
-
 class Conversion(unittest.TestCase):
     i_rf = 1e-4
 

@@ -22,12 +22,17 @@ SOURCE = ROOT / "model/dolvik_bb.va"
 OSDI = ROOT / "build/model/dolvik_bb.osdi"
 
 F_LO = 700e6
-F_RF = 705e6
 F_IF = 5e6
-F_IF_QUAD = 20e6          # IF of the quad runs; the TIA stand-in holds the 5 MHz input impedance there
-F_LO_RATE = 2 * F_LO      # where the TIA input takes the charge that each LO edge moves
+F_RF = F_LO + F_IF        # the gm block's RF, the vcg bench's tone
 V_RF = 0.01               # differential RF at the pins in the vcg bench, 5 mV a side
 CODES = ("00", "01", "10", "11")
+# The quad runs into the TIA itself, whose input impedance rises with the IF as its loop gain falls, so
+# eta reads low at a higher IF (code 11 at tt: 0.869 at 10 MHz and 0.786 at 20 MHz against 0.908 at
+# 5 MHz). Code 11, which err_db holds to the transistors, runs at the VCG's 5 MHz IF (about 30 s of CPU);
+# code 00, for the IM3, at 10 MHz (about 16 s), where its eta reads 0.14 dB low at tt.
+QUAD_RUNS = {"11": 5e6, "00": 10e6}
+# Codes not run take the eta of the run code with the same G1, so the same Gm and source impedance.
+ETA_FROM = {"01": "00", "10": "11"}
 
 
 class BenchError(Exception):
@@ -112,7 +117,7 @@ def gm_block(folder):
 
 
 def tia_block(folder):
-    """R_F, C_F, second pole, output limit, input level and input admittances, per G0."""
+    """R_F, C_F, second pole, output limit, input level and output common mode, per G0."""
     log = simulate(folder, write_deck(folder, "tia.sp", "tia.sp"))
     result = {}
     for g0 in "01":
@@ -121,31 +126,33 @@ def tia_block(folder):
         dc = read(folder / f"tia_dc_{g0}.dat", ["vd"])
         sweep = next(iter(dc.values()))
         vlim, vknee = model.output_limit(2 * sweep, dc["vd"])
-        _, y_if = point(folder / f"tia_points_{g0}.dat", ["z", "y"], F_IF)
-        _, y_hf = point(folder / f"tia_points_{g0}.dat", ["z", "y"], F_LO_RATE)
-        result[g0] = {"rf": r_f, "cf": c_f, "fp2": f_p2, "damping": damping, "vlim": vlim, "vknee": vknee, "y_if": y_if,
-                      "y_hf": y_hf, "vin": echoed(log, f"tia_input_v{g0}"), "vcm": echoed(log, f"tia_output_cm_v{g0}")}
+        result[g0] = {"rf": r_f, "cf": c_f, "fp2": f_p2, "damping": damping, "vlim": vlim, "vknee": vknee,
+                      "vin": echoed(log, f"tia_input_v{g0}"), "vcm": echoed(log, f"tia_output_cm_v{g0}")}
     return result
 
 
-def quad_block(folder, gm, tia, code):
-    """eta of one code: the quad between the Gm's Norton equivalent and the TIA's input, both at this corner."""
-    source, load = gm[code[0]], tia[code[1]]
-    # the TIA stand-in keeps the input impedance of 5 MHz at the quad run's IF
-    c_hf = load["y_hf"].imag / (2 * math.pi * F_LO_RATE)
-    z_if = 1 / (load["y_if"] - 2j * math.pi * F_IF * c_hf)
-    y_run = 1 / z_if + 2j * math.pi * F_IF_QUAD * c_hf
-    c_hf, r_vg, l_vg, r_damp = model.tia_input_standin(y_run, F_IF_QUAD, load["y_hf"], F_LO_RATE)
+def quad_block(folder, gm, tia, code, f_if):
+    """eta of one code: the quad between the Gm's Norton equivalent and the TIA itself, both at this corner."""
+    source = gm[code[0]]
     i_rf = 0.5 * source["gm1"] * V_RF
-    params = (f".param fif={F_IF_QUAD:.6g} irf={i_rf:.6g} ro={1 / source['yout'].real:.6g} "
-              f"co={source['yout'].imag / (2 * math.pi * F_RF):.6g} vin={load['vin']:.6g} chf={c_hf:.6g} "
-              f"rvg={r_vg:.6g} lvg={l_vg:.6g} rdamp={r_damp:.6g}")
+    params = (f".param fif={f_if:.6g} irf={i_rf:.6g} ro={1 / source['yout'].real:.6g} "
+              f"co={source['yout'].imag / (2 * math.pi * F_RF):.6g} vin={tia[code[1]]['vin']:.6g} code0={code[1]}")
     deck = write_deck(folder, "quad.sp", f"quad_{code}.sp", params)
     simulate(folder, deck)
     data = read(folder / "quad_tran.dat", ["time", "id"])
     (folder / "quad_tran.dat").rename(folder / f"quad_tran_{code}.dat")
     stop = data["time"][-1]
-    return model.eta(data["time"], data["id"], 2 * i_rf, F_IF_QUAD, stop - 1 / F_IF_QUAD, stop)
+    return model.eta(data["time"], data["id"], 2 * i_rf, f_if, stop - 1 / f_if, stop)
+
+
+def quad_etas(folder, gm, tia):
+    """eta of every code: the run codes from their runs, the others from the run named in ETA_FROM."""
+    if set(QUAD_RUNS) | set(ETA_FROM) != set(CODES) or set(QUAD_RUNS) & set(ETA_FROM) \
+            or not set(ETA_FROM.values()) <= set(QUAD_RUNS):
+        raise BenchError("the quad runs and the codes that take their eta do not cover the four codes once")
+    eta = {code: quad_block(folder, gm, tia, code, f_if) for code, f_if in QUAD_RUNS.items()}
+    eta.update({code: eta[run] for code, run in ETA_FROM.items()})
+    return eta
 
 
 def model_card(gm, tia, eta, vdd):
@@ -170,7 +177,7 @@ def main(folder):
     # BLOCKS
     gm = gm_block(folder)
     tia = tia_block(folder)
-    eta = {code: quad_block(folder, gm, tia, code) for code in CODES}
+    eta = quad_etas(folder, gm, tia)
 
     # MODEL
     card, values = model_card(gm, tia, eta, vdd)
@@ -186,6 +193,11 @@ def main(folder):
     simulate(folder, write_deck(folder, "branch.sp", "branch.sp"))
     vcg_transistors = branch.vcg_db(read(folder / "rf_11.dat", ["time", "v(rfp)", "v(rfn)", "v(ifp)", "v(ifn)"]))
 
+    for code, f_if in QUAD_RUNS.items():
+        print(f"eta_run_{code} = {eta[code]:.6g}")
+        print(f"eta_run_if_mhz_{code} = {f_if / 1e6:g}")
+    for code, run in ETA_FROM.items():
+        print(f"code {code} not run: its eta is that of the run of code {run}")
     print(f"err_db = {vcg_model - vcg_transistors:.4f}")
     print(f"im3_dbc = {im3:.2f}")
     print(f"vcg11_model_db = {vcg_model:.4f}")

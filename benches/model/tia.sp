@@ -1,4 +1,4 @@
-* TIA block for the model: transimpedance, input admittance and output limit per G0
+* TIA block for the model: transimpedance and output limit per G0
 
 .param code0=1
 
@@ -9,7 +9,7 @@ vg0 g0 0 {code0*vdd}
 
 * TEST CURRENT
 * between the inputs, into INP and out of INN: the DC sweep finds the output limit, the AC run the
-* transimpedance (1 A a side, so 2 A differential) and the input admittance
+* transimpedance (1 A a side, so 2 A differential)
 iin inn inp dc 0 ac 1
 
 xt vdd 0 inp inn outp outn outp outn g0 vbp vbn vcm tia
@@ -41,15 +41,8 @@ foreach code 0 1
   echo "tia_output_cm_v$code = $&vout_cm"
   destroy all
 
-* TRANSIMPEDANCE AND INPUT ADMITTANCE
-* the IF and the LO rate as points of their own, then the sweep for the fit
-  ac lin 3 5meg 2795meg
-  let zr = real((v(outp)-v(outn))/2)
-  let zi = imag((v(outp)-v(outn))/2)
-  let yr = real(2/(v(inp)-v(inn)))
-  let yi = imag(2/(v(inp)-v(inn)))
-  wrdata tia_points_{$code}.dat zr zi yr yi
-  destroy all
+* TRANSIMPEDANCE
+* the sweep for the fit
   ac dec 20 100k 100meg
   let zr = real((v(outp)-v(outn))/2)
   let zi = imag((v(outp)-v(outn))/2)
