@@ -196,15 +196,41 @@ Runs are `make drc` and `make lvs` (the kit's KLayout decks) on the output of `m
   now the integral, held by a unit test with edge spikes on a crowded time axis, and err_db at slow_cold is
   -0.189 dB. The same fit had made a TIA stand-in of a plain series R and L look 0.18 dB off the extracted
   TIA at tt; by the integral it is 0.02 dB off (0.9061 against 0.9080, one run each, not committed). The
-  stand-in keeps a damping resistor across its L, which follows the TIA's input above the IF more closely.
+  stand-in has since given way to the TIA itself (below).
 - **Quad run too slow.** A quad-only transient of 230 ns took 54 s of CPU at gear and reltol 1e-4, and 19 s
   at the vcg bench's trapezoidal rule, reltol 1e-3 and KLU, so four codes would have taken over a minute a
-  corner. The quad runs now use a 20 MHz IF, with the stand-in holding the TIA's 5 MHz input impedance at
-  that IF, for 70 ns each (6 s). In code 11, eta reads 0.9050 at tt against 0.9080 with the extracted TIA
-  itself as the load and a 5 MHz IF, and 0.8591 at slow_cold against 0.8656 (one run each, not committed).
-  The stand-in with a 5 MHz IF reads 0.8880 at slow_cold, 0.22 dB over the extracted TIA, so the stand-in
-  and not the IF sets most of what is left; the branch itself, read from the TIA input voltage and the tia
-  block's input admittance, gives 0.872 there.
+  corner. The first cut ran the four codes at a 20 MHz IF for 70 ns each (6 s), into an ideal R, L and C
+  that stood in for the TIA's input and held its 5 MHz input impedance at that IF.
+- **Ideal stand-in for the TIA at the quad.** That stand-in loaded the quad with ideal parts, not with its
+  next stage in the kit's devices. The quad run (benches/model/quad.sp) now drives the tia cell, the drawn
+  TIA's extracted netlist, biased by the bias cell, G0 from the code and 2 pF cap_cmim on each IF output as in
+  the branch benches. The Gm side stays a Norton equivalent of the gm block run; its capacitance is a
+  cparasitic, which is linear and takes the measured value (divided by the corner's cap_cpara, which the kit
+  multiplies back), where a cap_cmim would add its 55 mOhm series resistance and need a drawn size for the
+  value. Its output resistance stays an ideal source resistance. With the TIA itself the IF is no longer free:
+  the TIA's input impedance rises with the IF as its loop gain falls, and code 11 reads eta 0.786 at a 20 MHz
+  IF and 0.869 at 10 MHz against 0.908 at 5 MHz (tt, hand runs of the deck), so at 20 MHz err_db would sit
+  near -1.3 dB. A 5 MHz run takes 28 to 34 s of CPU, a 10 MHz run 15 to 18 s; a 50 ps maximum step in place of
+  20 ps saved under a fifth and moved eta by 0.05 dB, and two codes in one deck took 79 s against 60 s for two
+  runs (tt, one run each, not committed). Fix: code 11, which err_db holds to the transistors, runs at 5 MHz;
+  code 00, for the IM3, at 10 MHz; codes 01 and 10 take the eta of the run code with the same G1, and the
+  bench prints which. Against all four codes run at 5 MHz (the same bench in a copy, not committed), err_db
+  and im3_dbc are the same to the printed digit, and eta reads:
+
+  | code | tt: all at 5 MHz | tt: bench | slow_cold: all at 5 MHz | slow_cold: bench |
+  |---|---|---|---|---|
+  | 00 | 0.9575 | 0.9421, 10 MHz run (-0.14 dB) | 0.9286 | 0.9044, 10 MHz run (-0.23 dB) |
+  | 01 | 0.9388 | 0.9421, code 00's (+0.03 dB) | 0.9047 | 0.9044, code 00's (-0.00 dB) |
+  | 10 | 0.9320 | 0.9082, code 11's (-0.22 dB) | 0.8936 | 0.8660, code 11's (-0.27 dB) |
+  | 11 | 0.9082 | 0.9082 | 0.8660 | 0.8660 |
+
+  err_db is now -0.045 dB at tt, -0.119 at slow_cold and -0.019 at fast_hot (-0.076 at tt and -0.189 at
+  slow_cold with the stand-in), and im3_dbc -52.18, -48.01 and -56.89 dBc. The model's gain in codes 00 and 10
+  reads up to 0.27 dB low, which no row checks. The two quad runs take 43.5 s of CPU at tt, 48.7 s at
+  slow_cold and 51.6 s at fast_hot (ngspice on each run's deck, one run each), against about 24 s for the four
+  stand-in runs; the whole bench took 169, 166 and 162 s (`signoff sim`). With all four codes at 5 MHz the
+  copy's bench took 240 s at tt and 236 s at slow_cold. The wire-load fault
+  (tests/faults/model_gm_wire_unit.patch) still fails model_agreement at tt, with err_db 2.062 dB.
 - **No two real poles in the TIA fit.** The model's R_F || C_F with a second pole has two real poles, but the
   TIA's closed loop in G0=1 is a pair with a damping of 0.98 at tt, so the fit found no real roots and the
   bench stopped. Where the damping is under 1 the model now takes a double real pole with the same sum of
