@@ -6,7 +6,7 @@ KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech
 
 .PHONY: run test unit signoff gmid layout extracted drc lvs crossings records noise-inject clean
 
-run: build/layout/tia.gds build/extracted/tia_merged.spice
+run: build/layout/tia.gds build/extracted/tia_merged.spice build/cosim/dolvik_seq.vvp
 	@for bench in $(TT_BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --corner tt || exit 1; done
 
 test: unit drc lvs signoff
@@ -14,7 +14,7 @@ test: unit drc lvs signoff
 unit:
 	python3 tests/run_unit.py
 
-signoff: build/layout/tia.gds build/extracted/tia_merged.spice
+signoff: build/layout/tia.gds build/extracted/tia_merged.spice build/cosim/dolvik_seq.vvp
 	$(SIGNOFF) run $(CONFIG)
 	$(SIGNOFF) run signoff/tia.toml
 	@echo "== signoff/pending"
@@ -23,11 +23,18 @@ signoff: build/layout/tia.gds build/extracted/tia_merged.spice
 gmid:
 	python3 design/gmid/sweep.py
 
-crossings:
+crossings: build/cosim/dolvik_seq.vvp
 	python3 design/crossings/run.py
 
-records:
+records: build/cosim/dolvik_seq.vvp
 	python3 design/records/crf.py
+
+# TEST-MODE SEQUENCER IN THE BRANCH BENCHES
+# the Icarus image that the vcg and mismatch decks run inside ngspice through d_cosim
+# (benches/harness/testmode.sp); the sequencer's own bench and flow are separate targets
+build/cosim/dolvik_seq.vvp: rtl/dolvik_seq.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -o $@ rtl/dolvik_seq.sv
 
 # LAYOUT
 layout:

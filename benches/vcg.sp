@@ -4,6 +4,7 @@
 .include cells/dolvik.sp
 .include benches/harness/rf.sp
 .include benches/harness/branches.sp
+.include benches/harness/testmode.sp
 
 * Trapezoidal at reltol 1e-3 and 20 ps steps: a quarter faster than gear on the branch transient, VCG
 * moved by at most 0.023 dB in any code at the three corners. Code 11 at fast_hot: 24.673 dB trapezoidal

@@ -81,6 +81,24 @@ def test_steps(data, settle_window=400e-9, min_state=20e-9):
     return steps
 
 
+TEST_ORDER = [(code, psel) for code in CODES for psel in (0, 1)]
+
+
+def within_run(data, column="v(tbusy)"):
+    """Raise unless the sequencer's busy flag stays high through the whole test-mode record."""
+    wave = data[column]
+    top = np.max(np.abs(wave))
+    if top < 0.1 or not np.all(wave > 0.5 * top):
+        raise MeasureError("the test-mode record reaches outside the sequencer's run (busy low)")
+
+
+def in_order(steps):
+    """Raise unless the steps are the sequencer's eight: 00, 01, 10, 11, each in PSEL 0 then 1."""
+    found = [(code, psel) for code, psel, _ in steps]
+    if found != TEST_ORDER:
+        raise MeasureError(f"test-mode steps {found} are not the sequence {TEST_ORDER}")
+
+
 def prediction_db(steps):
     """Per code, (2/pi) times the test-mode gain averaged over both PSEL states, in dB."""
     found = {}

@@ -24,6 +24,7 @@ def test_record(gains=GAINS, skew=3e-12, hold=1e-6):
         "v(g0)": np.array([1.2 * int(order[k][0][1]) for k in shifted]),
         "v(psel)": np.array([1.2 * order[k][1] for k in step]),
         "v(park)": np.full_like(t, 1.2),
+        "v(tbusy)": np.full_like(t, 1.2),
     }
     return data
 
@@ -50,6 +51,40 @@ class TestSteps(unittest.TestCase):
         steps = [s for s in branch.test_steps(test_record()) if s[0] != "10"]
         with self.assertRaises(MeasureError):
             branch.prediction_db(steps)
+
+
+class SequencerRecord(unittest.TestCase):
+    def test_eight_steps_in_order_pass(self):
+        branch.within_run(test_record())
+        branch.in_order(branch.test_steps(test_record()))
+
+    def test_psel_states_swapped_fail(self):
+        data = test_record()
+        data["v(psel)"] = 1.2 - data["v(psel)"]
+        with self.assertRaises(MeasureError):
+            branch.in_order(branch.test_steps(data))
+
+    def test_a_step_after_the_run_fails(self):
+        steps = branch.test_steps(test_record())
+        with self.assertRaises(MeasureError):
+            branch.in_order(steps + [("00", 0, 2.0)])
+
+    def test_a_missing_step_fails(self):
+        steps = branch.test_steps(test_record())
+        with self.assertRaises(MeasureError):
+            branch.in_order(steps[:-1])
+
+    def test_busy_falling_inside_the_record_fails(self):
+        data = test_record()
+        data["v(tbusy)"][-10:] = 0.0
+        with self.assertRaises(MeasureError):
+            branch.within_run(data)
+
+    def test_busy_never_high_fails(self):
+        data = test_record()
+        data["v(tbusy)"] = np.zeros_like(data["time"])
+        with self.assertRaises(MeasureError):
+            branch.within_run(data)
 
 
 class ConversionGain(unittest.TestCase):

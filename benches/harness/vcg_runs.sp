@@ -54,16 +54,18 @@ foreach code 00 01 10 11
 end
 
 * TEST MODE, LO STATIC
-* 00, 01, 10, 11, each in PSEL 0 then 1, from the static code 00
+* the sequencer steps 00, 01, 10, 11, each in PSEL 0 then 1, on a start pulse (benches/harness/testmode.sp);
+* the record holds the eight steps, each hold_count cycles of the 50 MHz tester clock
 alterparam code1=0
 alterparam code0=0
 alterparam vac=0
 alterparam iac=0
 alterparam abb=5m
+alterparam tm=1
+alterparam seq=1
 reset
-save v(rfp) v(rfn) v(ifp) v(ifn) v(g1) v(g0) v(psel) v(park)
-* 10 us is tend = 7*hold + holdg1: each step held past its settling (codestep bench) plus the
-* 0.4 us reading window
-tran 4n 10u 0 4n
-wrdata tm.dat v(rfp) v(rfn) v(ifp) v(ifn) v(g1) v(g0) v(psel) v(park)
+echo "tm_hold_count = $&tm_hold_count"
+save v(rfp) v(rfn) v(ifp) v(ifn) v(g1) v(g0) v(psel) v(park) v(tbusy)
+tran 4n $&tm_stop $&tm_rec 4n
+wrdata tm.dat v(rfp) v(rfn) v(ifp) v(ifn) v(g1) v(g0) v(psel) v(park) v(tbusy)
 .endc

@@ -11,7 +11,7 @@ from measure import branch  # noqa: E402
 from measure.wrdata import MeasureError, read  # noqa: E402
 
 RF_COLUMNS = ["time", "v(rfp)", "v(rfn)", "v(ifp)", "v(ifn)", "i(vddi)", "i(vddq)"]
-TM_COLUMNS = ["time", "v(rfp)", "v(rfn)", "v(ifp)", "v(ifn)", "v(g1)", "v(g0)", "v(psel)", "v(park)"]
+TM_COLUMNS = ["time", "v(rfp)", "v(rfn)", "v(ifp)", "v(ifn)", "v(g1)", "v(g0)", "v(psel)", "v(park)", "v(tbusy)"]
 SPLIT_COLUMNS = ["frequency", "hr", "hi", "tr", "ti"]
 
 
@@ -22,7 +22,11 @@ def main(folder):
     for code in branch.CODES:
         records[code] = branch.load(folder / f"rf_{code}.dat", RF_COLUMNS)
         vcg[code] = branch.vcg_db(records[code])
-    steps = branch.test_steps(branch.load(folder / "tm.dat", TM_COLUMNS))
+    # the test-mode record: the sequencer's eight steps, read while its busy flag is up
+    test_record = branch.load(folder / "tm.dat", TM_COLUMNS)
+    branch.within_run(test_record)
+    steps = branch.test_steps(test_record)
+    branch.in_order(steps)
     predicted = branch.prediction_db(steps)
     split = {}
     for code in branch.CODES:

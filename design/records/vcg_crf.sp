@@ -4,6 +4,7 @@
 .include cells/dolvik.sp
 .include benches/harness/rf.sp
 .include benches/harness/branches.sp
+.include benches/harness/testmode.sp
 
 * EXTRA C_RF
 * 0.2 pF of wire on each Gm output, the quad's RF side
