@@ -29,7 +29,7 @@
 * TESTER SOURCES
 * the tester's pins as levels on the core supply, read by input bridges at mid-rail. The clock is a sine:
 * it reaches only the logic, through its bridge, and a pulse's four breakpoints a cycle cut the time
-* step there (38 s against 22 s of CPU for a 4 us record at tt)
+* step there (38 s against 22 s of CPU for a 4 us record at tt, trtol 1)
 vtclk tclk 0 sin({vdd/2} {vdd/2} {fclk} 0 0 -90)
 vtrstn trstn 0 pwl(0 0 {trst} 0 {trst+tckedge} {vdd})
 vttm ttm 0 {vdd}

@@ -65,6 +65,9 @@ alterparam tm=1
 alterparam seq=1
 reset
 echo "tm_hold_count = $&tm_hold_count"
+* the bridges are XSPICE devices, which make ngspice lower trtol from 7 to 1 for the whole circuit; 7 keeps
+* the step control of the other runs (gains within 0.01 dB of trtol 1, 8% less CPU, tt)
+set xtrtol=7
 save v(rfp) v(rfn) v(ifp) v(ifn) v(g1) v(g0) v(psel) v(park) v(tbusy)
 tran 4n $&tm_stop $&tm_rec 4n
 wrdata tm.dat v(rfp) v(rfn) v(ifp) v(ifn) v(g1) v(g0) v(psel) v(park) v(tbusy)
