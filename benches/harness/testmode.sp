@@ -8,7 +8,7 @@
 
 * TESTER TIMING
 * 50 MHz tester clock, rising through mid-rail at tclk/4 + k tclk; reset released and the two-cycle start
-* pulse launched midway between rising edges; test mode held from the start
+* pulse launched midway between rising edges; test mode (tm=1) and the code inputs held from the start
 .param fclk=50e6 tclk={1/fclk} tckedge=1n trst={5.75*tclk} tgo={10.75*tclk}
 
 * HOLD COUNT
@@ -32,10 +32,10 @@
 * step there (38 s against 22 s of CPU for a 4 us record at tt, trtol 1)
 vtclk tclk 0 sin({vdd/2} {vdd/2} {fclk} 0 0 -90)
 vtrstn trstn 0 pwl(0 0 {trst} 0 {trst+tckedge} {vdd})
-vttm ttm 0 {vdd}
+vttm ttm 0 {tm*vdd}
 vtstart tstart 0 pwl(0 0 {tgo} 0 {tgo+tckedge} {vdd} {tgo+2*tclk} {vdd} {tgo+2*tclk+tckedge} 0)
-vtg1 tg1 0 0
-vtg0 tg0 0 0
+vtg1 tg1 0 {code1*vdd}
+vtg0 tg0 0 {code0*vdd}
 * hold_count, bit 15 down to bit 0
 vth15 th15 0 {vdd*(floor(hold_count/32768)-2*floor(hold_count/65536))}
 vth14 th14 0 {vdd*(floor(hold_count/16384)-2*floor(hold_count/32768))}

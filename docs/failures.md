@@ -187,6 +187,22 @@ Runs are `make drc` and `make lvs` (the kit's KLayout decks) on the output of `m
   raises no falling edge at time 0, so neither the model nor the sequencer saw the first reset, and the first
   check found every output unknown. The testbench now drives rst_n low from its initial block.
 
+## Test mode in the branch benches
+
+- **Icarus ran only in the first analysis.** The first cut put the sequencer's d_cosim instance in the vcg
+  deck for every analysis. Icarus's simulation library runs one simulation in a process: the first analysis
+  (an operating point) used it, and every later one printed "This VVP simulation has already run and can not
+  be reused" and "mismatched XSPICE/co-simulator input counts: 22/0", its outputs frozen (a small deck with the
+  sequencer and four kit inverters, an .op, two transients and an .ac). Fix: the sequencer, its bridges and
+  the pin inverters sit in an `.if (seq == 1)` block of benches/harness/testmode.sp, which `alterparam` and
+  `reset` read again, so they exist only in the test-mode transient, the last analysis of the deck; the RF
+  transients and the parked .ac keep rf.sp's static code sources.
+- **A pulse clock doubled the test-mode transient.** A 50 MHz pulse source for the tester clock put four
+  breakpoints in each 20 ns cycle, and ngspice cut its step after each one: 38 s of CPU for a 4 us record at
+  tt against 22 s with a sine through the same mid-rail bridge (the clock reaches only the logic). The
+  bridges also made ngspice lower trtol from 7 to 1 for the whole circuit; `set xtrtol=7` in the test-mode
+  run keeps the other runs' step control (19 s, gains within 0.01 dB).
+
 ## Open at the last run
 
 - **No conversion at a 2.6 GHz LO at slow_cold.** The stretch droop row read 2.34 dB at slow_cold before the
