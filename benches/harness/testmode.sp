@@ -12,10 +12,14 @@
 .param fclk=50e6 tclk={1/fclk} tckedge=1n trst={5.75*tclk} tgo={10.75*tclk}
 
 * HOLD COUNT
-* each step held for the code-change settling (codestep: 1.30 us at most at the three corners, rows
-* code_change and gm_startup) plus the 400 ns window that measure/branch.py test_steps reads before the
-* next edge: ceil(1.7 us x 50 MHz) = 85 cycles, one count for all eight steps
-.param tsettle=1.3u tread=0.4u hold_count={ceil((tsettle+tread)*fclk)}
+* one count for all eight steps: the settling that a step needs before its reading plus the 400 ns
+* window that measure/branch.py test_steps reads before the next edge. Settling to the 0.5 dB band (rows
+* code_change and gm_startup, 1.30 us at most at the three corners) is not enough: with 1.7 us the step
+* after G1 rises read 0.30 dB above its settled gain at slow_cold (code 10, PSEL 0 against PSEL 1), about
+* 0.15 dB on that code's prediction, the average of both. The codestep bench's hold_min_us (settled
+* within 0.05 dB, plus the window) is 1.68 / 2.32 / 1.60 us at tt / slow_cold / fast_hot: 1.92 us +
+* 0.4 us = 116 cycles
+.param tsettle=1.92u tread=0.4u hold_count={ceil((tsettle+tread)*fclk-1e-3)}
 
 * RECORD
 * from a margin after the start pulse (the sequencer's latency to step 0 is a few cycles) to 2 cycles

@@ -202,6 +202,12 @@ Runs are `make drc` and `make lvs` (the kit's KLayout decks) on the output of `m
   tt against 22 s with a sine through the same mid-rail bridge (the clock reaches only the logic). The
   bridges also made ngspice lower trtol from 7 to 1 for the whole circuit; `set xtrtol=7` in the test-mode
   run keeps the other runs' step control (19 s, gains within 0.01 dB).
+- **A hold from the 0.5 dB settling read the G1 step early.** The first count was the code-change settling
+  of rows code_change and gm_startup (1.30 us at most) plus the 400 ns reading window: 85 cycles, 1.7 us.
+  At slow_cold the gain after G1 rises sits near 9.5 dB while the switched half's gates are precharged and
+  reaches 22 dB only at about 1.2 us, so the window of code 10, PSEL 0 read 22.44 dB against 22.14 for
+  PSEL 1 (vcg bench, slow_cold), about 0.15 dB on that code's prediction. Fix: the count comes from the
+  codestep bench's hold_min_us (settled within 0.05 dB, plus the window): 2.32 us at slow_cold, 116 cycles.
 
 ## Open at the last run
 
