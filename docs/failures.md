@@ -208,6 +208,8 @@ Runs are `make drc` and `make lvs` (the kit's KLayout decks) on the output of `m
   reaches 22 dB only at about 1.2 us, so the window of code 10, PSEL 0 read 22.44 dB against 22.14 for
   PSEL 1 (vcg bench, slow_cold), about 0.15 dB on that code's prediction. Fix: the count comes from the
   codestep bench's hold_min_us (settled within 0.05 dB, plus the window): 2.32 us at slow_cold, 116 cycles.
+  Code 10 now reads 22.11 and 22.14 dB in its two PSEL states and its prediction error is 0.36 dB, from
+  0.52 (slow_cold).
 
 ## Open at the last run
 
