@@ -4,14 +4,12 @@ TT_BENCHES := vcg ifbw loop noise edges startup codestep
 PYTHON ?= python3
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech
 
-.PHONY: run test unit signoff gmid layout extracted drc lvs crossings records noise-inject plots logic flow flow-picture clean
-
-.PHONY: run test unit signoff gmid layout extracted drc lvs crossings records noise-inject model model-records clean
+.PHONY: run test unit signoff gmid layout extracted drc lvs crossings records noise-inject plots logic flow flow-picture model model-records clean
 
 JOBS ?= $(shell nproc)
 
 # the benches side by side at tt; each prints its figures as it ends, then the table of rows
-run: build/layout/tia.gds build/extracted/tia_merged.spice
+run: build/layout/tia.gds build/extracted/tia_merged.spice build/cosim/dolvik_seq.vvp
 	@echo "make run: $(TT_BENCHES) at tt, side by side on $(JOBS) cores"
 	$(SIGNOFF) sim $(CONFIG) $(TT_BENCHES) --corner tt -j $(JOBS) --out build/run || test $$? -eq 1
 	@cat build/run/spec/table.md
@@ -21,7 +19,7 @@ test: unit drc lvs signoff
 unit:
 	python3 tests/run_unit.py
 
-signoff: build/layout/tia.gds build/extracted/tia_merged.spice
+signoff: build/layout/tia.gds build/extracted/tia_merged.spice build/cosim/dolvik_seq.vvp
 	$(SIGNOFF) run $(CONFIG)
 	$(SIGNOFF) run signoff/tia.toml
 	@echo "== signoff/pending"
@@ -30,15 +28,22 @@ signoff: build/layout/tia.gds build/extracted/tia_merged.spice
 gmid:
 	python3 design/gmid/sweep.py
 
-crossings:
+crossings: build/cosim/dolvik_seq.vvp
 	python3 design/crossings/run.py
 
-records:
+records: build/cosim/dolvik_seq.vvp
 	python3 design/records/crf.py
 
 # datasheet plots from the last `make test` (docs/plots/)
 plots:
 	$(PYTHON) design/datasheet/plots.py build/signoff/dolvik docs/plots
+
+# TEST-MODE SEQUENCER IN THE BRANCH BENCHES
+# the Icarus image that the vcg and mismatch decks run inside ngspice through d_cosim
+# (benches/harness/testmode.sp); the sequencer's own bench and flow are separate targets
+build/cosim/dolvik_seq.vvp: rtl/dolvik_seq.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -o $@ rtl/dolvik_seq.sv
 
 # LAYOUT
 layout:

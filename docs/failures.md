@@ -238,6 +238,30 @@ Runs are `make drc` and `make lvs` (the kit's KLayout decks) on the output of `m
   effective 1.87 pF, not the drawn 3.3 pF, and the second pole sits at 43 MHz. The model's TIA parameters
   are fitted values, and the record lists them.
 
+## Test mode in the branch benches
+
+- **Icarus ran only in the first analysis.** The first cut put the sequencer's d_cosim instance in the vcg
+  deck for every analysis. Icarus's simulation library runs one simulation in a process: the first analysis
+  (an operating point) used it, and every later one printed "This VVP simulation has already run and can not
+  be reused" and "mismatched XSPICE/co-simulator input counts: 22/0", its outputs frozen (a small deck with the
+  sequencer and four kit inverters, an .op, two transients and an .ac). Fix: the sequencer, its bridges and
+  the pin inverters sit in an `.if (seq == 1)` block of benches/harness/testmode.sp, which `alterparam` and
+  `reset` read again, so they exist only in the test-mode transient, the last analysis of the deck; the RF
+  transients and the parked .ac keep rf.sp's static code sources.
+- **A pulse clock doubled the test-mode transient.** A 50 MHz pulse source for the tester clock put four
+  breakpoints in each 20 ns cycle, and ngspice cut its step after each one: 38 s of CPU for a 4 us record at
+  tt against 22 s with a sine through the same mid-rail bridge (the clock reaches only the logic). The
+  bridges also made ngspice lower trtol from 7 to 1 for the whole circuit; `set xtrtol=7` in the test-mode
+  run keeps the other runs' step control (19 s, gains within 0.01 dB).
+- **A hold from the 0.5 dB settling read the G1 step early.** The first count was the code-change settling
+  of rows code_change and gm_startup (1.30 us at most) plus the 400 ns reading window: 85 cycles, 1.7 us.
+  At slow_cold the gain after G1 rises sits near 9.5 dB while the switched half's gates are precharged and
+  reaches 22 dB only at about 1.2 us, so the window of code 10, PSEL 0 read 22.44 dB against 22.14 for
+  PSEL 1 (vcg bench, slow_cold), about 0.15 dB on that code's prediction. Fix: the count comes from the
+  codestep bench's hold_min_us (settled within 0.05 dB, plus the window): 2.32 us at slow_cold, 116 cycles.
+  Code 10 now reads 22.11 and 22.14 dB in its two PSEL states and its prediction error is 0.36 dB, from
+  0.52 (slow_cold).
+
 ## Open at the last run
 
 - **No conversion at a 2.6 GHz LO at slow_cold.** The stretch droop row read 2.34 dB at slow_cold before the
