@@ -1,6 +1,6 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/dolvik.toml
-TT_BENCHES := vcg ifbw loop noise edges startup codestep
+TT_BENCHES := vcg ifbw loop noise edges startup codestep model logic flow
 PYTHON ?= python3
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech
 
