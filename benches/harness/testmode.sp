@@ -59,7 +59,7 @@ vth1 th1 0 {vdd*(floor(hold_count/2)-2*floor(hold_count/4))}
 vth0 th0 0 {vdd*(hold_count-2*floor(hold_count/2))}
 
 * INPUT BRIDGES
-* 10 ps from a mid-rail crossing to the logic
+* 10 ps from a mid-rail crossing to the logic (the XSPICE default is 1 ns)
 atin [tclk trstn ttm tstart th15 th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0 tg1 tg0]
 + [dclk drstn dtm dstart dh15 dh14 dh13 dh12 dh11 dh10 dh9 dh8 dh7 dh6 dh5 dh4 dh3 dh2 dh1 dh0 dg1in dg0in]
 + tester_in
@@ -69,19 +69,19 @@ atin [tclk trstn ttm tstart th15 th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th
 * one input vector in port order (clk, rst_n, test_mode, start, hold_count[15:0], g1_in, g0_in) and one
 * output vector (g1, g0, park, psel, busy, step[2:0]), vectors most significant bit first; the four pin
 * outputs are taken inverted, since each passes one kit inverter on its way to its pin; 100 ps from a
-* clock edge to an output, a clock-to-Q of the kit's flip-flops
+* clock edge to an output (the XSPICE default is 1 ns)
 aseq [dclk drstn dtm dstart dh15 dh14 dh13 dh12 dh11 dh10 dh9 dh8 dh7 dh6 dh5 dh4 dh3 dh2 dh1 dh0 dg1in dg0in]
 + [~dg1n ~dg0n ~dparkn ~dpseln dbusy dstep2 dstep1 dstep0] dolvik_seq
 .model dolvik_seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/dolvik_seq.vvp"] delay=100p
 
 * OUTPUT BRIDGES
-* the logic's output stage: 100 ps edges, as a kit cell's into one inverter's gate
+* the logic's output stage into each inverter's gate: 100 ps edges (the XSPICE default is 1 ns)
 aout [dg1n dg0n dparkn dpseln dbusy] [g1n g0n parkn pseln tbusy] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
 
 * PIN DRIVERS
-* the kit's smallest inverter on the core supply: its 1.1 um PMOS and 0.74 um NMOS (about 2 kOhm on)
-* swing a pin's 15 fF wire and the buffer gates behind it, for both branches, in well under a clock
+* the kit's smallest inverter (1.12 um PMOS, 0.74 um NMOS) on the core supply drives each pin of both
+* branches through its 200 Ohm; its edges are not resolved by the 4 ns steps, and a step lasts 2.32 us
 xdg1 g1b g1n vddi 0 sg13g2_inv_1
 xdg0 g0b g0n vddi 0 sg13g2_inv_1
 xdpark parkb parkn vddi 0 sg13g2_inv_1
