@@ -14,6 +14,8 @@ RFP ──┬──► [gm] ══ Cc ══► [quad] ════════�
 RFN ──┤     ▲ G1 VBP VPG   ▲ LOP LON PARK PSEL      ▲ G0         ▲ VCM VBP VBN
       │     └──────── [bias: constant-gm on rppd R_B, start-up, VPG replica, VCM = VDD/4] ──┘
       └──► Q branch input
+
+tester clock, start, hold count ──► [dolvik_seq: test-mode sequencer, rtl/] ──► G1 G0 PARK PSEL in test mode
 ```
 
 ## Results
@@ -26,7 +28,9 @@ ff/105 C/1.08 V, ff/-40 C/1.32 V) were run once with `make crossings` and are in
 mismatch rows are 10 fixed-seed samples at tt. No other combination of supply and temperature has been run.
 Noise is an estimate from parked-state .noise with a noiseless equivalent of the switching quad at the TIA
 inputs, not a periodic noise analysis; `make noise-inject` checks its noise gain against a transient with the
-LO running (docs/noise-injection.md).
+LO running (docs/noise-injection.md). The two model rows come from the baseband Verilog-A model
+(model/dolvik_bb.va), whose parameters the model bench takes from runs of the Gm, TIA and quad blocks at the
+same corner and compares with one transistor transient in code 11.
 
 | row | limit | tt | slow_cold | fast_hot | crossings |
 |---|---|---|---|---|---|
@@ -40,8 +44,8 @@ LO running (docs/noise-injection.md).
 | CM phase margin (deg) | at least 45 | 79.2 to 81.3 | 93.7 to 98.4 | 71.3 to 75.2 | 78.1 to 89.4 |
 | CM phase margin, 10 mismatch samples (deg) | at least 45 | 78.7 to 82.0 | | | |
 | input noise at 1 MHz, code 11, estimate (nV/rtHz) | at most 5 | 3.17 | 3.00 | 3.51 | 2.59 to 4.13 |
-| test-mode prediction error (dB) | -0.8 to 0.8 | 0.06 to 0.35 | 0.36 to 0.61 | -0.22 to 0.36 | -0.54 to 0.61 |
-| test-mode prediction error, 10 mismatch samples (dB) | -0.8 to 0.8 | 0.00 to 0.38 | | | |
+| test-mode prediction error, sequencer in the loop (dB) | -0.8 to 0.8 | 0.07 to 0.35 | 0.36 to 0.61 | -0.21 to 0.35 | -0.54 to 0.61 |
+| test-mode prediction error, 10 mismatch samples (dB) | -0.8 to 0.8 | 0.01 to 0.37 | | | |
 | IF output offset, code 11, 10 mismatch samples (mV) | -10 to 10 | -1.1 to 2.2 | | | |
 | power, code 11, VDD only (mW) | at most 6.5 | 5.68 | | | |
 | RF-only loss, per code (dB) | at most 0.3 | 0.28 to 0.53 | 0.37 to 0.63 | 0.34 to 0.68 | up to 0.92 (missed, pending) |
@@ -52,12 +56,29 @@ LO running (docs/noise-injection.md).
 | start-up settling, bias and TIA CM (us) | at most 10 | 0.90 | 1.11 | 0.90 | 0.95 or less |
 | Gm start-up, gain within 0.5 dB (us) | at most 10 | 0.20 | 1.24 | 0.52 | 1.52 or less |
 | code change, gain within 0.5 dB (us) | at most 2 | 0.88 | 1.30 | 0.58 | |
-| gain droop 700 MHz to 2.6 GHz LO, stretch (dB) | at most 3 | 1.41 | 27.3 (missed) | 1.39 | |
+| model minus transistors, VCG code 11 (dB) | -0.5 to 0.5 | -0.05 | -0.12 | -0.02 | |
+| IM3, code 00, two 50 mV tones, model, stretch (dBc) | at most -40 | -52.2 | -48.0 | -56.9 | |
+| gain droop 700 MHz to 2.6 GHz LO, stretch (dB) | at most 3 | 1.40 | 27.2 (missed) | 1.40 | |
+
+The test-mode sequencer has rows of its own, with no corner (an RTL simulation and the stock flow's own slow
+and fast corners):
+
+| row | limit | result |
+|---|---|---|
+| sequencer testbench, failed checks | 0 | 0 |
+| outputs unknown after reset | 0 | 0 |
+| routing violations after the stock OpenROAD flow | 0 | 0 |
+| setup slack, slow and fast, 5% derate (ns) | at least 0 | 13.57 and 14.90 |
+| hold slack, slow and fast, 5% derate (ns) | at least 0 | 0.294 and 0.139 |
 
 Each range holds one value per code (or per start-up case or edge). The crossings column comes from
-`make crossings`, with the same extracted TIA and the same deck settings as CI. Two crossings are also rows of
-CI, on a sign-off corner moved by signoff's `at`: the prediction error at ss/105 C/1.08 V (0.14 to 0.61 dB) and
-the steps at ff/105 C/1.08 V. At a 2.6 GHz LO the branch stops converting at slow_cold since the quad's LO
+`make crossings`, with the same extracted TIA and the same deck settings as CI, run before the sequencer drove
+the test mode (in CI that moved the prediction error by at most 0.01 dB at tt). Two crossings are also rows of
+CI, on a sign-off corner moved by signoff's `at`: the prediction error at ss/105 C/1.08 V (0.11 to 0.61 dB) and
+the steps at ff/105 C/1.08 V (5.60 to 5.88 dB). In the vcg and mismatch benches the test mode runs
+rtl/dolvik_seq.sv in Icarus inside ngspice (d_cosim), its outputs through bridges with 100 ps edges and the
+kit's inverters into G1, G0, PARK and PSEL; each of the eight steps is held 116 cycles of the 50 MHz tester
+clock (2.32 us). The RF transients and the parked .ac keep static code levels. At a 2.6 GHz LO the branch stops converting at slow_cold since the quad's LO
 complements were slowed for overlap at 700 MHz; this stretch row gates nothing and is open in docs/failures.md.
 The TIA core's own configuration (signoff/tia.toml) passes the kit's DRC, LVS and its loop row at the three
 corners.
@@ -72,15 +93,18 @@ common-centroid arrays of equal units, and every transistor group sits in its ow
 every finger as a device, so the branch benches simulate that netlist with each transistor's fingers merged
 into one device (layout/merge_fingers.py) and all of its wiring capacitance.
 
-The last CI run on a clean clone (`bash .ci/run`, 8 cores) took 28 min 1 s of wall time and 159.5 CPU
-minutes, within the 170 CPU minutes that the project aims at; on a 2-core machine that is about 80 minutes of
-the 120 that CI allows. Ten mismatch samples of four 700 MHz transients take half of it. One code-11
-transient (230 ns, I and Q branches, extracted TIA, KLU, trapezoidal rule) takes about 1.7 minutes of one core
-at tt; the parked Q branch, kept as the RF load, is half of that.
+The last CI run on a clean clone (`bash .ci/run`, 8 cores) took 29 min 53 s of wall time and 173.9 CPU
+minutes, within the 190 CPU minutes that the project aims at with the sequencer, its flow and the model in; on
+a 2-core machine that is about 90 minutes of the 120 that CI allows. Ten mismatch samples of four 700 MHz
+transients and the sequencer's test mode take about 85 of them. One code-11 transient (230 ns, I and Q branches,
+extracted TIA, KLU, trapezoidal rule) takes about 1.7 minutes of one core at tt; the parked Q branch, kept as
+the RF load, is half of that.
 
 Rows not met yet, and parts of the specification not built yet, are listed in `signoff/pending`, which CI
-prints: the RF-only and test-only loss rows, the design aims missed at the crossings, the model, the test-mode
-sequencer, its flow and the faults that go with them.
+prints: the RF-only and test-only loss rows, each missed after three recorded attempts, and the design aims
+missed at the crossings. Every part of the specification is built: the branch, the drawn TIA core, the test-mode
+sequencer with its testbenches and its OpenROAD flow, the sequencer in the loop of the vcg bench, the
+baseband model and the datasheet (docs/datasheet.md).
 
 ## Use
 
@@ -92,6 +116,10 @@ sequencer, its flow and the faults that go with them.
 | `make crossings` | runs vcg, ifbw, loop, noise and startup at the four crossings side by side and writes docs/crossings.md |
 | `make plots` | redraws the datasheet plots in docs/plots/ from the records of the last `make test` (needs matplotlib) |
 | `make records` | runs the vcg bench with and without 0.2 pF more on each Gm output and writes docs/records/crf.md |
+| `make logic` | builds and runs the sequencer's self-checking Icarus testbench and its reset test |
+| `make flow` | runs the kit's stock OpenROAD flow on the sequencer into build/flow and prints violations and slack at the slow and fast corners (`make flow-picture` also redraws docs/seq_layout.png) |
+| `make model` | compiles the baseband Verilog-A model with OpenVAF into build/model/ |
+| `make model-records` | runs the model bench at tt, then IM3 against tone level and an output spectrum on the model, into docs/records/model.md |
 | `make gmid` | rebuilds the gm/ID tables in design/gmid/tables from ngspice sweeps |
 | `make layout` | draws the TIA core into build/layout/tia.gds and redraws docs/tia_layout.png |
 | `make drc` | the kit's KLayout DRC deck on the TIA core, one thread; fails on any error |
@@ -108,11 +136,14 @@ that failed is on the pending list.
 | folder | holds |
 |---|---|
 | cells/ | one SPICE subcircuit a block: bias, gm, quad, ota, cmfb, tia, and the branch dolvik |
-| benches/ | ngspice decks of the sign-off (vcg, mismatch, ifbw, loop, loop_mismatch, noise, edges, startup, codestep, droop) and their post scripts; benches/harness/ holds what the branch decks share; benches/block/ holds the block benches and the noise injection |
-| measure/ | the measurement code the post scripts use (tone fit, band edge, loop gain, settling, noise grouping and noise gain, switch-gate overlap) |
+| benches/ | ngspice decks of the sign-off (vcg, mismatch, ifbw, loop, loop_mismatch, noise, edges, startup, codestep, droop) and their post scripts; benches/harness/ holds what the branch decks share, the test-mode drive through the sequencer among them; benches/model/ holds the model bench and its block runs; benches/block/ holds the block benches and the noise injection |
+| rtl/, tb/ | the test-mode sequencer in SystemVerilog, its self-checking Icarus testbench, its reset test and their runner |
+| flow/ | the script and settings that run the kit's stock OpenROAD flow on the sequencer |
+| model/ | the baseband-equivalent Verilog-A model for OpenVAF |
+| measure/ | the measurement code the post scripts use (tone fit, band edge, loop gain, settling, noise grouping and noise gain, switch-gate overlap, the model's parameters) |
 | design/gmid/ | the gm/ID sweep script and the tables it generated |
 | layout/ | the TIA core's layout script, the CDL generator for the kit's LVS deck, the DRC report counter and the finger merge |
 | signoff/ | the locked limits, the configurations (the branch, and the drawn TIA core alone) and the pending list |
 | design/crossings/, design/injection/, design/records/ | the design runs outside CI: the crossings of the supply and temperature ranges, the noise injection and the C_RF record |
 | tests/ | unit tests (cases/ holds their inputs) and the planted faults (faults/) |
-| docs/ | datasheet, design review table, design failures |
+| docs/ | datasheet and its plots (plots/, drawn by design/datasheet/plots.py), design review table, design failures, crossings and records |

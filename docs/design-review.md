@@ -42,3 +42,17 @@ landing, and the loop and offset rows with mismatch below now cover R1 in CI.
 | V6 | CI at 187 CPU minutes before the drawn core | medium | shared harness and code loops in the decks; 240 ns RF transients (VCG within 0.001 dB of 300 ns in every code at tt); 10 us test mode; extracted fingers merged (loop margins within 1 degree); KLU on the transients (24% faster, VCG unchanged to 0.0001 dB); trapezoidal rule instead of gear (a quarter faster, VCG within 0.023 dB) and 30 ns of settling instead of 40 (within 0.004 dB) | .ci/run prints wall and CPU time: the last clean-clone run took 28 min 1 s on 8 cores and 159.5 CPU minutes (191 before the trapezoidal rule), within the 170 aimed at |
 | V7 | README claimed every corner | low | README and this table name the runs: three corners in CI, four crossings by make crossings, ten mismatch samples at tt | README |
 | V8 | loop, offset and prediction never run with mismatch | medium | mismatch bench prints the prediction error; loop_mismatch bench (loop margins and the IF output offset in code 11, limit ±10 mV from the sampling stage's swing) | 10 samples at tt: prediction error 0.01 to 0.39 dB, DM margin at least 62.9 deg, CM margin at least 78.7 deg, offset -1.1 to 2.2 mV |
+
+## Third part: test mode, flow and model
+
+The last parts were read against the plan's test mode, model and CI budget. Figures are from the last clean-clone
+`bash .ci/run` (`signoff run signoff/dolvik.toml` at tt / slow_cold / fast_hot) unless another run is named.
+
+| id | failing case | severity | fix | run and result |
+|---|---|---|---|---|
+| DR12 | a test step read before the gain after G1 rises settles, now with the sequencer's one count for every step | medium | hold from the codestep bench's settling to 0.05 dB plus the 0.4 us window: 116 cycles (2.32 us) at 50 MHz; 85 cycles (settling to 0.5 dB) read the step after G1 rises 0.30 dB high at slow_cold | vcg with the sequencer in the loop: prediction error 0.07 to 0.35 / 0.36 to 0.61 / -0.21 to 0.35 dB, 0.11 to 0.61 dB at ss/105 C/1.08 V; the two PSEL states of a code agree within 0.010 dB at tt and 0.027 dB at slow_cold (`signoff sim ... vcg`, one run a corner) |
+| T1 | a start during a run, a start held high, a count of 0, reset mid-run, test mode dropped mid-run | medium | each defined in rtl/dolvik_seq.sv: ignored, one run, ignored, parked at once without a clock, pins back to the code inputs on the next edge | logic: failures 0 over directed cases and 40,000 seeded random cycles against a reference model; reset_unknowns 0; the planted off-by-one hold (seq_hold_off_by_one) fails logic_bench with 14492 failed checks |
+| T2 | the sequencer in the circuit for every analysis of a deck: Icarus runs one simulation a process, later analyses freeze its outputs | high | the sequencer, its bridges and the kit inverters exist only in the test-mode transient, the deck's last analysis (benches/harness/testmode.sp); the RF transients keep static code levels | vcg and mismatch benches in CI: the test-mode record is checked to lie inside the sequencer's busy window and to hold its eight steps in order (measure/branch.py) |
+| T3 | the sequencer's timing at the slow and fast corners | medium | the kit's stock OpenROAD flow with CORNERS slow fast, 5% derate, 0.1 ns hold margin and the closing traps for the kit (flow/) | flow: 0 violations; setup slack 13.57 / 14.90 ns, hold slack 0.294 / 0.139 ns (slow / fast) |
+| M1 | model parameters taken from the transient the model is compared with | high | g1 and g3 from the Gm block, R_F, C_F and the limit from the TIA block, eta from the quad switching into the real TIA, all at the corner (benches/model/) | model: err_db -0.05 / -0.12 / -0.02 dB; IM3 in code 00 -52.2 / -48.0 / -56.9 dBc; the planted wire-load slip (model_gm_wire_unit, 4.5 pF for 4.5 fF on a Gm output) fails model_agreement with err_db 2.06 / 3.65 / 1.55 dB |
+| C1 | CI over its CPU budget with the model, the flow and the sequencer in | medium | trapezoidal rule, 30 ns settling, 10 ps steps at 2.6 GHz, two quad runs in the model bench | the last clean-clone CI took 29 min 53 s on 8 cores and 173.9 CPU minutes, within the 190 aimed at |
