@@ -132,8 +132,9 @@ test-mode prediction is right partly because the two cancel. Runs: code 11 at tt
   capacitance faster than they cut R_on. Halving Cc trades the RF-only loss for a test-only loss of 1.1 dB.
   Not fixed: a Cc with a much smaller plate ratio, or a Gm with higher r_o that allows a smaller Cc, is
   needed. With the plate removed altogether, a bound that no capacitor reaches, the RF-only loss is still
-  0.37 dB at tt, so its 0.3 dB row is out of reach with this Gm, Cc and quad: the row carries these three
-  attempts as out_of_reach and stays printed as unmet. The test-only loss misses at fast_hot and at
+  0.37 dB at tt, so its 0.3 dB row is out of reach with this Gm, Cc and quad, and it stays printed as unmet
+  in signoff/pending. The attempts were hand runs on copies and left no record file each, which signoff's
+  out_of_reach mark asks for, so the row does not carry the mark yet. The test-only loss misses at fast_hot and at
   ff/105 C/1.08 V in codes 1x, where r_o falls and the Cc corner rises; no attempt aimed at that corner has been
   recorded yet, so that row stays in signoff/pending without the mark.
 
