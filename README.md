@@ -78,8 +78,9 @@ CI, on a sign-off corner moved by signoff's `at`: the prediction error at ss/105
 the steps at ff/105 C/1.08 V (5.60 to 5.88 dB). In the vcg and mismatch benches the test mode runs
 rtl/dolvik_seq.sv in Icarus inside ngspice (d_cosim), its outputs through bridges with 100 ps edges and the
 kit's inverters into G1, G0, PARK and PSEL; each of the eight steps is held 116 cycles of the 50 MHz tester
-clock (2.32 us). The RF transients and the parked .ac keep static code levels. At a 2.6 GHz LO the branch stops converting at slow_cold since the quad's LO
-complements were slowed for overlap at 700 MHz; this stretch row gates nothing and is open in docs/failures.md.
+clock (2.32 us). The RF transients and the parked .ac keep static code levels. At a 2.6 GHz LO the branch
+stops converting at slow_cold since the quad's LO complements were slowed for overlap at 700 MHz; this stretch
+row gates nothing and is open in docs/failures.md.
 The TIA core's own configuration (signoff/tia.toml) passes the kit's DRC, LVS and its loop row at the three
 corners.
 
@@ -101,8 +102,9 @@ extracted TIA, KLU, trapezoidal rule) takes about 1.7 minutes of one core at tt;
 the RF load, is half of that.
 
 Rows not met yet, and parts of the specification not built yet, are listed in `signoff/pending`, which CI
-prints: the RF-only and test-only loss rows, each missed after three recorded attempts, and the design aims
-missed at the crossings. Every part of the specification is built: the branch, the drawn TIA core, the test-mode
+prints: the RF-only loss row, missed after three recorded attempts and out of reach with this Gm, Cc and
+quad (docs/failures.md), the test-only loss row, missed at fast_hot and ff/105 C/1.08 V with no attempt at
+those corners yet, and the design aims missed at the crossings. Every part of the specification is built: the branch, the drawn TIA core, the test-mode
 sequencer with its testbenches and its OpenROAD flow, the sequencer in the loop of the vcg bench, the
 baseband model and the datasheet (docs/datasheet.md).
 
