@@ -18,7 +18,7 @@ def case(name):
 
 class Report(unittest.TestCase):
     def test_each_corner_and_check_kept_apart(self):
-        slack, antenna = flow.report_figures(case("flow_report_good.log"))
+        slack, antenna = flow.report_figures(case("flow_report_good.txt"))
         self.assertEqual(slack[("slow", "setup")], 13.2028)
         self.assertEqual(slack[("slow", "hold")], 0.2887)
         self.assertEqual(slack[("fast", "setup")], 14.7574)
@@ -26,22 +26,22 @@ class Report(unittest.TestCase):
         self.assertEqual(antenna, 0)
 
     def test_lines_in_the_other_order_and_negative_slack(self):
-        slack, antenna = flow.report_figures(case("flow_report_swapped.log"))
+        slack, antenna = flow.report_figures(case("flow_report_swapped.txt"))
         self.assertEqual(slack[("slow", "setup")], -1.5)
         self.assertEqual(slack[("fast", "hold")], -0.042)
         self.assertEqual(antenna, 3)
 
     def test_missing_corner_fails(self):
         with self.assertRaises(flow.FlowError):
-            flow.report_figures(case("flow_report_cut.log"))
+            flow.report_figures(case("flow_report_cut.txt"))
 
     def test_garbled_slack_fails(self):
         with self.assertRaises(flow.FlowError):
-            flow.report_figures(case("flow_report_garbled.log"))
+            flow.report_figures(case("flow_report_garbled.txt"))
 
     def test_slack_of_an_untimed_design_fails(self):
         with self.assertRaises(flow.FlowError):
-            flow.report_figures(case("flow_report_unclocked.log"))
+            flow.report_figures(case("flow_report_unclocked.txt"))
 
 
 class Route(unittest.TestCase):

@@ -14,23 +14,23 @@ spec.loader.exec_module(logic)
 
 class Figure(unittest.TestCase):
     def test_count_read_past_other_lines(self):
-        self.assertEqual(logic.figure((CASES / "logic_good.log").read_text(), "failures"), 17)
+        self.assertEqual(logic.figure((CASES / "logic_good.txt").read_text(), "failures"), 17)
 
     def test_missing_line_fails(self):
         with self.assertRaises(logic.LogicError):
-            logic.figure((CASES / "logic_cut.log").read_text(), "failures")
+            logic.figure((CASES / "logic_cut.txt").read_text(), "failures")
 
     def test_garbled_value_fails(self):
         with self.assertRaises(logic.LogicError):
-            logic.figure((CASES / "logic_garbled.log").read_text(), "failures")
+            logic.figure((CASES / "logic_garbled.txt").read_text(), "failures")
 
     def test_two_lines_fail(self):
         with self.assertRaises(logic.LogicError):
-            logic.figure((CASES / "logic_twice.log").read_text(), "failures")
+            logic.figure((CASES / "logic_twice.txt").read_text(), "failures")
 
     def test_other_figure_not_taken(self):
         with self.assertRaises(logic.LogicError):
-            logic.figure((CASES / "logic_good.log").read_text(), "reset_unknowns")
+            logic.figure((CASES / "logic_good.txt").read_text(), "reset_unknowns")
 
 
 class Tools(unittest.TestCase):
