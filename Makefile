@@ -4,7 +4,7 @@ TT_BENCHES := vcg ifbw loop noise edges startup codestep model logic flow
 PYTHON ?= python3
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech
 
-.PHONY: run test unit signoff gmid layout extracted drc lvs crossings records noise-inject plots logic flow flow-picture model model-records clean
+.PHONY: run test unit signoff gmid layout extracted drc lvs crossings records attempts noise-inject plots logic flow flow-picture model model-records clean
 
 JOBS ?= $(shell nproc)
 
@@ -33,6 +33,10 @@ crossings: build/cosim/dolvik_seq.vvp
 
 records: build/cosim/dolvik_seq.vvp
 	python3 design/records/crf.py
+
+# design attempts at unmet rows, each a patch run on a copy (docs/records/attempts/; about 45 minutes)
+attempts: build/layout/tia.gds build/extracted/tia_merged.spice build/cosim/dolvik_seq.vvp
+	python3 design/attempts/run.py
 
 # datasheet plots from the last `make test` (docs/plots/)
 plots:

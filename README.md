@@ -48,8 +48,8 @@ same corner and compares with one transistor transient in code 11.
 | test-mode prediction error, 10 mismatch samples (dB) | -0.8 to 0.8 | 0.01 to 0.37 | | | |
 | IF output offset, code 11, 10 mismatch samples (mV) | -10 to 10 | -1.1 to 2.2 | | | |
 | power, code 11, VDD only (mW) | at most 6.5 | 5.68 | | | |
-| RF-only loss, per code (dB) | at most 0.3 | 0.28 to 0.53 | 0.37 to 0.63 | 0.34 to 0.68 | up to 0.92 (missed, pending) |
-| test-only loss, per code (dB) | at most 0.3 | 0.09 to 0.28 | -0.03 to 0.02 | 0.18 to 0.64 | up to 1.08 (missed, pending) |
+| RF-only loss, per code (dB) | at most 0.3 | 0.28 to 0.53 | 0.37 to 0.63 | 0.34 to 0.68 | up to 0.92 (missed, out of reach) |
+| test-only loss, per code (dB) | at most 0.3 | 0.09 to 0.28 | -0.03 to 0.02 | 0.18 to 0.64 | up to 1.08 (missed, out of reach) |
 | switch-gate overlap at LO crossings (ps) | at least 1 | 21.0 | 7.9 | 30.0 | |
 | both switch gates off after a PARK or PSEL edge (ps) | 0 | 0 | 0 | 0 | |
 | reference current after start-up (uA) | at least 1 | 20.7 | 13.6 | 31.9 | 17.8 to 30.4 |
@@ -101,12 +101,14 @@ transients and the sequencer's test mode take about 85 of them. One code-11 tran
 extracted TIA, KLU, trapezoidal rule) takes about 1.7 minutes of one core at tt; the parked Q branch, kept as
 the RF load, is half of that.
 
-Rows not met yet, and parts of the specification not built yet, are listed in `signoff/pending`, which CI
-prints: the RF-only loss row, missed after three recorded attempts and out of reach with this Gm, Cc and
-quad (docs/failures.md), the test-only loss row, missed at fast_hot and ff/105 C/1.08 V with no attempt at
-those corners yet, and the design aims missed at the crossings. Every part of the specification is built: the branch, the drawn TIA core, the test-mode
-sequencer with its testbenches and its OpenROAD flow, the sequencer in the loop of the vcg bench, the
-baseband model and the datasheet (docs/datasheet.md).
+Rows not met yet are listed in `signoff/pending`, which CI prints. The RF-only and test-only loss rows are
+missed and marked out of reach in signoff/dolvik.toml: seven attempts, each a patch run on a copy of the
+project by `make attempts`, are recorded in docs/records/attempts/, and docs/failures.md (Loss split) gives
+the analysis. With no Cc plate at all the RF-only loss is still 0.34 dB at tt, and the one Cc that meets the
+test-only loss (140 pF) puts the test-mode prediction error at 1.18 dB at slow_cold, past its row. The
+design aims missed at the crossings are listed too. Every part of the specification is built: the branch,
+the drawn TIA core, the test-mode sequencer with its testbenches and its OpenROAD flow, the sequencer in the
+loop of the vcg bench, the baseband model and the datasheet (docs/datasheet.md).
 
 ## Use
 
@@ -118,6 +120,7 @@ baseband model and the datasheet (docs/datasheet.md).
 | `make crossings` | runs vcg, ifbw, loop, noise and startup at the four crossings side by side and writes docs/crossings.md |
 | `make plots` | redraws the datasheet plots in docs/plots/ from the records of the last `make test` (needs matplotlib) |
 | `make records` | runs the vcg bench with and without 0.2 pF more on each Gm output and writes docs/records/crf.md |
+| `make attempts` | runs each design attempt at the loss rows (design/attempts/, a patch each) on a copy of the project beside the design as it is, about 45 minutes on 8 cores, and writes docs/records/attempts/ |
 | `make logic` | builds and runs the sequencer's self-checking Icarus testbench and its reset test |
 | `make flow` | runs the kit's stock OpenROAD flow on the sequencer into build/flow and prints violations and slack at the slow and fast corners (`make flow-picture` also redraws docs/seq_layout.png) |
 | `make model` | compiles the baseband Verilog-A model with OpenVAF into build/model/ |
@@ -146,6 +149,6 @@ that failed is on the pending list.
 | design/gmid/ | the gm/ID sweep script and the tables it generated |
 | layout/ | the TIA core's layout script, the CDL generator for the kit's LVS deck, the DRC report counter and the finger merge |
 | signoff/ | the locked limits, the configurations (the branch, and the drawn TIA core alone) and the pending list |
-| design/crossings/, design/injection/, design/records/ | the design runs outside CI: the crossings of the supply and temperature ranges, the noise injection and the C_RF record |
+| design/crossings/, design/injection/, design/records/, design/attempts/ | the design runs outside CI: the crossings of the supply and temperature ranges, the noise injection, the C_RF record and the attempts at the loss rows |
 | tests/ | unit tests (cases/ holds their inputs) and the planted faults (faults/) |
 | docs/ | datasheet and its plots (plots/, drawn by design/datasheet/plots.py), design review table, design failures, crossings and records |

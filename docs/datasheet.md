@@ -78,8 +78,8 @@ Where a row holds one value per code, the range covers the codes.
 | model minus transistors, VCG code 11 (dB) | -0.5 to 0.5 | -0.12 | -0.05 | -0.02 | | | model, CI |
 | IM3, code 00, two 50 mV tones (dBc), stretch | at most -40 | -56.9 | -52.2 | -48.0 | | | model, CI |
 | gain droop, 700 MHz to 2.6 GHz LO (dB), stretch | at most 3 | 1.40 | 1.40 | 27.2 (missed) | | | extracted TIA, CI |
-| RF-only loss per code (dB) | at most 0.3 | 0.28 | 0.28 to 0.53 | 0.68 | up to 0.92 | | missed, listed |
-| test-only loss per code (dB) | at most 0.3 | -0.03 | 0.09 to 0.28 | 0.64 | up to 1.08 | | missed, listed |
+| RF-only loss per code (dB) | at most 0.3 | 0.28 | 0.28 to 0.53 | 0.68 | up to 0.92 | | extracted TIA, CI; missed, out of reach (docs/records/attempts/) |
+| test-only loss per code (dB) | at most 0.3 | -0.03 | 0.09 to 0.28 | 0.64 | up to 1.08 | | extracted TIA, CI; missed, out of reach (docs/records/attempts/) |
 
 Noise is an estimate: ngspice has no periodic noise analysis, so the noise bench runs parked-state .noise with a
 noiseless equivalent of the switching quad across the TIA inputs, referred through 2/pi with square-wave

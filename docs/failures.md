@@ -114,29 +114,42 @@ unless a block bench is named.
 
 ## Loss split
 
-The vcg bench now splits the parked path's gain into what RF mode and the test mode share, the RF-only loss
-and the test-only loss (measure/branch.py, `loss_split`). Both exceed the 0.3 dB that we hold them to, so the
-test-mode prediction is right partly because the two cancel. Runs: code 11 at tt on copies of the schematic
-(plain ngspice on the deck that `signoff sim signoff/dolvik.toml vcg --corner tt` writes, one change each).
+The vcg bench splits the parked path's gain into what RF mode and the test mode share, the RF-only loss and
+the test-only loss (measure/branch.py, `loss_split`). Both exceed the 0.3 dB that rows rf_only_loss and
+test_only_loss hold them to, so the test-mode prediction is right partly because the two cancel.
 
-| attempt | VCG code 11 (dB) | RF-only loss (dB) | test-only loss (dB) |
-|---|---|---|---|
-| as drawn: Cc 70 pF with its 326 fF plate, 40 um switches | 23.82 | 0.61 | 0.27 |
-| Cc plate removed (a bound, not a circuit) | 24.12 | 0.37 | 0.29 |
-| switches doubled to 80 um | 23.88 | 0.65 | 0.30 |
-| Cc halved to 35 pF, plate 163 fF | 23.93 | 0.53 | 1.10 |
-| LO source edges 30 ps instead of 60 ps | 23.82 | 0.61 | 0.27 |
+The attempts at both rows are patches in design/attempts/, each run on a copy of the project by `make attempts`
+(`signoff sim signoff/dolvik.toml vcg --corner C` on the copy, schematic with the drawn TIA extracted), and each
+has its record in docs/records/attempts/ beside the figures of the design as it is. An earlier round of the
+same changes, run by hand at tt on the design before the drawn TIA, left no record and is superseded by these.
 
-- **RF-only loss 0.35 to 0.61 dB at tt.** The Cc bottom plate is 0.24 dB of it; the rest comes from the Gm
-  drains and the LO overlap, since faster LO edges at the pins change nothing and wider switches add drain
-  capacitance faster than they cut R_on. Halving Cc trades the RF-only loss for a test-only loss of 1.1 dB.
-  Not fixed: a Cc with a much smaller plate ratio, or a Gm with higher r_o that allows a smaller Cc, is
-  needed. With the plate removed altogether, a bound that no capacitor reaches, the RF-only loss is still
-  0.37 dB at tt, so its 0.3 dB row is out of reach with this Gm, Cc and quad, and it stays printed as unmet
-  in signoff/pending. The attempts were hand runs on copies and left no record file each, which signoff's
-  out_of_reach mark asks for, so the row does not carry the mark yet. The test-only loss misses at fast_hot and at
-  ff/105 C/1.08 V in codes 1x, where r_o falls and the Cc corner rises; no attempt aimed at that corner has been
-  recorded yet, so that row stays in signoff/pending without the mark.
+| attempt (record) | aimed at | worst of its row | as drawn | what else it costs |
+|---|---|---|---|---|
+| Cc plate removed, a bound (rf_plate_removed) | rf_only_loss, tt | 0.50 dB (tt, 105 C), 0.34 at tt | 0.70, 0.53 | none; no capacitor has no plate |
+| switches 80 um (rf_switches_80um) | rf_only_loss, tt | 0.81 dB (tt, 105 C) | 0.70 | test-only loss up 0.03 dB |
+| Cc 35 pF (rf_cc_35pf) | rf_only_loss, tt | 0.66 dB (tt, 105 C) | 0.70 | test-only loss 1.71 dB, prediction error -1.31 dB (row 0.8) |
+| Cc 140 pF (test_cc_140pf) | test_only_loss, fast_hot and slow_cold | 0.26 dB (ff, 105 C, 1.08 V): met | 1.08 | prediction error 1.18 dB at slow_cold and 1.09 at ss, 105 C, 1.08 V (row 0.8); RF-only loss up to 1.06 dB |
+| Cc 105 pF (test_cc_105pf) | test_only_loss, fast_hot and slow_cold | 0.49 dB (ff, 105 C, 1.08 V) | 1.08 | prediction error 0.84 dB at ss, 105 C, 1.08 V (row 0.8) |
+| Gm NMOS L 1 um, W doubled (test_nmos_l1u) | test_only_loss, fast_hot | 0.89 dB (ff, 105 C, 1.08 V) | 1.08 | codes 0x lose 0.39 dB against 0.18; breaks the L of the constant-gm copy |
+| Gm PMOS L 0.5 um, W doubled, replica alike (test_pmos_l05u) | test_only_loss, fast_hot and slow_cold | 1.06 dB (ff, 105 C, 1.08 V) | 1.08 | codes 0x lose 0.39 dB; code 11 0.5 dB lower |
+
+- **RF-only loss out of reach with this Gm and quad.** With no Cc plate at all, a bound that no capacitor
+  reaches, the loss is still 0.34 dB in code 11 at tt and 0.50 dB at tt and 105 C. What is left is the
+  LO-rate shunt 1/(4·f_LO·C_RF) of the Gm and switch drains and the LO overlap: the Gm's drains are set by the
+  gm that the gain plan needs at the reference's L, wider switches add drain capacitance faster than they cut
+  R_on, and faster LO edges at the pins changed nothing in the hand round. A smaller Cc trades the RF-only
+  loss for the test-only loss and breaks the prediction row. The row stays printed as unmet, marked out of
+  reach with the three rf_ records.
+- **Test-only loss out of reach with this Gm and quad.** It is the Cc·r_o high-pass at 5 MHz. Read as a first-order
+  high-pass, the loss at ff, 105 C, 1.08 V puts the Gm's r_o in codes 1x at about 0.86 kOhm (1.8 kOhm at tt),
+  so the row needs about twice the Cc·r_o of the design. Cc gets there at 140 pF, but its plate raises the RF-only loss and the parked path gains at
+  slow_cold, so the prediction error reaches 1.18 dB against the specification's 0.8 dB; at 105 pF the loss
+  still misses (0.49 dB) and the prediction error already does (0.84 dB at ss, 105 C, 1.08 V). Longer Gm
+  devices, NMOS or PMOS, move the loss in codes 1x by at most 0.2 dB and raise it in codes 0x, where the
+  longer gates' Miller capacitance at 5 MHz counts. No attempt meets the row without missing a row of the
+  specification, so it stays printed as unmet, marked out of reach with test_cc_140pf, test_nmos_l1u and
+  test_pmos_l05u. What would reach both rows is a change of topology, not of sizing: a Gm whose output is
+  cascoded for r_o, so that a small Cc would do, which the 1.08 V supply leaves no headroom for.
 
 ## TIA layout
 
