@@ -9,6 +9,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -174,23 +175,28 @@ def main(folder):
     vdd = float(os.environ["SIGNOFF_VDD"])
     compile_model()
 
-    # BLOCKS
-    gm = gm_block(folder)
-    tia = tia_block(folder)
-    eta = quad_etas(folder, gm, tia)
-
-    # MODEL
-    card, values = model_card(gm, tia, eta, vdd)
-    simulate(folder, write_deck(folder, "bb.sp", "bb.sp", card))
-    gain = read(folder / "bb_gain.dat", ["time", "vin", "vout"])
-    stop = gain["time"][-1]
-    vcg_model = model.gain_db(gain["time"], gain["vin"], gain["vout"], F_IF, stop - 1 / F_IF, stop)
-    tones = read(folder / "bb_im3.dat", ["time", "vout"])
-    stop = tones["time"][-1]
-    im3 = model.im3_dbc(tones["time"], tones["vout"], 5e6, 5.5e6, stop - 2e-6, stop)
-
     # TRANSISTORS
-    simulate(folder, write_deck(folder, "branch.sp", "branch.sp"))
+    # the code-11 branch transient (about two thirds of the bench's time) runs as a second ngspice process
+    # beside the block runs, which follow one another; no file of one is read or written by the other
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        transistors = pool.submit(simulate, folder, write_deck(folder, "branch.sp", "branch.sp"))
+
+        # BLOCKS
+        gm = gm_block(folder)
+        tia = tia_block(folder)
+        eta = quad_etas(folder, gm, tia)
+
+        # MODEL
+        card, values = model_card(gm, tia, eta, vdd)
+        simulate(folder, write_deck(folder, "bb.sp", "bb.sp", card))
+        gain = read(folder / "bb_gain.dat", ["time", "vin", "vout"])
+        stop = gain["time"][-1]
+        vcg_model = model.gain_db(gain["time"], gain["vin"], gain["vout"], F_IF, stop - 1 / F_IF, stop)
+        tones = read(folder / "bb_im3.dat", ["time", "vout"])
+        stop = tones["time"][-1]
+        im3 = model.im3_dbc(tones["time"], tones["vout"], 5e6, 5.5e6, stop - 2e-6, stop)
+        transistors.result()
+
     vcg_transistors = branch.vcg_db(read(folder / "rf_11.dat", ["time", "v(rfp)", "v(rfn)", "v(ifp)", "v(ifn)"]))
 
     for code, f_if in QUAD_RUNS.items():
