@@ -193,6 +193,16 @@ Runs are `make drc` and `make lvs` (the kit's KLayout decks) on the output of `m
   corners (`signoff sim signoff/dolvik.toml vcg` at each, against the last CI's figures); code 11 at
   fast_hot reads 24.673 dB trapezoidal and 24.650 gear, against 24.658 and 24.653 at reltol 1e-4 and 10 ps;
   30 ns of settling moved codes 00 and 11 by at most 0.004 dB at the three corners.
+- **CI at 31 min 43 s and 194.5 CPU minutes, over both budgets.** A clean-clone CI on the design of the
+  last run, with only records and docs changed, took 31 min 43 s and 194.5 CPU minutes against 28 min 53 s
+  and 172.4 before: each branch transient took 15 to 25% longer on the same machine. The spec check's wall
+  time is three heavy runs back to back (the first eight vcg and mismatch runs, the other five mismatch
+  samples, then the two `at` runs, which signoff queues after the rows before them), and the planted model
+  fault ran its three corners two at a time, each model bench about 150 s with its code-11 branch transient
+  after the block runs. Fix: the model bench runs that transient as a second ngspice process beside the
+  block runs (100 s a bench at tt, the same figures to the last digit printed). The next clean-clone CI took
+  27 min 11 s and 176.3 CPU minutes, the fault check 186 s against 328. A 40 ps step in place of 20 ps in
+  the RF transients saved only 11% of a vcg run's CPU and moved gains by up to 0.05 dB, so it was not taken.
 
 ## Test-mode sequencer
 
