@@ -55,4 +55,4 @@ The last parts were read against the plan's test mode, model and CI budget. Figu
 | T2 | the sequencer in the circuit for every analysis of a deck: Icarus runs one simulation a process, later analyses freeze its outputs | high | the sequencer, its bridges and the kit inverters exist only in the test-mode transient, the deck's last analysis (benches/harness/testmode.sp); the RF transients keep static code levels | vcg and mismatch benches in CI: the test-mode record is checked to lie inside the sequencer's busy window and to hold its eight steps in order (measure/branch.py) |
 | T3 | the sequencer's timing at the slow and fast corners | medium | the kit's stock OpenROAD flow with CORNERS slow fast, 5% derate, 0.1 ns hold margin and the closing traps for the kit (flow/) | flow: 0 violations; setup slack 13.57 / 14.90 ns, hold slack 0.294 / 0.139 ns (slow / fast) |
 | M1 | model parameters taken from the transient the model is compared with | high | g1 and g3 from the Gm block, R_F, C_F and the limit from the TIA block, eta from the quad switching into the real TIA, all at the corner (benches/model/) | model: err_db -0.05 / -0.12 / -0.02 dB; IM3 in code 00 -52.2 / -48.0 / -56.9 dBc; the planted wire-load slip (model_gm_wire_unit, 4.5 pF for 4.5 fF on a Gm output) fails model_agreement with err_db 2.06 / 3.65 / 1.55 dB |
-| C1 | CI over its CPU budget with the model, the flow and the sequencer in | medium | trapezoidal rule, 30 ns settling, 10 ps steps at 2.6 GHz, two quad runs in the model bench | the last clean-clone CI took 28 min 53 s on 8 cores and 172.4 CPU minutes, within the 190 aimed at |
+| C1 | CI over its CPU budget with the model, the flow and the sequencer in | medium | trapezoidal rule, 30 ns settling, 10 ps steps at 2.6 GHz, two quad runs in the model bench, its branch transient beside its block runs | clean-clone CI took 28 min 53 s on 8 cores and 172.4 CPU minutes, then 31 min 43 s and 194.5 on the same design (each branch transient 15 to 25% slower); with the model bench's branch transient run beside its block runs, the last clean-clone CI took 27 min 11 s and 176.3 CPU minutes, within the 190 aimed at |
