@@ -94,8 +94,10 @@ common-centroid arrays of equal units, and every transistor group sits in its ow
 every finger as a device, so the branch benches simulate that netlist with each transistor's fingers merged
 into one device (layout/merge_fingers.py) and all of its wiring capacitance.
 
-The last two CI runs on a clean clone (`bash .ci/run`, 8 cores) took 27 min 11 s and 25 min 26 s of wall
-time and 176.3 and 160.7 CPU minutes (one run before them took 31 min 43 s and 194.5, docs/failures.md), within the 190 CPU minutes that the project aims at with the sequencer, its flow and the model in; on
+Clean-clone CI runs (`bash .ci/run`, 8 cores) of the same benches took 25 min 26 s to 31 min 43 s of wall
+time and 160.7 to 194.5 CPU minutes; the latest, on the last commit, took 29 min 40 s and 190.1 (docs/failures.md,
+CI cost). That is at the 190 CPU minutes that the project aims at with the sequencer, its flow and the model
+in, not under it; on
 a 2-core machine that is about 90 minutes of the 120 that CI allows. Ten mismatch samples of four 700 MHz
 transients and the sequencer's test mode take about 85 of them. One code-11 transient (230 ns, I and Q branches,
 extracted TIA, KLU, trapezoidal rule) takes about 1.7 minutes of one core at tt; the parked Q branch, kept as

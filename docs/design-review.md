@@ -39,7 +39,7 @@ landing, and the loop and offset rows with mismatch below now cover R1 in CI.
 | V3 | gain 25 dB low 15 us after power-up at slow_cold; VCG 12 dB 2 us after G1 rises | high | gates precharged onto their bias while the reference starts and for 1 us after G1 rises; PMOS bias RCs 0.5 us | rows gm_startup (power-up to within 0.5 dB): 0.20 / 1.24 / 0.52 us (limit 10); code_change (G1 and G0 both ways): 0.88 / 1.30 / 0.58 us worst (limit 2); test-mode holds cut from 2 and 36 us to 1 and 3 us |
 | V4 | prediction right by cancellation | medium | vcg bench splits the parked path into the gain both modes share, the RF-only loss and the test-only loss (measure/branch.py) | RF-only loss 0.28 to 0.53 / 0.37 to 0.63 / 0.34 to 0.68 dB, test-only loss up to 0.28 / 0.02 / 0.64 dB at tt / slow_cold / fast_hot (CI, extracted TIA): both rows miss 0.3 dB; seven attempts run by `make attempts` (docs/records/attempts/) show both out of reach with this Gm and quad, and they stay in signoff/pending marked so (docs/failures.md, Loss split). With 0.2 pF more on each Gm output (make records, docs/records/crf.md) the RF-only loss rises 0.08 to 0.13 dB, the test-only loss stays within 0.03 dB, and the prediction error moves by 0.10 to 0.15 dB |
 | V5 | both switch pairs off after PARK and PSEL edges; no overlap above the switch threshold at slow_cold | high | PARK and PSEL enter through feed-forward overlapping pairs; stronger gate drivers; LO complements through an L=0.17 inverter | edges: overlap 7.9 / 21.0 / 30.0 ps at slow_cold / tt / fast_hot with the TIA extracted (8.5 / 21.3 / 30.4 on the schematic), 8.8 / 21.2 / 34.7 / 21.1 ps at the crossings ss/-40 C/1.08 V with rppd bcs, ss/105 C/1.08 V, ff/105 C/1.08 V, ff/-40 C/1.32 V; gap 0 ps after every PARK and PSEL edge; vcg code 11 23.96 dB at tt. The slower LO complement stops conversion at a 2.6 GHz LO at slow_cold: the stretch droop row reads 27.3 dB there (1.41 and 1.39 dB at tt and fast_hot). A quad-only sweep of the complement length and the gating and driver sizes at slow_cold found no sizing of this topology that gives both the 700 MHz overlap and a full gate swing at 2.6 GHz; open in docs/failures.md |
-| V6 | CI at 187 CPU minutes before the drawn core | medium | shared harness and code loops in the decks; 240 ns RF transients (VCG within 0.001 dB of 300 ns in every code at tt); 10 us test mode; extracted fingers merged (loop margins within 1 degree); KLU on the transients (24% faster, VCG unchanged to 0.0001 dB); trapezoidal rule instead of gear (a quarter faster, VCG within 0.023 dB) and 30 ns of settling instead of 40 (within 0.004 dB) | .ci/run prints wall and CPU time: 28 min 1 s on 8 cores and 159.5 CPU minutes (191 before the trapezoidal rule) before the sequencer, its flow and the model came in, within the 170 then aimed at; with them, the last two clean-clone runs took 27 min 11 s and 176.3 CPU minutes, then 25 min 26 s and 160.7, within 190, after the model bench ran its branch transient beside its block runs (one run before that took 31 min 43 s and 194.5, docs/failures.md) |
+| V6 | CI at 187 CPU minutes before the drawn core | medium | shared harness and code loops in the decks; 240 ns RF transients (VCG within 0.001 dB of 300 ns in every code at tt); 10 us test mode; extracted fingers merged (loop margins within 1 degree); KLU on the transients (24% faster, VCG unchanged to 0.0001 dB); trapezoidal rule instead of gear (a quarter faster, VCG within 0.023 dB) and 30 ns of settling instead of 40 (within 0.004 dB) | .ci/run prints wall and CPU time: 28 min 1 s on 8 cores and 159.5 CPU minutes (191 before the trapezoidal rule) before the sequencer, its flow and the model came in, within the 170 then aimed at; with them, clean-clone runs took 160.7 to 194.5 CPU minutes on the same benches (190.1 the latest), at the 190 aimed at, after the model bench ran its branch transient beside its block runs (one run before that took 31 min 43 s and 194.5, docs/failures.md) |
 | V7 | README claimed every corner | low | README and this table name the runs: three corners in CI, four crossings by make crossings, ten mismatch samples at tt | README |
 | V8 | loop, offset and prediction never run with mismatch | medium | mismatch bench prints the prediction error; loop_mismatch bench (loop margins and the IF output offset in code 11, limit ±10 mV from the sampling stage's swing) | 10 samples at tt: prediction error 0.01 to 0.39 dB, DM margin at least 62.9 deg, CM margin at least 78.7 deg, offset -1.1 to 2.2 mV |
 
@@ -55,4 +55,4 @@ The last parts were read against the plan's test mode, model and CI budget. Figu
 | T2 | the sequencer in the circuit for every analysis of a deck: Icarus runs one simulation a process, later analyses freeze its outputs | high | the sequencer, its bridges and the kit inverters exist only in the test-mode transient, the deck's last analysis (benches/harness/testmode.sp); the RF transients keep static code levels | vcg and mismatch benches in CI: the test-mode record is checked to lie inside the sequencer's busy window and to hold its eight steps in order (measure/branch.py) |
 | T3 | the sequencer's timing at the slow and fast corners | medium | the kit's stock OpenROAD flow with CORNERS slow fast, 5% derate, 0.1 ns hold margin and the closing traps for the kit (flow/) | flow: 0 violations; setup slack 13.57 / 14.90 ns, hold slack 0.294 / 0.139 ns (slow / fast) |
 | M1 | model parameters taken from the transient the model is compared with | high | g1 and g3 from the Gm block, R_F, C_F and the limit from the TIA block, eta from the quad switching into the real TIA, all at the corner (benches/model/) | model: err_db -0.05 / -0.12 / -0.02 dB; IM3 in code 00 -52.2 / -48.0 / -56.9 dBc; the planted wire-load slip (model_gm_wire_unit, 4.5 pF for 4.5 fF on a Gm output) fails model_agreement with err_db 2.06 / 3.65 / 1.55 dB |
-| C1 | CI over its CPU budget with the model, the flow and the sequencer in | medium | trapezoidal rule, 30 ns settling, 10 ps steps at 2.6 GHz, two quad runs in the model bench, its branch transient beside its block runs | clean-clone CI took 28 min 53 s on 8 cores and 172.4 CPU minutes, then 31 min 43 s and 194.5 on the same design (each branch transient 15 to 25% slower); with the model bench's branch transient run beside its block runs, the last two clean-clone CI runs took 27 min 11 s and 176.3 CPU minutes, then 25 min 26 s and 160.7, within the 190 aimed at |
+| C1 | CI over its CPU budget with the model, the flow and the sequencer in | medium | trapezoidal rule, 30 ns settling, 10 ps steps at 2.6 GHz, two quad runs in the model bench, its branch transient beside its block runs | clean-clone CI took 28 min 53 s on 8 cores and 172.4 CPU minutes, then 31 min 43 s and 194.5 on the same design (each branch transient 15 to 25% slower); with the model bench's branch transient run beside its block runs, the next three clean-clone CI runs took 27 min 11 s and 176.3 CPU minutes, 25 min 26 s and 160.7, and 29 min 40 s and 190.1: at the 190 aimed at, not under it on every run; open (docs/failures.md, CI cost) |

@@ -203,6 +203,13 @@ Runs are `make drc` and `make lvs` (the kit's KLayout decks) on the output of `m
   block runs (100 s a bench at tt, the same figures to the last digit printed). The next clean-clone CI took
   27 min 11 s and 176.3 CPU minutes, the fault check 186 s against 328. A 40 ps step in place of 20 ps in
   the RF transients saved only 11% of a vcg run's CPU and moved gains by up to 0.05 dB, so it was not taken.
+- **CI still at its CPU budget.** Two more clean-clone runs of the same benches took 25 min 26 s and 160.7
+  CPU minutes, then 29 min 40 s and 190.1: over four runs of identical work the CPU time spread from 160.7 to
+  194.5 minutes, so the 190 minutes aimed at holds only on some runs. Not fixed: the branch transients are
+  nearly all of it (in a vcg run at tt, 373 of 430 s are the four 700 MHz transients, 49 s the test mode),
+  and no setting tried saves time without moving the gains (40 ps steps: 11% less, 0.05 dB). What is left to
+  try is fewer time points at the same accuracy (the LO edges' breakpoints, the parked Q branch's share) or
+  fewer heavy runs in CI.
 
 ## Test-mode sequencer
 
