@@ -8,10 +8,12 @@ KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech
 
 JOBS ?= $(shell nproc)
 
-# the benches side by side at tt; each prints its figures as it ends, then the table of rows
+# the benches side by side at tt; each prints its figures as it ends, then the table of rows. The rows
+# that move a corner (`at`) are left out of this run's copy of the configuration.
 run: build/layout/tia.gds build/extracted/tia_merged.spice build/cosim/dolvik_seq.vvp
+	$(PYTHON) design/typical/config.py $(CONFIG) build/run/typical.toml
 	@echo "make run: $(TT_BENCHES) at tt, side by side on $(JOBS) cores"
-	$(SIGNOFF) sim $(CONFIG) $(TT_BENCHES) --corner tt -j $(JOBS) --out build/run || test $$? -eq 1
+	$(SIGNOFF) sim build/run/typical.toml $(TT_BENCHES) --corner tt -j $(JOBS) --out build/run || test $$? -eq 1
 	@cat build/run/spec/table.md
 
 test: unit drc lvs signoff

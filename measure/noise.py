@@ -52,6 +52,9 @@ def device_totals(values):
 
 def block_of(device, branch):
     parts = re.split(r"[.]", device)
+    # the reference is shared by both branches and feeds the Gm tails
+    if "xbias" in parts:
+        return "gm"
     if branch not in parts:
         return "other"
     for part in parts[parts.index(branch) + 1:]:

@@ -5,12 +5,8 @@ import numpy as np
 from .wrdata import MeasureError, waveform
 
 
-def fit(time, value, freqs, start=None, stop=None):
-    """Fit value = c + sum(a_k cos(w_k t) + b_k sin(w_k t)); return [(amplitude, phase_rad)] per frequency.
-
-    The window [start, stop] should hold whole periods of every tone; the fit stays exact
-    for tones that are resolved (window longer than 1/spacing) even when it does not.
-    """
+def _solve(time, value, freqs, start, stop):
+    """Least-squares coefficients [c, a_1, b_1, ...] of c + sum(a_k cos(w_k t) + b_k sin(w_k t))."""
     time, value = waveform(time, value)
     start = time[0] if start is None else start
     stop = time[-1] if stop is None else stop
@@ -35,11 +31,26 @@ def fit(time, value, freqs, start=None, stop=None):
         columns += [np.cos(w * t), np.sin(w * t)]
     matrix = np.stack(columns, axis=1)
     coef, *_ = np.linalg.lstsq(matrix, v, rcond=None)
+    return coef
+
+
+def fit(time, value, freqs, start=None, stop=None):
+    """Fit value = c + sum(a_k cos(w_k t) + b_k sin(w_k t)); return [(amplitude, phase_rad)] per frequency.
+
+    The window [start, stop] should hold whole periods of every tone; the fit stays exact
+    for tones that are resolved (window longer than 1/spacing) even when it does not.
+    """
+    coef = _solve(time, value, freqs, start, stop)
     result = []
     for k in range(len(freqs)):
         a, b = coef[1 + 2 * k], coef[2 + 2 * k]
         result.append((float(np.hypot(a, b)), float(np.arctan2(-b, a))))
     return result
+
+
+def level(time, value, freqs, start=None, stop=None):
+    """The constant c of the same fit: the mean level with the named tones taken out."""
+    return float(_solve(time, value, freqs, start, stop)[0])
 
 
 def amplitude(time, value, freq, others=(), start=None, stop=None):

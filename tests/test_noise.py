@@ -32,12 +32,15 @@ class ResistorNetwork(unittest.TestCase):
         cls.values = noise.parse(run_network())
 
     def test_groups_match_thermal_noise(self):
-        # each resistor's noise current into the 800 Ohm parallel combination
-        v_gm = math.sqrt(4 * K_T / 1e3) * 800
-        v_tia = math.sqrt(4 * K_T / 4e3) * 800
+        # each resistor's noise current into the parallel combination at the I node; the shared
+        # reference counts with the Gm, the Q branch's resistors (on another node) with neither
+        r_out = 1 / (1 / 1e3 + 1 / 4e3 + 1 / 2e3 + 1 / 1e6)
+        v_gm = math.sqrt(4 * K_T / 1e3 + 4 * K_T / 2e3) * r_out
+        v_tia = math.sqrt(4 * K_T / 4e3) * r_out
         found = noise.groups(self.values)
         self.assertAlmostEqual(found["gm"] / v_gm, 1, delta=0.01)
         self.assertAlmostEqual(found["tia"] / v_tia, 1, delta=0.01)
+        self.assertLess(found["other"], 0.01 * v_tia)
         vn, gm_side, tia_side = noise.estimate(self.values, self.values, 4.0, 2.0)
         self.assertAlmostEqual(gm_side / (math.pi / 2 * v_gm / 2.0), 1, delta=0.01)
         self.assertAlmostEqual(tia_side / (v_tia / (2 / math.pi * 4.0)), 1, delta=0.01)

@@ -1,4 +1,4 @@
-* Known resistor-noise network named like the branch hierarchy
+* Known resistor-noise network named like the I/Q pair's hierarchy
 
 .subckt rgm a
 r1 a 0 1k
@@ -6,17 +6,23 @@ r1 a 0 1k
 .subckt rtia a
 r1 a 0 4k
 .ends rtia
+.subckt rbias a
+r1 a 0 2k
+.ends rbias
 .subckt core a
 xgm a rgm
 xtia a rtia
 .ends core
-.subckt top a
-xcore a core
-.ends top
+.subckt pair a b
+xbias a rbias
+xi a core
+xq b core
+.ends pair
 
 vin in 0 dc 0 ac 1
 rin in out 1meg noisy=0
-xi out top
+rq q 0 1k noisy=0
+xiq out q pair
 
 .control
 set num_threads=1
