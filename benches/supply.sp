@@ -1,0 +1,33 @@
+* Dolvik conversion gain in code 11 at a 700 MHz LO against the supply: VDD = VDDLO = 1.08, 1.2, 1.32 V
+
+.include cells/tia.sp
+.include cells/dolvik.sp
+.include benches/harness/rf.sp
+.include benches/harness/branches.sp
+.include benches/harness/testmode.sp
+
+* the vcg bench's settings: trapezoidal at reltol 1e-3, 20 ps steps, KLU
+.options method=trap reltol=1e-3 klu
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+
+* CODE 11, RF MODE, AT EACH SUPPLY
+* both supplies move together; the corner's process and temperature stay
+save v(rfp) v(rfn) v(ifp) v(ifn) i(vddi) i(vddq)
+alterparam code1=1
+alterparam code0=1
+foreach supply 1.08 1.2 1.32
+  alterparam vdd=$supply
+  alterparam vddlo=$supply
+  reset
+  tran 20p 230n 30n 20p
+  wrdata supply_{$supply}.dat v(rfp) v(rfn) v(ifp) v(ifn) i(vddi) i(vddq)
+  destroy all
+end
+.endc
+
+.end

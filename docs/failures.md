@@ -23,6 +23,30 @@ unless a block bench is named.
   state and blocked the core: the forced dead state took 16.7 us to recover at slow_cold (bias_op). A 1 MOhm
   pull-up keeps the gate high while the reference is dead, and recovery is back to 3.6 us. A PMOS cascode on
   the mirror side was tried as well; it gained 0.04 dB of tracking, started just as badly, and was dropped.
+- **Gain followed the supply.** Code 11 rose 0.52 dB from 1.08 to 1.32 V at tt with VDDLO held. The K
+  device's cascode sat in triode at 1.08 V (its gate two V_GS up), and the PMOS mirror had no cascode, so
+  xmp4's V_SD (VDD - VBN) and with it I_ref and every VBP copy followed VDD: I_ref 20.08 / 20.71 / 21.11 uA
+  and the Gm's tail current 1.52 / 1.58 / 1.62 mA at 1.08 / 1.2 / 1.32 V (bias_op, gm_ac, tt). Fix: a
+  wide-swing cascode on both PMOS mirror devices and a cascode on the K device whose gate is set from
+  a replica of the K branch's foot (R_B units, a triode stand-in for xmn2, a copy of the cascode), so
+  that its drain sits at V(R_B) plus V_DSsat. I_ref now moves 0.7% (19.59 / 19.66 / 19.73 uA a unit)
+  and the tail current 1.7% (bias_margin, gm_ac at tt); the rest is the tail's own V_SD, which the VPG
+  replica lets move 30 mV.
+- **Cascode bias lost the margin at 105 C.** The first cascode gates came from long triode devices
+  (L = 2.6 and 1.3 um), whose V_DS rose 44% from tt to fast_hot while V_DSsat rose 25%: the core's
+  NMOS cascode went 150 mV into triode at fast_hot (bias_margin). The NMOS gate now comes from an L=0.5
+  triode device over R_B units, the PMOS gate from one dense PMOS diode (a V_GS difference, which
+  follows V_DSsat over temperature better), and the PMOS cascodes run at 1/12 of the mirror's density.
+  The least margin is now 15 mV (xmp3c at fast_hot) and 18 mV (xmp3 at slow_cold); at the 1.08 V
+  corners every cascode and mirror device of the core keeps at least 17 mV.
+- **Pull resistors on the cascode gates followed the supply.** A 1 MOhm rhigh from each cascode gate
+  to its rail fed 0.5 to 0.7 uA, a tenth of the gate generator's current, and it moved with VDD. The
+  start-up now pulls the gates to their rails through two small switches driven by its own inverters,
+  off once the reference is alive.
+- **Reference devices too small for matching.** The core pair (2u x 0.5u) and the VBP diode (8u x 0.5u)
+  set every tail finger's current, and their V_T mismatch gave the code-11 Gm a sigma of 0.23 dB (gm_ac
+  with the kit's MOS mismatch, 30 samples at tt). The reference now runs four VBP units (80 uA) at the
+  same densities, with R_B as four parallel strings: sigma 0.11 dB, for 0.14 mW more.
 
 ## Gm
 
