@@ -31,7 +31,9 @@ unless a block bench is named.
   a replica of the K branch's foot (R_B units, a triode stand-in for xmn2, a copy of the cascode), so
   that its drain sits at V(R_B) plus V_DSsat. I_ref now moves 0.7% (19.59 / 19.66 / 19.73 uA a unit)
   and the tail current 1.7% (bias_margin, gm_ac at tt); the rest is the tail's own V_SD, which the VPG
-  replica lets move 30 mV.
+  replica lets move 30 mV. Not yet enough: with VDD = VDDLO, code 11 reads 24.31 / 24.58 / 24.73 dB
+  (supply bench, tt, 0.42 dB against the 0.2 dB aimed at). What is left is the tail's V_SD, the Gm's
+  r_o (1.60 / 1.77 / 1.88 kOhm) and VDDLO at the quad.
 - **Cascode bias lost the margin at 105 C.** The first cascode gates came from long triode devices
   (L = 2.6 and 1.3 um), whose V_DS rose 44% from tt to fast_hot while V_DSsat rose 25%: the core's
   NMOS cascode went 150 mV into triode at fast_hot (bias_margin). The NMOS gate now comes from an L=0.5
