@@ -62,9 +62,9 @@ echo "casc_margin_mv = $&cm"
 echo "vpg_sink_margin_mv = $&m_xmnr"
 
 * gm*R_B of the core device, and (gm_n + gm_p)*R of the replica inverter at the Gm's density
-* R_B is four strings of the replica's three units; the replica inverter is one VBP unit of the four
+* R_B is eight strings of the replica's three units; the replica inverter is one VBP unit of the eight
 let runit = 1/abs(i(vq))
-let rb = runit/4
+let rb = runit/8
 let gmr_core = @n.xb.xmn1.nsg13_lv_nmos[gm]*rb
 let gmr_inv = (@n.xrn.nsg13_lv_nmos[gm] + @n.xrp.nsg13_lv_pmos[gm])*runit
 let iref_ua = (v(xb.rbp) - v(xb.rbn))/rb*1e6

@@ -2,9 +2,9 @@
 
 .include cells/tia.sp
 .include cells/dolvik.sp
+.include cells/dolvik_iq.sp
 .include benches/harness/rf.sp
 .include benches/harness/branches.sp
-.include benches/harness/testmode.sp
 
 * the vcg bench's settings: trapezoidal at reltol 1e-3, 20 ps steps, KLU
 .options method=trap reltol=1e-3 klu

@@ -1,26 +1,28 @@
 .subckt bias VDD VSS VBP VPG VBN VCM
 
 * CONSTANT-GM CORE
-* NMOS-core beta multiplier at four VBP units (80 uA at tt): gm(xmn1)*R_B = 1.16 at tt, 1.12 at
+* NMOS-core beta multiplier at eight VBP units (160 uA at tt): gm(xmn1)*R_B = 1.16 at tt, 1.12 at
 * slow_cold, 1.17 at fast_hot. Every Gm NMOS copies xmn1's L and current density, so its gm follows
-* 1/R_B the same way. Four units rather than one: the core's V_T mismatch moves every tail finger,
-* and four times the area halves it (code-11 Gm sigma 0.23 to 0.11 dB, 30 MOS mismatch samples).
+* 1/R_B the same way. Eight units rather than one: the core's V_T mismatch moves every tail finger of
+* both branches. Four units took the code-11 gain sigma from 0.34 to 0.18 dB at slow_cold (spread
+* bench, 20 samples, I and Q 95% correlated, so nearly all of it the shared reference); eight
+* take it to 0.14 dB.
 * The two V_DS that followed VDD are held: xmn2's by the cascode xmn2c, and the PMOS mirror's by
 * the wide-swing cascodes xmp3c and xmp4c, so that xmp3 and xmp4 sit at equal V_SD at any supply.
-* nmos_tt L=0.5 gm/ID=10: 9.8 uA/um (four VBN units, 80 uA in 8u)
-xmn1 VBN VBN VSS VSS sg13_lv_nmos w=8u l=0.5u ng=8
+* nmos_tt L=0.5 gm/ID=10: 9.8 uA/um (eight VBN units, 160 uA in 16u)
+xmn1 VBN VBN VSS VSS sg13_lv_nmos w=16u l=0.5u ng=16
 * nmos_tt L=0.5 gm/ID=10: 9.8 uA/um; K = 8 by finger count, for 80 uA at tt with xmn1 uncascoded
-xmn2 d2 VBN rbp VSS sg13_lv_nmos w=64u l=0.5u ng=64
+xmn2 d2 VBN rbp VSS sg13_lv_nmos w=128u l=0.5u ng=128
 * cascode at 1/28 of the core density, L=1 so that DIBL does not carry VBP into d2;
-* nmos_tt L=1 gm/ID=14: 2.1 uA/um is the least it runs over (80 uA in 224u, 0.36 uA/um)
-xmn2c VBP vcn d2 VSS sg13_lv_nmos w=224u l=1u ng=112
-* pmos_tt L=0.5 gm/ID=10: 2.69 uA/um (four VBP units, 80 uA in 32u)
-xmp3 a3 VBP VDD VDD sg13_lv_pmos w=32u l=0.5u ng=16
-xmp4 a4 VBP VDD VDD sg13_lv_pmos w=32u l=0.5u ng=16
+* nmos_tt L=1 gm/ID=14: 2.1 uA/um is the least it runs over (160 uA in 448u, 0.36 uA/um)
+xmn2c VBP vcn d2 VSS sg13_lv_nmos w=448u l=1u ng=224
+* pmos_tt L=0.5 gm/ID=10: 2.69 uA/um (eight VBP units, 160 uA in 64u)
+xmp3 a3 VBP VDD VDD sg13_lv_pmos w=64u l=0.5u ng=32
+xmp4 a4 VBP VDD VDD sg13_lv_pmos w=64u l=0.5u ng=32
 * cascodes at 1/12 of the mirror density for the least V_DSsat, pmos_tt L=0.5 gm/ID=20: 0.39 uA/um
-* (80 uA in 384u, 0.21 uA/um); 96u a unit gave 15 mV over V_DSsat at fast_hot, 32u gave none
-xmp3c VBP vcp a3 VDD sg13_lv_pmos w=384u l=0.5u ng=192
-xmp4c VBN vcp a4 VDD sg13_lv_pmos w=384u l=0.5u ng=192
+* (160 uA in 768u, 0.21 uA/um); 96u a unit gave 15 mV over V_DSsat at fast_hot, 32u gave none
+xmp3c VBP vcp a3 VDD sg13_lv_pmos w=768u l=0.5u ng=384
+xmp4c VBN vcp a4 VDD sg13_lv_pmos w=768u l=0.5u ng=384
 
 * CASCODE GATES
 * vcn: a quarter VBP unit through a replica of the K branch's foot at a quarter of its current:
@@ -36,7 +38,7 @@ xmd2 vcn vcn xd VSS sg13_lv_nmos w=14u l=1u ng=7
 * triode at L=0.5, width set so that xmn2 and xmn2c share the margin at ss/105 C/1.08 V (30 and
 * 27 mV over V_DSsat): V_DS about 0.16 V at tt
 xmd1 xd vcn xr VSS sg13_lv_nmos w=0.85u l=0.5u ng=1
-* R_B at a sixteenth of its current: each unit is four R_B units (4 x 7.5 um), 24 kOhm at tt
+* R_B at a thirty-second of its current: each unit is four R_B units (4 x 7.5 um), 24 kOhm at tt
 xrd1 xr xr1 VSS rppd w=1u l=30u b=0
 xrd2 xr1 xr2 VSS rppd w=1u l=30u b=0
 xrd3 xr2 VSS VSS rppd w=1u l=30u b=0
@@ -52,7 +54,7 @@ xmn6c vcp vcn d6 VSS sg13_lv_nmos w=14u l=1u ng=7
 xmq vcp vcp VDD VDD sg13_lv_pmos w=0.6u l=0.5u ng=1
 
 * R_B
-* four parallel strings of three rppd units, 1.50 kOhm at tt: the reference runs four VBP units
+* eight parallel strings of three rppd units, 0.75 kOhm at tt: the reference runs eight VBP units
 xrb1a rbp rb11 VSS rppd w=1u l=7.5u b=0
 xrb1b rb11 rb12 VSS rppd w=1u l=7.5u b=0
 xrb1c rb12 rbn VSS rppd w=1u l=7.5u b=0
@@ -65,6 +67,18 @@ xrb3c rb32 rbn VSS rppd w=1u l=7.5u b=0
 xrb4a rbp rb41 VSS rppd w=1u l=7.5u b=0
 xrb4b rb41 rb42 VSS rppd w=1u l=7.5u b=0
 xrb4c rb42 rbn VSS rppd w=1u l=7.5u b=0
+xrb5a rbp rb51 VSS rppd w=1u l=7.5u b=0
+xrb5b rb51 rb52 VSS rppd w=1u l=7.5u b=0
+xrb5c rb52 rbn VSS rppd w=1u l=7.5u b=0
+xrb6a rbp rb61 VSS rppd w=1u l=7.5u b=0
+xrb6b rb61 rb62 VSS rppd w=1u l=7.5u b=0
+xrb6c rb62 rbn VSS rppd w=1u l=7.5u b=0
+xrb7a rbp rb71 VSS rppd w=1u l=7.5u b=0
+xrb7b rb71 rb72 VSS rppd w=1u l=7.5u b=0
+xrb7c rb72 rbn VSS rppd w=1u l=7.5u b=0
+xrb8a rbp rb81 VSS rppd w=1u l=7.5u b=0
+xrb8b rb81 rb82 VSS rppd w=1u l=7.5u b=0
+xrb8c rb82 rbn VSS rppd w=1u l=7.5u b=0
 * ground strap, 0.8 Ohm: rbn stays a net of its own so that V(rbp,rbn) reads the reference current
 xrbs rbn VSS VSS rsil w=20u l=1u b=0
 

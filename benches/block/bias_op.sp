@@ -46,9 +46,9 @@ set num_threads=1
 tran 5n 80u
 
 * DERIVED WAVEFORMS
-* R_B is four parallel strings of the replica's three units; the replica inverter is one VBP unit
+* R_B is eight parallel strings of the replica's three units; the replica inverter is one VBP unit
 let runit = 1/abs(i(vq))
-let rb = runit/4
+let rb = runit/8
 let iref = (v(xb.rbp)-v(xb.rbn))/rb
 let g1r = @n.xb.xmn1.nsg13_lv_nmos[gm]*rb
 let gnr = @n.xrn.nsg13_lv_nmos[gm]*runit
