@@ -113,8 +113,8 @@ unless a block bench is named.
   mirror of the loads (both L=1, same finger width, ratio 2.29 to 2.41 over the seven corners), the CM control
   and the CMFB diodes are both L=0.5, and the CMFB diode carries an eighth of its side current (tail 16
   units, sinks 7) with a 29x mirror. Parked .op of the branch (scratch deck, schematic TIA) then reads the
-  CM -1.7 to +9.1 mV from VCM at a 24x mirror, against -28 to +39 mV before; the 29x mirror moves it down
-  by a few mV. With the LO running (code-11 transient, extracted core) it reads -0.5 mV at tt.
+  CM -6.3 (fast_hot) to +5.8 mV (ss, -40 C, 1.08 V, bcs) from VCM, against -28 to +39 mV before. With the LO
+  running (code-11 transient, extracted core) it reads -0.5 mV at tt (with Cc 1.5 pF) and -5.5 mV at fast_hot.
 - **Differential margin 47 deg on the drawn core.** The L=1 second stage adds about 1 pF at D1 and lowers the
   second-stage pole: the tia_loop row read 46.7 deg at slow_cold extracted (56.1 on the schematic) with
   Cc 1.5 pF and Rz 1.2 kOhm. Cc is now 2.5 pF and Rz 1 kOhm (schematic 68.2 deg worst).
