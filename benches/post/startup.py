@@ -54,12 +54,23 @@ def case(data, r_b, start, stop, sample):
 
 
 def park_edge(data):
+    """Time of PARK's one fall through mid-rail. A fall counts once it has passed from above 70% of
+    the high level to below 30%: both branches' gating loads the pin, and their kick can wiggle it
+    across mid-rail within one edge."""
     park = data["v(park)"]
     high = np.max(park)
-    fall = np.nonzero((park[:-1] > 0.5 * high) & (park[1:] <= 0.5 * high))[0]
-    if len(fall) != 1:
-        raise MeasureError(f"expected one falling PARK edge, found {len(fall)}")
-    return float(data["time"][fall[0] + 1])
+    falls, armed, mid = [], False, None
+    for k, level in enumerate(park):
+        if level > 0.7 * high:
+            armed, mid = True, None
+        elif armed and mid is None and level <= 0.5 * high:
+            mid = k
+        if armed and level < 0.3 * high:
+            falls.append(mid if mid is not None else k)
+            armed, mid = False, None
+    if len(falls) != 1:
+        raise MeasureError(f"expected one falling PARK edge, found {len(falls)}")
+    return float(data["time"][falls[0]])
 
 
 def gm_settle(data):
