@@ -2,7 +2,6 @@
 
 .include cells/tia.sp
 .include cells/dolvik.sp
-.include cells/dolvik_iq.sp
 .include benches/harness/rf.sp
 .include benches/harness/branches.sp
 

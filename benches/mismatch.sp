@@ -1,5 +1,4 @@
-* Dolvik conversion gain, steps, test-mode prediction, I/Q balance and running offset with the kit's
-* MOS, resistor and MIM mismatch models
+* Dolvik conversion gain, steps and test-mode prediction with the kit's mismatch models
 
 .lib cornerMOSlv.lib mos_tt_mismatch
 .lib cornerRES.lib res_typ_mismatch
@@ -7,7 +6,6 @@
 
 .include cells/tia.sp
 .include cells/dolvik.sp
-.include cells/dolvik_iq.sp
 .include benches/harness/rf.sp
 .include benches/harness/branches.sp
 .include benches/harness/testmode.sp
@@ -18,8 +16,6 @@
 * KLU: 35% faster on the branch with the extracted TIA, VCG code 11 unchanged to 0.0001 dB at tt
 .options method=trap reltol=1e-3 klu
 
-* Q LO in quadrature in code 11, for the I/Q balance
-.csparam iq11=1
 .include benches/harness/vcg_runs.sp
 
 .end

@@ -2,7 +2,6 @@
 
 .include cells/tia.sp
 .include cells/dolvik.sp
-.include cells/dolvik_iq.sp
 
 .param flo=700e6 tedge=60p fz=5e6 az=5m fpark=0 stage=0
 
@@ -23,18 +22,16 @@ rsp sp rfp 50 noisy=0
 rsn sn rfn 50 noisy=0
 
 * CONTROL PINS
-* code 11, both branches parked straight, LO pins held low
+* code 11, parked straight, LO pins held low
 rg1 vddi g1 200
 rg0 vddi g0 200
 rlop lop 0 50
 rlon lon 0 50
-rloqp loqp 0 50
-rloqn loqn 0 50
 
-* I/Q PAIR
-* the core of the pair, so that a probe can sit between the I OTA's outputs and its feedback side
-xiq rfp rfn lop lon loqp loqn ifp ifn ifqp ifqn snsp snsn ifqp ifqn g1 g0 vddi 0 vddi vddq vloi vloq 0
-+ dolvik_iq_core
+* BRANCHES
+* I as dolvik_core, so that a probe can sit between the OTA outputs and the feedback side
+xi rfp rfn lop lon ifp ifn snsp snsn g1 g0 vddi 0 vddi vloi 0 dolvik_core
+xq rfp rfn 0 0 ifqp ifqn g1 g0 vddq 0 vddq vloq 0 dolvik
 
 * IF LOADS
 xlip ifp 0 cap_cmim w=36.5u l=36.5u
@@ -52,10 +49,10 @@ vtn snsn ifn dc 0 ac 0 180
 * admittance that the quad adds while the LO runs over what the parked path gives at 1 MHz.
 * Noiseless: the quad's and Gm's own noise is counted elsewhere. A negative susceptance goes into
 * leq, whose 1 F series cap keeps it off the operating point.
-req xiq.xi.tip xiq.xi.tin 1e15 noisy=0
-leq xiq.xi.tip lqb 1e9
-cqb lqb xiq.xi.tin 1
-ceq xiq.xi.tip xiq.xi.tin 1e-21
+req xi.tip xi.tin 1e15 noisy=0
+leq xi.tip lqb 1e9
+cqb lqb xi.tin 1
+ceq xi.tip xi.tin 1e-21
 
 .endif
 
@@ -143,12 +140,12 @@ let h5 = mag((v(ifp)-v(ifn))/(v(rfp)-v(rfn)))
 echo "h_if = $&h5" > gains.txt
 destroy all
 ac lin 1 705meg 705meg
-let hrf = mag((v(xiq.xi.tip)-v(xiq.xi.tin))/(v(rfp)-v(rfn)))
+let hrf = mag((v(xi.tip)-v(xi.tin))/(v(rfp)-v(rfn)))
 echo "h_rf = $&hrf" >> gains.txt
 destroy all
 
 * NOISE AT THE RF, AT THE TIA INPUTS
-noise v(xiq.xi.tip,xiq.xi.tin) vrfp lin 1 705meg 705meg 1
+noise v(xi.tip,xi.tin) vrfp lin 1 705meg 705meg 1
 setplot noise1
 print all > noise_rf.txt
 destroy all
@@ -168,7 +165,7 @@ alter @vtp[acmag] = 0.5
 alter @vtn[acmag] = 0.5
 ac lin 1 1meg 1meg
 let vo = v(ifp)-v(ifn)
-let vi = v(xiq.xi.tip)-v(xiq.xi.tin)
+let vi = v(xi.tip)-v(xi.tin)
 let vf = v(snsp)-v(snsn)
 let vor = real(vo)
 let voi = imag(vo)
@@ -207,7 +204,7 @@ end
 * NOISE GAIN, SWITCHING
 ac lin 1 1meg 1meg
 let vo = v(ifp)-v(ifn)
-let vi = v(xiq.xi.tip)-v(xiq.xi.tin)
+let vi = v(xi.tip)-v(xi.tin)
 let vf = v(snsp)-v(snsn)
 let vor = real(vo)
 let voi = imag(vo)

@@ -2,7 +2,6 @@
 
 .include cells/tia.sp
 .include cells/dolvik.sp
-.include cells/dolvik_iq.sp
 .include benches/harness/rf.sp
 .include benches/harness/branches.sp
 .include benches/harness/testmode.sp
@@ -13,8 +12,6 @@
 * KLU: 35% faster on the branch with the extracted TIA, VCG code 11 unchanged to 0.0001 dB at tt
 .options method=trap reltol=1e-3 klu
 
-* Q branch parked as the RF load in every code
-.csparam iq11=0
 .include benches/harness/vcg_runs.sp
 
 .end

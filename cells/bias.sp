@@ -66,11 +66,6 @@ xmtr vtr VPG VDD VDD sg13_lv_pmos w=1.5u l=0.75u ng=1
 * nmos_tt L=0.5 gm/ID=10: 9.8 uA/um (VBN unit sink)
 xmnr VPG VBN VSS VSS sg13_lv_nmos w=2u l=0.5u ng=2
 
-* VPG DECOUPLING
-* each branch's precharge closes its switched PMOS gates onto VPG when G1 rises; 10 pF holds VPG
-* while both branches' gates share their charge with it
-xcvpg VDD VPG cap_cmim w=81.6u l=81.6u
-
 * VCM DIVIDER
 * four equal rhigh units (100 kOhm), taps at VDD/4 and VDD/2, 3 uA
 xrc1 VDD rc1 VSS rhigh w=0.5u l=36u b=0

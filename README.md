@@ -50,6 +50,10 @@ same corner and compares with one transistor transient in code 11.
 | power, code 11, VDD only (mW) | at most 6.5 | 5.68 | | | |
 | RF-only loss, per code (dB) | at most 0.3 | 0.28 to 0.53 | 0.37 to 0.63 | 0.34 to 0.68 | up to 0.92 (missed, out of reach) |
 | test-only loss, per code (dB) | at most 0.3 | 0.09 to 0.28 | -0.03 to 0.02 | 0.18 to 0.64 | up to 1.08 (missed, out of reach) |
+| IF output offset with the LO running, code 11, 10 mismatch samples (mV) | -10 to 10, and 3 sigma | -6.48 to 5.66; 3 sigma -13.4 to 13.0 (missed) | | | |
+| IF output common mode less VCM, LO running, code 11 (mV) | -10 to 10 | 17.2 (missed) | | | |
+| sigma of the parked code-11 gain, 20 mismatch samples (dB) | at most 0.15 | 0.19 (missed) | 0.27 (missed) | | |
+| code 11, largest less smallest over VDD = VDDLO = 1.08, 1.2, 1.32 V (dB) | at most 0.2 | 0.65 (missed) | | | |
 | switch-gate overlap at LO crossings (ps) | at least 1 | 21.0 | 7.9 | 30.0 | |
 | both switch gates off after a PARK or PSEL edge (ps) | 0 | 0 | 0 | 0 | |
 | reference current after start-up (uA) | at least 1 | 20.7 | 13.6 | 31.9 | 17.8 to 30.4 |
@@ -103,6 +107,19 @@ transients and the sequencer's test mode take about 85 of them. One code-11 tran
 extracted TIA, KLU, trapezoidal rule) takes about 1.7 minutes of one core at tt; the parked Q branch, kept as
 the RF load, is half of that.
 
+The four rows above the overlap are rows of the project added with their benches: the running offset from
+the mismatch bench's code-11 transient (the .op row, LO static, stays beside it), the common mode from the vcg
+bench, the gain spread from the spread bench (a parked .ac, seconds a sample, at tt and slow_cold) and the
+supply spread from the supply bench (three code-11 transients at tt). The figures in the tt and slow_cold
+columns of those rows come from `signoff sim` of each bench at that corner with the cells of this version.
+Four design changes aimed at them were simulated and are not in the cells, each because it broke a row of
+the specification at slow_cold or fast_hot: one reference shared by I and Q (code change 2.2 to 3.0 us at
+slow_cold), a cascoded eight-unit reference (gain sigma 0.12 dB, supply spread 0.42 dB, but the slow_cold
+operating point stalled), an OTA whose second stage is a true mirror (common mode within 6.3 mV parked, but
+code 11 at 23.08 dB and the prediction error at 1.38 dB at fast_hot) and a skewed two-stage LO path (droop
+2.31 dB at slow_cold, but the slow_cold operating point stalled). docs/failures.md (Gain against the supply,
+matching, common mode and the 2.6 GHz LO) gives each.
+
 Rows not met yet are listed in `signoff/pending`, which CI prints. The RF-only and test-only loss rows are
 missed and marked out of reach in signoff/dolvik.toml: seven attempts, each a patch run on a copy of the
 project by `make attempts`, are recorded in docs/records/attempts/, and docs/failures.md (Loss split) gives
@@ -116,7 +133,7 @@ loop of the vcg bench, the baseband model and the datasheet (docs/datasheet.md).
 
 | command | does |
 |---|---|
-| `make run` | simulates the branch at the typical corner, benches vcg, ifbw, loop, noise, edges, startup and codestep side by side on the cores (`JOBS=N` to change), prints each bench's figures as it ends and then the table of rows (build/run/spec/table.md) |
+| `make run` | simulates the branch at the typical corner alone, benches vcg, ifbw, loop, noise, edges, startup, codestep, model, logic and flow side by side on the cores (`JOBS=N` to change), on a copy of the configuration without the rows that move a corner (design/typical/config.py); prints each bench's figures as it ends and then the table of rows (build/run/spec/table.md) |
 | `make test` | the CI command: unit tests, the TIA core's DRC and LVS, then `signoff run` on signoff/dolvik.toml and signoff/tia.toml, and the pending list |
 | `make extracted` | extracts the drawn TIA with signoff and merges each transistor's fingers (build/extracted/tia_merged.spice) |
 | `make crossings` | runs vcg, ifbw, loop, noise and startup at the four crossings side by side and writes docs/crossings.md |
@@ -143,7 +160,7 @@ that failed is on the pending list.
 | folder | holds |
 |---|---|
 | cells/ | one SPICE subcircuit a block: bias, gm, quad, ota, cmfb, tia, and the branch dolvik |
-| benches/ | ngspice decks of the sign-off (vcg, mismatch, ifbw, loop, loop_mismatch, noise, edges, startup, codestep, droop) and their post scripts; benches/harness/ holds what the branch decks share, the test-mode drive through the sequencer among them; benches/model/ holds the model bench and its block runs; benches/block/ holds the block benches and the noise injection |
+| benches/ | ngspice decks of the sign-off (vcg, mismatch, spread, supply, ifbw, loop, loop_mismatch, noise, edges, startup, codestep, droop) and their post scripts; benches/harness/ holds what the branch decks share, the test-mode drive through the sequencer among them; benches/model/ holds the model bench and its block runs; benches/block/ holds the block benches and the noise injection |
 | rtl/, tb/ | the test-mode sequencer in SystemVerilog, its self-checking Icarus testbench, its reset test and their runner |
 | flow/ | the script and settings that run the kit's stock OpenROAD flow on the sequencer |
 | model/ | the baseband-equivalent Verilog-A model for OpenVAF |
@@ -151,6 +168,6 @@ that failed is on the pending list.
 | design/gmid/ | the gm/ID sweep script and the tables it generated |
 | layout/ | the TIA core's layout script, the CDL generator for the kit's LVS deck, the DRC report counter and the finger merge |
 | signoff/ | the locked limits, the configurations (the branch, and the drawn TIA core alone) and the pending list |
-| design/crossings/, design/injection/, design/records/, design/attempts/ | the design runs outside CI: the crossings of the supply and temperature ranges, the noise injection, the C_RF record and the attempts at the loss rows |
+| design/crossings/, design/injection/, design/records/, design/attempts/, design/typical/ | the design runs outside CI: the crossings of the supply and temperature ranges, the noise injection, the C_RF record, the attempts at the loss rows, and the typical-corner copy of the configuration that `make run` simulates |
 | tests/ | unit tests (cases/ holds their inputs) and the planted faults (faults/) |
 | docs/ | datasheet and its plots (plots/, drawn by design/datasheet/plots.py), design review table, design failures, crossings and records |

@@ -56,3 +56,21 @@ The last parts were read against the plan's test mode, model and CI budget. Figu
 | T3 | the sequencer's timing at the slow and fast corners | medium | the kit's stock OpenROAD flow with CORNERS slow fast, 5% derate, 0.1 ns hold margin and the closing traps for the kit (flow/) | flow: 0 violations; setup slack 13.57 / 14.90 ns, hold slack 0.294 / 0.139 ns (slow / fast) |
 | M1 | model parameters taken from the transient the model is compared with | high | g1 and g3 from the Gm block, R_F, C_F and the limit from the TIA block, eta from the quad switching into the real TIA, all at the corner (benches/model/) | model: err_db -0.05 / -0.12 / -0.02 dB; IM3 in code 00 -52.2 / -48.0 / -56.9 dBc; the planted wire-load slip (model_gm_wire_unit, 4.5 pF for 4.5 fF on a Gm output) fails model_agreement with err_db 2.06 / 3.65 / 1.55 dB |
 | C1 | CI over its CPU budget with the model, the flow and the sequencer in | medium | trapezoidal rule, 30 ns settling, 10 ps steps at 2.6 GHz, two quad runs in the model bench, its branch transient beside its block runs | clean-clone CI took 28 min 53 s on 8 cores and 172.4 CPU minutes, then 31 min 43 s and 194.5 on the same design (each branch transient 15 to 25% slower); with the model bench's branch transient run beside its block runs, the next three clean-clone CI runs took 27 min 11 s and 176.3 CPU minutes, 25 min 26 s and 160.7, and 29 min 40 s and 190.1: at the 190 aimed at, not under it on every run; open (docs/failures.md, CI cost) |
+
+## Fourth part: gain over supply and mismatch, I and Q, offset, common mode and LO range
+
+The specification built was read again against what an I/Q receiver would tape out (W1 to W8). The runs named
+are `signoff sim` of the branch's benches on a copy of signoff/dolvik.toml without its `at` rows, TIA
+extracted, unless CI is named. Design changes that broke a row are described in docs/failures.md (Gain
+against the supply, matching, common mode and the 2.6 GHz LO) and are not in the cells.
+
+| id | failing case | severity | fix | run and result |
+|---|---|---|---|---|
+| W1 | code 11 follows the supply | high | cascoded reference tried (reference current within 0.7% over 1.08 to 1.32 V) | new supply bench and row supply_spread: 0.65 dB at tt (24.12 / 24.53 / 24.77 dB) with the cells as they are, 0.42 dB with the cascoded reference, which stalled the slow_cold runs; 0.31 dB of it is VDD at the Gm, 0.12 dB VDDLO. Open, in signoff/pending |
+| W2 | gain spread with mismatch, MOS mismatch only loaded | high | the mismatch decks name the kit's resistor and MIM mismatch sections (signoff's sample runs already loaded them, as their run.sp shows); new spread bench, row gain_sigma at tt and slow_cold over 20 samples | gain_sigma 0.27 dB at slow_cold; a shared reference showed the spread to be the reference's (I and Q 98% correlated) and eight reference units reached 0.12 dB, not in the cells. Open, in signoff/pending |
+| W3 | IF offset read from an .op with the LO static | high | measure/branch.py if_offset_mv: the mean differential output of the code-11 transient with the tones fitted out; rows if_offset_running (every sample) and if_offset_running_3sigma on the mismatch bench; the .op row stays, labelled LO static | see the README's table (mismatch bench, 10 samples, CI). The cause was not found sample by sample; a true-mirror OTA halved the OTA's own offset but is not in the cells |
+| W4 | output CM misses VCM by up to 41 mV | medium | row output_cm on the vcg bench (cm11_mv, LO running) | the true-mirror second stage held it within 6.3 mV parked, but cost the RF gain at fast_hot and is not in the cells. Open, in signoff/pending |
+| W5 | no conversion at 2.6 GHz at slow_cold | medium | a two-stage skewed LO path tried | droop 2.31 dB at slow_cold with overlaps of 7.9 ps or more at 0.7 and 2.6 GHz and with VDDLO 10% from VDD, but the slow_cold vcg operating point stalled; not in the cells. Open, in signoff/pending |
+| W6 | model checked in code 11 only | medium | none yet | open, in signoff/pending |
+| W7 | IF bandwidth known parked only | low | none yet | open, in signoff/pending |
+| W8 | CI budget with every addition | medium | the new benches are .ac and .op runs except the supply bench (three code-11 transients at tt); `make run` runs a copy of the configuration without the `at` rows (design/typical/config.py), so it simulates tt alone | .ci/run's figures in the README |

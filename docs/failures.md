@@ -323,6 +323,47 @@ Runs are `make drc` and `make lvs` (the kit's KLayout decks) on the output of `m
   Code 10 now reads 22.11 and 22.14 dB in its two PSEL states and its prediction error is 0.36 dB, from
   0.52 (slow_cold).
 
+## Gain against the supply, matching, common mode and the 2.6 GHz LO
+
+These are design changes that were simulated and are not in the cells yet, each for the row it broke.
+Figures are `signoff sim` on a copy of signoff/dolvik.toml without its `at` rows, TIA extracted.
+
+- **The gain spread is the reference's.** The spread bench (parked 5 MHz gain in code 11, times 2/pi, 20
+  samples of MOS, resistor and MIM mismatch) reads sigma 0.19 dB at tt and 0.27 dB at slow_cold with each
+  branch on its own reference, and 0.23 and 0.32 dB with one reference shared by I and Q. Shared, the two
+  branches' gains were 98 to 99% correlated over the samples and their difference had a sigma of 0.05 dB, so nearly all of the spread
+  is the reference's V_T mismatch, which every tail finger copies. A reference at four units (80 uA) took
+  it to 0.13 dB at tt, and at eight units (160 uA) to 0.12 dB at slow_cold, inside the 0.15 dB aimed at.
+- **The cascoded reference stalls the slow_cold runs.** Wide-swing cascodes on the PMOS mirror and a
+  cascode on the K device biased from a replica of its foot held the reference current within 0.7% from
+  1.08 to 1.32 V (bias_op, tt), and the supply bench read 24.31 / 24.58 / 24.73 dB in code 11 (0.42 dB,
+  against 0.65 dB for the cells as they are). With it the vcg bench at slow_cold did not finish: the
+  operating point of the parked loss split failed gmin and source stepping and the transient operating point
+  did not end in 30 minutes; the noise bench stalled the same way, and code_change read 2.62 us at slow_cold
+  against its 2 us row. Of the remaining spread, 0.31 dB is VDD (VDDLO held) and 0.12 dB VDDLO (VDD held),
+  and the VDD part is the Gm's own: its PMOS runs near the edge of saturation at 1.08 V, so gm and r_o
+  (1.60 / 1.77 / 1.88 kOhm) follow the supply.
+- **One reference for I and Q slows the code change.** With one bias block feeding both branches, a rising
+  G1 settled in 2.90 and 3.02 us at slow_cold (codestep, against the 2 us row), and the test-mode prediction
+  read -2.64 dB in one code there, because the step was read before it settled. At each rising G1 both
+  branches' precharge switches close their switched PMOS gates onto VPG and both switched tails take their
+  gate charge from VBP, twice what one reference carried before. 10 pF of MIM from VPG to VDD took the
+  settling to 2.40 us, and 20 pF on VPG with 10 pF on VBP to 2.18 us; still over the row. Not yet fixed: the
+  branches keep a reference each. A fix needs the precharge to draw from a line of its own, or the shared
+  lines buffered.
+- **The true-mirror second stage moves the RF gain at fast_hot.** Biasing the OTA's second stage by a true
+  mirror of its L=1 loads, with a 29x CMFB mirror, a 2.5 pF Miller cap and the core redrawn (DRC 0, LVS
+  match, 350 x 472 um), held the parked output common mode within 6.3 mV of VCM at the three corners and
+  halved the OTA's own offset (sigma 0.58 mV against 1.14 mV over ten samples, loop_mismatch). In the branch
+  it cost the RF gain at fast_hot: code 11 read 23.08 dB, the RF-only loss 1.0 to 1.9 dB, a step 5.24 dB and
+  the prediction error 1.38 dB, all past their rows, and the slow_cold vcg run stalled. Not in the cells.
+- **Two-stage skewed LO path.** A complex gate (LO, its complement and the run term) and a NAND driver that
+  also takes the parked terms, each with skewed edges, gave a droop of 2.31 dB at slow_cold (VCG 23.57 dB at
+  700 MHz, 21.26 dB at 2.6 GHz), a switch overlap of 17.9 ps at 700 MHz, 22.1 ps at 2.6 GHz and 7.9 to
+  25.8 ps with VDDLO 10% above or below VDD, and no gap at PARK or PSEL edges (edges, slow_cold); VDDLO took
+  0.65 mW at 700 MHz and 2.38 mW at 2.6 GHz. The vcg bench at slow_cold then stalled in the parked operating
+  point of code 10. Not in the cells; the droop row stays a stretch row that reads 27.2 dB at slow_cold.
+
 ## Open at the last run
 
 - **No conversion at a 2.6 GHz LO at slow_cold.** The stretch droop row read 2.34 dB at slow_cold before the
