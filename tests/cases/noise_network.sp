@@ -1,4 +1,4 @@
-* Known resistor-noise network named like the I/Q pair's hierarchy
+* Known resistor-noise network: a reference, an I branch and a Q branch on another node
 
 .subckt rgm a
 r1 a 0 1k
