@@ -36,8 +36,11 @@ xi rfp rfn lop lon ifp ifn g1 g0 park psel vddi vloi 0 dolvik
 
 .include benches/harness/branches.sp
 
-* KLU: 35% faster on the branch with the extracted TIA, VCG code 11 unchanged to 0.0001 dB at tt
-.options method=gear reltol=1e-4 klu
+* Sparse 1.3 with a 1 TOhm shunt on every node (1 pA/V), not KLU: with KLU the branch's operating point
+* stalled in ngspice's transient op (singular pivots on the kit resistors' internal nodes and the PSP noise
+* nodes); Sparse reaches it by source stepping. The code-11 transient costs 11% more CPU than with KLU and
+* its IF swing is unchanged to 1e-7 (tt)
+.options method=gear reltol=1e-4 rshunt=1e12
 
 .control
 set num_threads=1

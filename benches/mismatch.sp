@@ -13,8 +13,11 @@
 * Trapezoidal at reltol 1e-3 and 20 ps steps: a quarter faster than gear on the branch transient, VCG
 * moved by at most 0.023 dB in any code at the three corners. Code 11 at fast_hot: 24.673 dB trapezoidal
 * and 24.650 gear, against 24.658 and 24.653 at reltol 1e-4 and 10 ps.
-* KLU: 35% faster on the branch with the extracted TIA, VCG code 11 unchanged to 0.0001 dB at tt
-.options method=trap reltol=1e-3 klu
+* Sparse 1.3 with a 1 TOhm shunt on every node (1 pA/V), not KLU: with KLU the branch's operating point
+* stalled in ngspice's transient op (singular pivots on the kit resistors' internal nodes and the PSP noise
+* nodes); Sparse reaches it by source stepping. The code-11 transient costs 11% more CPU than with KLU and
+* its IF swing is unchanged to 1e-7 (tt)
+.options method=trap reltol=1e-3 rshunt=1e12
 
 .include benches/harness/vcg_runs.sp
 

@@ -5,7 +5,7 @@
 .include benches/harness/branches.sp
 
 * as the vcg bench
-.options method=trap reltol=1e-3 klu
+.options method=trap reltol=1e-3 rshunt=1e12
 
 .control
 set num_threads=1
