@@ -2,6 +2,7 @@
 
 .include cells/tia.sp
 .include cells/dolvik.sp
+.include cells/dolvik_iq.sp
 
 .param fbb=5e6 abb=5m tctl=100p seg=5u
 .param e1={seg} e2={2*seg} e3={3*seg} e4={4*seg} e5={5*seg} tend={6*seg}
@@ -14,11 +15,13 @@ rsp sp rfp 50
 rsn sn rfn 50
 
 * LO
-* static: LOP low and LON high from 50 Ohm
+* static: LOP low and LON high from 50 Ohm, the same on the Q branch
 vlop lops 0 0
 vlon lons 0 {vddlo}
 rlop lops lop 50
 rlon lons lon 50
+rloqp lops loqp 50
+rloqn lons loqn 50
 
 * CODE SEQUENCE
 * 01, then G1 up (11), G0 down (10), G1 down (00), G0 up (01), and G1 up with G0 down (10)
@@ -29,8 +32,8 @@ rg1 g1b g1 200
 rg0 g0b g0 200
 rpark parkb park 200
 
-* I BRANCH
-xi rfp rfn lop lon ifp ifn g1 g0 park 0 vddi vloi 0 dolvik
+* I/Q PAIR
+xiq rfp rfn lop lon loqp loqn ifp ifn ifqp ifqn g1 g0 park 0 vddi vddq vloi vloq 0 dolvik_iq
 
 .include benches/harness/branches.sp
 

@@ -2,6 +2,7 @@
 
 .include cells/tia.sp
 .include cells/dolvik.sp
+.include cells/dolvik_iq.sp
 
 .param flo=700e6 tedge=60p tctl=100p tlo={1/flo}
 .param tpk1={2.25*tlo} tps1={3.25*tlo} tps2={4.25*tlo} tpk2={5.25*tlo}
@@ -31,8 +32,11 @@ rpsel psels psel 200
 rg1 vddi g1 200
 rg0 vddi g0 200
 
-* I BRANCH
-xi rfp rfn lop lon ifp ifn g1 g0 park psel vddi vloi 0 dolvik
+* I/Q PAIR
+* the Q LO held static (LOQP high, LOQN low)
+xiq rfp rfn lop lon loqp loqn ifp ifn ifqp ifqn g1 g0 park psel vddi vddq vloi vloq 0 dolvik_iq
+rloqp vloq loqp 50
+rloqn loqn 0 50
 
 .include benches/harness/branches.sp
 
@@ -50,17 +54,17 @@ option numdgt=9
 
 * SWITCH THRESHOLD
 * the conducting switch's source level plus its threshold with that source-bulk voltage
-save all @n.xi.xcore.xquad.xsx1.nsg13_lv_nmos[vth]
+save all @n.xiq.xcore.xi.xquad.xsx1.nsg13_lv_nmos[vth]
 op
-let vt_gate = v(xi.xcore.tin)+@n.xi.xcore.xquad.xsx1.nsg13_lv_nmos[vth]
-let gb_op = v(xi.xcore.xquad.gb)
+let vt_gate = v(xiq.xcore.xi.tin)+@n.xiq.xcore.xi.xquad.xsx1.nsg13_lv_nmos[vth]
+let gb_op = v(xiq.xcore.xi.xquad.gb)
 echo "vt_gate_v = $&vt_gate" > threshold.txt
 echo "gb_op_v = $&gb_op" >> threshold.txt
 destroy all
 
-save v(xi.xcore.xquad.ga) v(xi.xcore.xquad.gb) v(lop) v(lon) v(park) v(psel)
+save v(xiq.xcore.xi.xquad.ga) v(xiq.xcore.xi.xquad.gb) v(lop) v(lon) v(park) v(psel)
 tran 1p 15.2n 0 2p
-wrdata gates.dat v(xi.xcore.xquad.ga) v(xi.xcore.xquad.gb) v(lop) v(lon) v(park) v(psel)
+wrdata gates.dat v(xiq.xcore.xi.xquad.ga) v(xiq.xcore.xi.xquad.gb) v(lop) v(lon) v(park) v(psel)
 .endc
 
 .end

@@ -2,6 +2,7 @@
 
 .include cells/tia.sp
 .include cells/dolvik.sp
+.include cells/dolvik_iq.sp
 .include benches/harness/parked.sp
 .include benches/harness/branches.sp
 
@@ -12,8 +13,9 @@ vrfn sn 0 dc 0 ac 0.5 180
 rsp sp rfp 50
 rsn sn rfn 50
 
-* I BRANCH
-xi rfp rfn lop lon ifp ifn g1 g0 vddi 0 vddi vloi 0 dolvik
+* I/Q PAIR
+* PARK high, PSEL low
+xiq rfp rfn lop lon loqp loqn ifp ifn ifqp ifqn g1 g0 vddi 0 vddi vddq vloi vloq 0 dolvik_iq
 
 .control
 set num_threads=1

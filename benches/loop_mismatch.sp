@@ -6,6 +6,7 @@
 
 .include cells/tia.sp
 .include cells/dolvik.sp
+.include cells/dolvik_iq.sp
 .include benches/harness/parked.sp
 .include benches/harness/branches.sp
 
@@ -16,9 +17,11 @@
 rsp rfp 0 50
 rsn rfn 0 50
 
-* I BRANCH
-* the core alone, so that the feedback and sense ends can be broken from the OTA outputs
-xi rfp rfn lop lon ifp ifn snsp snsn g1 g0 vddi 0 vddi vloi 0 dolvik_core
+* I/Q PAIR
+* the core of the pair, so that the I TIA's feedback and sense ends can be broken from its outputs;
+* the Q TIA's join its outputs. PARK high, PSEL low
+xiq rfp rfn lop lon loqp loqn ifp ifn ifqp ifqn snsp snsn ifqp ifqn g1 g0 vddi 0 vddi vddq vloi vloq 0
++ dolvik_iq_core
 
 * LOOP PROBE
 * series voltage from the OTA output to the feedback and sense side, current into that side;

@@ -1,4 +1,5 @@
-* Dolvik conversion gain, steps and test-mode prediction with the kit's mismatch models
+* Dolvik conversion gain, steps, test-mode prediction, I/Q balance and running offset with the kit's
+* MOS, resistor and MIM mismatch models
 
 .lib cornerMOSlv.lib mos_tt_mismatch
 .lib cornerRES.lib res_typ_mismatch
@@ -6,6 +7,7 @@
 
 .include cells/tia.sp
 .include cells/dolvik.sp
+.include cells/dolvik_iq.sp
 .include benches/harness/rf.sp
 .include benches/harness/branches.sp
 .include benches/harness/testmode.sp
@@ -19,6 +21,8 @@
 * its IF swing is unchanged to 1e-7 (tt)
 .options method=trap reltol=1e-3 rshunt=1e12
 
+* Q LO in quadrature in code 11, for the I/Q balance
+.csparam iq11=1
 .include benches/harness/vcg_runs.sp
 
 .end

@@ -2,6 +2,7 @@
 
 .include cells/tia.sp
 .include cells/dolvik.sp
+.include cells/dolvik_iq.sp
 
 .param flo=700e6 tedge=60p fz=5e6 az=5m fpark=0 stage=0
 
@@ -22,16 +23,18 @@ rsp sp rfp 50 noisy=0
 rsn sn rfn 50 noisy=0
 
 * CONTROL PINS
-* code 11, parked straight, LO pins held low
+* code 11, both branches parked straight, LO pins held low
 rg1 vddi g1 200
 rg0 vddi g0 200
 rlop lop 0 50
 rlon lon 0 50
+rloqp loqp 0 50
+rloqn loqn 0 50
 
-* BRANCHES
-* I as dolvik_core, so that a probe can sit between the OTA outputs and the feedback side
-xi rfp rfn lop lon ifp ifn snsp snsn g1 g0 vddi 0 vddi vloi 0 dolvik_core
-xq rfp rfn 0 0 ifqp ifqn g1 g0 vddq 0 vddq vloq 0 dolvik
+* I/Q PAIR
+* the core of the pair, so that a probe can sit between the I OTA's outputs and its feedback side
+xiq rfp rfn lop lon loqp loqn ifp ifn ifqp ifqn snsp snsn ifqp ifqn g1 g0 vddi 0 vddi vddq vloi vloq 0
++ dolvik_iq_core
 
 * IF LOADS
 xlip ifp 0 cap_cmim w=36.5u l=36.5u
@@ -49,10 +52,10 @@ vtn snsn ifn dc 0 ac 0 180
 * admittance that the quad adds while the LO runs over what the parked path gives at 1 MHz.
 * Noiseless: the quad's and Gm's own noise is counted elsewhere. A negative susceptance goes into
 * leq, whose 1 F series cap keeps it off the operating point.
-req xi.tip xi.tin 1e15 noisy=0
-leq xi.tip lqb 1e9
-cqb lqb xi.tin 1
-ceq xi.tip xi.tin 1e-21
+req xiq.xi.tip xiq.xi.tin 1e15 noisy=0
+leq xiq.xi.tip lqb 1e9
+cqb lqb xiq.xi.tin 1
+ceq xiq.xi.tip xiq.xi.tin 1e-21
 
 .endif
 
@@ -141,12 +144,12 @@ let h5 = mag((v(ifp)-v(ifn))/(v(rfp)-v(rfn)))
 echo "h_if = $&h5" > gains.txt
 destroy all
 ac lin 1 705meg 705meg
-let hrf = mag((v(xi.tip)-v(xi.tin))/(v(rfp)-v(rfn)))
+let hrf = mag((v(xiq.xi.tip)-v(xiq.xi.tin))/(v(rfp)-v(rfn)))
 echo "h_rf = $&hrf" >> gains.txt
 destroy all
 
 * NOISE AT THE RF, AT THE TIA INPUTS
-noise v(xi.tip,xi.tin) vrfp lin 1 705meg 705meg 1
+noise v(xiq.xi.tip,xiq.xi.tin) vrfp lin 1 705meg 705meg 1
 setplot noise1
 print all > noise_rf.txt
 destroy all
@@ -166,7 +169,7 @@ alter @vtp[acmag] = 0.5
 alter @vtn[acmag] = 0.5
 ac lin 1 1meg 1meg
 let vo = v(ifp)-v(ifn)
-let vi = v(xi.tip)-v(xi.tin)
+let vi = v(xiq.xi.tip)-v(xiq.xi.tin)
 let vf = v(snsp)-v(snsn)
 let vor = real(vo)
 let voi = imag(vo)
@@ -205,7 +208,7 @@ end
 * NOISE GAIN, SWITCHING
 ac lin 1 1meg 1meg
 let vo = v(ifp)-v(ifn)
-let vi = v(xi.tip)-v(xi.tin)
+let vi = v(xiq.xi.tip)-v(xiq.xi.tin)
 let vf = v(snsp)-v(snsn)
 let vor = real(vo)
 let voi = imag(vo)

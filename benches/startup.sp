@@ -2,6 +2,7 @@
 
 .include cells/tia.sp
 .include cells/dolvik.sp
+.include cells/dolvik_iq.sp
 
 .param tramp=10u dead=0 tpark=50u abb=0 fbb=5e6
 
@@ -9,6 +10,8 @@
 * dead=1 holds the supply up from the start; otherwise it ramps from 0 over tramp
 vddi vddi 0 pwl(0 {dead*vdd} {tramp} {vdd})
 vloi vloi 0 pwl(0 {dead*vddlo} {tramp} {vddlo})
+vddq vddq 0 pwl(0 {dead*vdd} {tramp} {vdd})
+vloq vloq 0 pwl(0 {dead*vddlo} {tramp} {vddlo})
 
 * CONTROL PINS
 * powered up parked in code 11; PARK falls at tpark with the LO static (LOP low, LON high)
@@ -19,6 +22,8 @@ rg1 vddi g1 200
 rg0 vddi g0 200
 rlon lons lon 50
 rlop lop 0 50
+rloqn lons loqn 50
+rloqp loqp 0 50
 
 * RF SOURCE
 * 100 Ohm differential; a 5 MHz tone (abb) in the last case only
@@ -27,14 +32,17 @@ vbbn sn 0 sin(0 {-abb} {fbb})
 rsp sp rfp 50
 rsn sn rfn 50
 
-* BRANCH
-xi rfp rfn lop lon ifp ifn g1 g0 park 0 vddi vloi 0 dolvik
+* I/Q PAIR
+* both branches on the one reference, the Q LO static as the I LO
+xiq rfp rfn lop lon loqp loqn ifp ifn ifqp ifqn g1 g0 park 0 vddi vddq vloi vloq 0 dolvik_iq
 xlip ifp 0 cap_cmim w=36.5u l=36.5u
 xlin ifn 0 cap_cmim w=36.5u l=36.5u
+xlqp ifqp 0 cap_cmim w=36.5u l=36.5u
+xlqn ifqn 0 cap_cmim w=36.5u l=36.5u
 
 * DEAD STATE
 * holds the reference's PMOS gates at the supply and its NMOS gates at ground through the op
-.ic v(xi.xcore.vbp)={dead*vdd} v(xi.xcore.vbn)=0
+.ic v(xiq.xcore.vbp)={dead*vdd} v(xiq.xcore.vbn)=0
 
 * R_B REPLICA
 * three rppd units in series, as R_B in the bias cell, read at 10 uA
@@ -50,7 +58,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-save v(vddi) v(ifp) v(ifn) v(park) v(rfp) v(rfn) v(xi.xcore.xbias.rbp) v(xi.xcore.xbias.rbn) v(rbr)
+save v(vddi) v(ifp) v(ifn) v(park) v(rfp) v(rfn) v(xiq.xcore.xbias.rbp) v(xiq.xcore.xbias.rbn) v(rbr)
 
 * R_B AT THIS CORNER
 op
@@ -60,7 +68,7 @@ echo "$&rbr" > rb_ohm.txt
 
 * 10 US RAMP, THEN PARK RELEASED
 tran 20n 80u 0 50n uic
-let rb = v(xi.xcore.xbias.rbp)-v(xi.xcore.xbias.rbn)
+let rb = v(xiq.xcore.xbias.rbp)-v(xiq.xcore.xbias.rbn)
 wrdata st_fast.dat v(vddi) rb v(ifp) v(ifn) v(park)
 destroy all
 
@@ -69,7 +77,7 @@ alterparam tramp=1m
 alterparam tpark=2m
 reset
 tran 1u 1.04m 0 1u uic
-let rb = v(xi.xcore.xbias.rbp)-v(xi.xcore.xbias.rbn)
+let rb = v(xiq.xcore.xbias.rbp)-v(xiq.xcore.xbias.rbn)
 wrdata st_slow.dat v(vddi) rb v(ifp) v(ifn) v(park)
 destroy all
 
@@ -79,7 +87,7 @@ alterparam tpark=1m
 alterparam dead=1
 reset
 tran 20n 40u 0 50n
-let rb = v(xi.xcore.xbias.rbp)-v(xi.xcore.xbias.rbn)
+let rb = v(xiq.xcore.xbias.rbp)-v(xiq.xcore.xbias.rbn)
 wrdata st_dead.dat v(vddi) rb v(ifp) v(ifn) v(park)
 destroy all
 

@@ -2,6 +2,7 @@
 
 .include cells/tia.sp
 .include cells/dolvik.sp
+.include cells/dolvik_iq.sp
 .include benches/harness/rf.sp
 .include benches/harness/branches.sp
 .include benches/harness/testmode.sp
@@ -15,6 +16,8 @@
 * its IF swing is unchanged to 1e-7 (tt)
 .options method=trap reltol=1e-3 rshunt=1e12
 
+* Q branch parked as the RF load in every code
+.csparam iq11=0
 .include benches/harness/vcg_runs.sp
 
 .end

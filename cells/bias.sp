@@ -59,12 +59,15 @@ xcsk VDD su cap_cmim w=4.5u l=4.5u
 * its gate; the real tail then sits at xmtr's V_SD. xmtr's width splits the stack's headroom
 * between tail and PMOS: at 1.5u both keep 50 mV over V_DSsat at the 1.08 V corners (tail at
 * slow_cold, PMOS at 105 C); at 1u the PMOS had 17 mV at ff/105 C/1.08 V.
-* pmos_tt L=0.25 gm/ID=10: 4.95 uA/um (20 uA in 4u, as the Gm PMOS)
-xmpr VPG VPG vtr VDD sg13_lv_pmos w=4u l=0.25u ng=2
+* Four VBN units (80 uA at tt): at each rising G1 both branches' switched PMOS gates (6.4 pF a
+* side) leave their VDD clamps for VPG and put about 20 pC on it, which only xmnr's current takes
+* away; one unit (20 uA) held the code change at slow_cold to 2.9 us with I and Q on this line.
+* pmos_tt L=0.25 gm/ID=10: 4.95 uA/um (80 uA in 16u, as the Gm PMOS)
+xmpr VPG VPG vtr VDD sg13_lv_pmos w=16u l=0.25u ng=8
 * pmos_tt L=0.75 gm/ID=4: 12.2 uA/um; at 13 uA/um it runs in triode on purpose
-xmtr vtr VPG VDD VDD sg13_lv_pmos w=1.5u l=0.75u ng=1
-* nmos_tt L=0.5 gm/ID=10: 9.8 uA/um (VBN unit sink)
-xmnr VPG VBN VSS VSS sg13_lv_nmos w=2u l=0.5u ng=2
+xmtr vtr VPG VDD VDD sg13_lv_pmos w=6u l=0.75u ng=4
+* nmos_tt L=0.5 gm/ID=10: 9.8 uA/um (four VBN unit sinks)
+xmnr VPG VBN VSS VSS sg13_lv_nmos w=8u l=0.5u ng=8
 
 * VCM DIVIDER
 * four equal rhigh units (100 kOhm), taps at VDD/4 and VDD/2, 3 uA

@@ -1,15 +1,14 @@
-* Dolvik I branch: constant-gm bias, inverter Gm, passive quad, switched-feedback TIA
+* Dolvik branch: inverter Gm, passive quad and switched-feedback TIA on the shared reference's lines
 
 * Wire loads are cparasitic at 0.15 fF/um (Metal2-Metal4 over substrate, minimum width),
 * each with its estimated length; nets under 20 um carry none.
 
-.subckt dolvik_core RFP RFN LOP LON IFP IFN SNSP SNSN G1 G0 PARK PSEL VDD VDDLO VSS
+.subckt dolvik_core RFP RFN LOP LON IFP IFN SNSP SNSN G1 G0 PARK PSEL VBP VPG VBN VCM VDD VDDLO VSS
 
 * BLOCKS
-xbias VDD VSS vbp vpg vbn vcm bias
-xgm VDD VSS RFP RFN gmp gmn G1 vbp vpg gm
+xgm VDD VSS RFP RFN gmp gmn G1 VBP VPG gm
 xquad VDD VDDLO VSS gmp gmn tip tin LOP LON PARK PSEL quad
-xtia VDD VSS tip tin IFP IFN SNSP SNSN G0 vbp vbn vcm tia
+xtia VDD VSS tip tin IFP IFN SNSP SNSN G0 VBP VBN VCM tia
 
 * WIRE LOADS
 xwrfp RFP VSS cparasitic c=15f          ; 100 um pin to gm input caps
@@ -22,19 +21,10 @@ xwifp IFP VSS cparasitic c=15f          ; 100 um TIA outputs to pins
 xwifn IFN VSS cparasitic c=15f
 xwlop LOP VSS cparasitic c=7.5f         ; 50 um LO pins to buffer inputs
 xwlon LON VSS cparasitic c=7.5f
-xwvbp vbp VSS cparasitic c=30f          ; 200 um bias bus to gm and tia
-xwvbn vbn VSS cparasitic c=30f
-xwvpg vpg VSS cparasitic c=15f          ; 100 um bias to gm
-xwvcm vcm VSS cparasitic c=30f          ; 200 um bias to tia
+xwvbp VBP VSS cparasitic c=15f          ; 100 um bias lines from gm to tia
 xwg1 G1 VSS cparasitic c=15f            ; 100 um control pins
 xwg0 G0 VSS cparasitic c=15f
 xwpark PARK VSS cparasitic c=15f
 xwpsel PSEL VSS cparasitic c=15f
 
 .ends dolvik_core
-
-* The feedback and sense ends of the TIA join its outputs here; the loop bench
-* instantiates dolvik_core alone to break the loop at that joint.
-.subckt dolvik RFP RFN LOP LON IFP IFN G1 G0 PARK PSEL VDD VDDLO VSS
-xcore RFP RFN LOP LON IFP IFN IFP IFN G1 G0 PARK PSEL VDD VDDLO VSS dolvik_core
-.ends dolvik

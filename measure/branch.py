@@ -54,11 +54,29 @@ def if_offset_mv(data, window=WINDOW, positive="v(ifp)", negative="v(ifn)"):
     return 1e3 * tones.level(data["time"], out, [F_IF, F_LO, F_RF, 2 * F_LO], start, stop)
 
 
-def output_cm_mv(data, vcm="v(xi.xcore.vcm)", window=WINDOW):
+def output_cm_mv(data, vcm="v(xiq.xcore.vcm)", window=WINDOW):
     """Mean IF output common mode less the VCM line over the last window, in mV."""
     start, stop = _window(data, window)
     cm = 0.5 * (_column(data, "v(ifp)") + _column(data, "v(ifn)")) - _column(data, vcm)
     return 1e3 * tones.level(data["time"], cm, [F_IF, F_LO, F_RF, 2 * F_LO], start, stop)
+
+
+def iq_balance(data, window=WINDOW):
+    """I over Q at the IF with both branches converting: (gain in dB, phase of I less Q in degrees).
+
+    The phase is folded into [0, 180]: with the Q LO a quarter period late it reads 90.
+    """
+    start, stop = _window(data, window)
+    t = data["time"]
+    tones_if = [F_IF, F_LO, F_RF, 2 * F_LO]
+    i_out = _column(data, "v(ifp)") - _column(data, "v(ifn)")
+    q_out = _column(data, "v(ifqp)") - _column(data, "v(ifqn)")
+    a_i, p_i = tones.fit(t, i_out, tones_if, start, stop)[0]
+    a_q, p_q = tones.fit(t, q_out, tones_if, start, stop)[0]
+    if min(a_i, a_q) <= 1e-6 * max(a_i, a_q, 1e-30):
+        raise MeasureError("no IF tone at the I or the Q output")
+    phase = abs(math.degrees(math.remainder(p_i - p_q, 2 * math.pi)))
+    return 20 * math.log10(a_i / a_q), phase
 
 
 def mean_power_mw(data, column, volts, window=WINDOW):

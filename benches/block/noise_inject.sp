@@ -2,6 +2,7 @@
 
 .include cells/tia.sp
 .include cells/dolvik.sp
+.include cells/dolvik_iq.sp
 .include build/inject/branch_inject.sp
 
 .param flo=700e6 tedge=60p ainj=1m finj=1e6
@@ -30,11 +31,12 @@ rg1 vddi g1 200
 rg0 vddi g0 200
 rpark park 0 200
 rpsel psel 0 200
+rloqp vloq loqp 50
+rloqn loqn 0 50
 
-* BRANCHES
-* I is the bench copy with the injection sources; Q parked on the same input
-xi rfp rfn lop lon ifp ifn g1 g0 park psel vddi vloi 0 dolvik_inject
-xq rfp rfn 0 0 ifqp ifqn g1 g0 vddq 0 vddq vloq 0 dolvik
+* I/Q PAIR
+* the bench copy with the injection sources in the I TIA; the Q LO held static (LOQP high)
+xiq rfp rfn lop lon loqp loqn ifp ifn ifqp ifqn g1 g0 park psel vddi vddq vloi vloq 0 dolvik_iq_inject
 
 * IF LOADS
 xlip ifp 0 cap_cmim w=36.5u l=36.5u
@@ -51,10 +53,10 @@ set wr_vecnames
 option numdgt=9
 
 * 200 ns to settle, then one period of the tone
-save v(ifp) v(ifn) v(xi.xcore.xtia.inpx) v(xi.xcore.xtia.innx) v(xi.xcore.tip) v(xi.xcore.tin)
+save v(ifp) v(ifn) v(xiq.xcore.xi.xtia.inpx) v(xiq.xcore.xi.xtia.innx) v(xiq.xcore.xi.tip) v(xiq.xcore.xi.tin)
 tran 20p 1.2u 0.2u 20p
 let vo = v(ifp)-v(ifn)
-let vj = v(xi.xcore.xtia.inpx)-v(xi.xcore.xtia.innx)-v(xi.xcore.tip)+v(xi.xcore.tin)
+let vj = v(xiq.xcore.xi.xtia.inpx)-v(xiq.xcore.xi.xtia.innx)-v(xiq.xcore.xi.tip)+v(xiq.xcore.xi.tin)
 wrdata inject.dat vo vj
 .endc
 

@@ -1,5 +1,5 @@
 .param flo=700e6 frf={flo+5e6} fbb=5e6 tedge={0.042/flo}
-.param arf=5m abb=0 vac=0 lodelay=0 code1=1 code0=1 tm=0 seq=0
+.param arf=5m abb=0 vac=0 lodelay=0 code1=1 code0=1 tm=0 seq=0 qrun=0
 
 * RF SOURCE
 * 100 Ohm differential; the 5 MHz part is the tester's baseband tone in test mode
@@ -10,13 +10,21 @@ vbbn sn sn1 sin(0 {-abb} {fbb})
 rsp sp rfp 50
 rsn sn rfn 50
 
-* LO
+* I LO
 * square wave with 60 ps edges at 700 MHz from 50 Ohm; a delay past the run's end holds LOP low and
 * LON high with no breakpoints, which would otherwise cap every time step at the LO edges
 vlop lops 0 pulse(0 {vddlo} {0.5/flo+lodelay} {tedge} {tedge} {0.5/flo-tedge} {1/flo})
 vlon lons 0 pulse({vddlo} 0 {0.5/flo+lodelay} {tedge} {tedge} {0.5/flo-tedge} {1/flo})
 rlop lops lop 50
 rlon lons lon 50
+
+* Q LO
+* qrun=0 holds LOQP high and LOQN low, which parks the Q switches straight as the RF load;
+* qrun=1 runs the Q LO a quarter period after the I LO
+vloqp loqps 0 pulse({(1-qrun)*vddlo} {qrun*vddlo} {qrun*0.75/flo+1-qrun} {tedge} {tedge} {0.5/flo-tedge} {1/flo})
+vloqn loqns 0 pulse({qrun*vddlo} {(1-qrun)*vddlo} {qrun*0.75/flo+1-qrun} {tedge} {tedge} {0.5/flo-tedge} {1/flo})
+rloqp loqps loqp 50
+rloqn loqns loqn 50
 
 * CONTROL PINS
 * static code levels, parked with tm=1; with seq=1 the sequencer drives the pins instead
@@ -32,11 +40,11 @@ rg0 g0b g0 200
 rpsel pselb psel 200
 rpark parkb park 200
 
-* I BRANCH
-xi rfp rfn lop lon ifp ifn g1 g0 park psel vddi vloi 0 dolvik
+* I/Q PAIR
+xiq rfp rfn lop lon loqp loqn ifp ifn ifqp ifqn g1 g0 park psel vddi vddq vloi vloq 0 dolvik_iq
 
 * TIA INPUT PROBE
-* differential test current at the TIA inputs, used only by the parked .ac of the loss split
+* differential test current at the I TIA's inputs, used only by the parked .ac of the loss split
 .param iac=0
-iinp 0 xi.xcore.tip dc 0 ac {0.5*iac}
-iinn 0 xi.xcore.tin dc 0 ac {0.5*iac} 180
+iinp 0 xiq.xcore.xi.tip dc 0 ac {0.5*iac}
+iinn 0 xiq.xcore.xi.tin dc 0 ac {0.5*iac} 180

@@ -1,6 +1,7 @@
 * Dolvik branch in code 11 at a 700 MHz LO, the transistors that the model is held to
 
 .include cells/dolvik.sp
+.include cells/dolvik_iq.sp
 .include benches/harness/rf.sp
 .include benches/harness/branches.sp
 

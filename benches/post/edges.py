@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from measure import edges, noise  # noqa: E402
 from measure.wrdata import MeasureError, read  # noqa: E402
 
-GA, GB = "v(xi.xcore.xquad.ga)", "v(xi.xcore.xquad.gb)"
+GA, GB = "v(xiq.xcore.xi.xquad.ga)", "v(xiq.xcore.xi.xquad.gb)"
 COLUMNS = ["time", GA, GB, "v(lop)", "v(lon)", "v(park)", "v(psel)"]
 LO_HZ = 700e6
 # the deck's schedule: four PARK edges and three PSEL edges

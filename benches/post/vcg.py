@@ -10,12 +10,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from measure import branch  # noqa: E402
 from measure.wrdata import MeasureError, read  # noqa: E402
 
-RF_COLUMNS = ["time", "v(rfp)", "v(rfn)", "v(ifp)", "v(ifn)", "i(vddi)", "i(vddq)", "v(xi.xcore.vcm)"]
+RF_COLUMNS = ["time", "v(rfp)", "v(rfn)", "v(ifp)", "v(ifn)", "i(vddi)", "i(vddq)", "v(ifqp)", "v(ifqn)",
+              "v(xiq.xcore.vcm)"]
 TM_COLUMNS = ["time", "v(rfp)", "v(rfn)", "v(ifp)", "v(ifn)", "v(g1)", "v(g0)", "v(psel)", "v(park)", "v(tbusy)"]
 SPLIT_COLUMNS = ["frequency", "hr", "hi", "tr", "ti"]
 
 
-def main(folder):
+def main(folder, iq):
     vdd = float(os.environ["SIGNOFF_VDD"])
     vcg = {}
     records = {}
@@ -39,6 +40,7 @@ def main(folder):
         print(f"step_db = {vcg[high] - vcg[low]:.4f}")
     for code in branch.CODES:
         print(f"pred_err_db = {predicted[code] - vcg[code]:.4f}")
+    # VDDI feeds the I branch and the shared reference, VDDQ the Q branch alone
     print(f"p11_mw = {branch.mean_power_mw(records['11'], 'i(vddi)', vdd):.4f}")
     print(f"pq11_mw = {branch.mean_power_mw(records['11'], 'i(vddq)', vdd):.4f}")
     for code in ("00", "01", "10"):
@@ -54,13 +56,17 @@ def main(folder):
         print(f"plan_dev{code}_db = {vcg[code] - branch.ideal_vcg_db(code):.4f}")
     for code, psel, gain in steps:
         print(f"tm{code}_psel{psel}_db = {20 * math.log10(gain):.4f}")
-    # code 11 with the LO running: the IF output's DC offset and its common mode against VCM
+    # code 11 with the LO running: the IF output's DC offset and common mode against VCM
     print(f"offset11_mv = {branch.if_offset_mv(records['11']):.4f}")
     print(f"cm11_mv = {branch.output_cm_mv(records['11']):.4f}")
+    if iq:
+        gain, phase = branch.iq_balance(records["11"])
+        print(f"iq_gain_db = {gain:.4f}")
+        print(f"iq_phase_deg = {phase:.4f}")
 
 
 if __name__ == "__main__":
     try:
-        main(Path(os.environ["SIGNOFF_DIR"]))
+        main(Path(os.environ["SIGNOFF_DIR"]), "--iq" in sys.argv[1:])
     except (MeasureError, KeyError) as error:
         sys.exit(f"vcg post: {error}")

@@ -2,14 +2,15 @@
 
 .include cells/tia.sp
 .include cells/dolvik.sp
+.include cells/dolvik_iq.sp
 .include benches/harness/rf.sp
 .include benches/harness/branches.sp
 .include benches/harness/testmode.sp
 
 * EXTRA C_RF
 * 0.2 pF of wire on each Gm output, the quad's RF side
-xcxp xi.xcore.gmp 0 cparasitic c=200f
-xcxn xi.xcore.gmn 0 cparasitic c=200f
+xcxp xiq.xcore.xi.gmp 0 cparasitic c=200f
+xcxn xiq.xcore.xi.gmn 0 cparasitic c=200f
 
 * Trapezoidal at reltol 1e-3 and 20 ps steps: a quarter faster than gear on the branch transient, VCG
 * moved by at most 0.023 dB in any code at the three corners. Code 11 at fast_hot: 24.673 dB trapezoidal

@@ -1,4 +1,4 @@
-* Known resistor-noise network: a reference, an I branch and a Q branch on another node
+* Known resistor-noise network named like the I/Q pair's hierarchy
 
 .subckt rgm a
 r1 a 0 1k

@@ -11,11 +11,13 @@ W_IF = 2 * np.pi * 5e6
 W_LO = 2 * np.pi * 700e6
 
 
-def record(offset=0.0, cm=0.31, vcm=0.30, a_i=0.16):
-    """A converting branch: the IF tone and LO ripple at the output, a DC offset and a common mode."""
+def record(offset=0.0, cm=0.31, vcm=0.30, a_i=0.16, a_q=0.15, lag_deg=90.0):
+    """Two converting branches: I and Q at the IF, LO ripple on both, a DC offset on I."""
     i_out = offset + a_i * np.cos(W_IF * T + 0.3) + 0.02 * np.sin(W_LO * T)
+    q_out = a_q * np.cos(W_IF * T + 0.3 - math.radians(lag_deg)) + 0.02 * np.cos(W_LO * T)
     return {"time": T, "v(ifp)": cm + i_out / 2, "v(ifn)": cm - i_out / 2,
-            "v(xi.xcore.vcm)": np.full_like(T, vcm)}
+            "v(ifqp)": cm + q_out / 2, "v(ifqn)": cm - q_out / 2,
+            "v(xiq.xcore.vcm)": np.full_like(T, vcm)}
 
 
 class Offset(unittest.TestCase):
@@ -49,9 +51,35 @@ class CommonMode(unittest.TestCase):
 
     def test_missing_vcm_fails(self):
         data = record()
-        del data["v(xi.xcore.vcm)"]
+        del data["v(xiq.xcore.vcm)"]
         with self.assertRaises(MeasureError):
             branch.output_cm_mv(data)
+
+
+class IqBalance(unittest.TestCase):
+    def test_known_gain_and_quadrature(self):
+        gain, phase = branch.iq_balance(record(a_i=0.16, a_q=0.15, lag_deg=90))
+        self.assertAlmostEqual(gain, 20 * math.log10(0.16 / 0.15), delta=0.001)
+        self.assertAlmostEqual(phase, 90.0, delta=0.01)
+
+    def test_swapped_amplitudes_change_the_sign(self):
+        gain, _ = branch.iq_balance(record(a_i=0.15, a_q=0.30))
+        self.assertAlmostEqual(gain, 20 * math.log10(0.5), delta=0.001)
+
+    def test_phase_error_either_way(self):
+        self.assertAlmostEqual(branch.iq_balance(record(lag_deg=88.5))[1], 88.5, delta=0.01)
+        self.assertAlmostEqual(branch.iq_balance(record(lag_deg=-91.5))[1], 91.5, delta=0.01)
+        self.assertAlmostEqual(branch.iq_balance(record(lag_deg=0.0))[1], 0.0, delta=0.01)
+
+    def test_silent_q_fails(self):
+        with self.assertRaises(MeasureError):
+            branch.iq_balance(record(a_q=0.0))
+
+    def test_missing_q_fails(self):
+        data = record()
+        del data["v(ifqp)"]
+        with self.assertRaises(MeasureError):
+            branch.iq_balance(data)
 
 
 if __name__ == "__main__":
