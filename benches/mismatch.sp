@@ -1,5 +1,5 @@
 * Dolvik conversion gain, steps, test-mode prediction, I/Q balance and running offset with the kit's
-* MOS, resistor and MIM mismatch models
+* MOS, resistor and MIM mismatch models; the test-mode gains from a parked .ac in each code and PSEL state
 
 .lib cornerMOSlv.lib mos_tt_mismatch
 .lib cornerRES.lib res_typ_mismatch
@@ -10,7 +10,6 @@
 .include cells/dolvik_iq.sp
 .include benches/harness/rf.sp
 .include benches/harness/branches.sp
-.include benches/harness/testmode.sp
 
 * Trapezoidal at reltol 1e-3 and 20 ps steps: a quarter faster than gear on the branch transient, VCG
 * moved by at most 0.023 dB in any code at the three corners. Code 11 at fast_hot: 24.673 dB trapezoidal
@@ -23,6 +22,6 @@
 
 * Q LO in quadrature in code 11, for the I/Q balance
 .csparam iq11=1
-.include benches/harness/vcg_runs.sp
+.include benches/harness/mismatch_runs.sp
 
 .end

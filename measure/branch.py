@@ -127,6 +127,29 @@ def test_steps(data, settle_window=400e-9, min_state=20e-9):
 TEST_ORDER = [(code, psel) for code in CODES for psel in (0, 1)]
 
 
+def parked_steps(records, f_if=F_IF):
+    """Test-mode steps from parked .ac records: {(code, psel): data with hr, hi} to (code, psel, gain).
+
+    The gain is |IF over the pins| at the IF, what the tester's tone reads in that step.
+    """
+    steps = []
+    for code, psel in TEST_ORDER:
+        if (code, psel) not in records:
+            raise MeasureError(f"no parked record of code {code} in PSEL {psel}")
+        data = records[(code, psel)]
+        found = np.nonzero(np.abs(data["frequency"] - f_if) <= 1e-6 * f_if)[0]
+        if len(found) != 1:
+            raise MeasureError(f"parked record of code {code}, PSEL {psel}: no single point at {f_if:g} Hz")
+        row = int(found[0])
+        gain = abs(complex(data["hr"][row], data["hi"][row]))
+        if not gain > 0:
+            raise MeasureError(f"parked record of code {code}, PSEL {psel}: no gain")
+        steps.append((code, psel, gain))
+    return steps
+
+
+
+
 def within_run(data, column="v(tbusy)"):
     """Raise unless the sequencer's busy flag stays high through the whole test-mode record."""
     wave = data[column]

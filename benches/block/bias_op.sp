@@ -39,22 +39,25 @@ vq q0 0 1
 .save @n.xb.xmn1.nsg13_lv_nmos[gm] @n.xrn.nsg13_lv_nmos[gm] @n.xrp.nsg13_lv_pmos[gm]
 .save @n.xrt.nsg13_lv_pmos[ids] @n.xrt.nsg13_lv_pmos[vdss] @n.xrp.nsg13_lv_pmos[vdss]
 .save @n.xb.xmsw5.nsg13_lv_pmos[ids] @n.xb.xmsi.nsg13_lv_nmos[ids]
-.save v(xb.d2) @n.xb.xmn2c.nsg13_lv_nmos[vdss]
+.save v(xb.d2) @n.xb.xmn2c.nsg13_lv_nmos[vdss] v(xb.a3) @n.xb.xmp3c.nsg13_lv_pmos[vdss]
 
 .control
 set num_threads=1
 tran 5n 80u
 
 * DERIVED WAVEFORMS
-let rb = 1/abs(i(vq))
+* R_B is eight parallel strings of the replica's three units; the replica inverter is one VBP unit
+let runit = 1/abs(i(vq))
+let rb = runit/8
 let iref = (v(xb.rbp)-v(xb.rbn))/rb
 let g1r = @n.xb.xmn1.nsg13_lv_nmos[gm]*rb
-let gnr = @n.xrn.nsg13_lv_nmos[gm]*rb
-let gpr = @n.xrp.nsg13_lv_pmos[gm]*rb
+let gnr = @n.xrn.nsg13_lv_nmos[gm]*runit
+let gpr = @n.xrp.nsg13_lv_pmos[gm]*runit
 let tmarg = v(vdd)-v(rt)-@n.xrt.nsg13_lv_pmos[vdss]
 let pmarg = v(rt)-v(ro)-@n.xrp.nsg13_lv_pmos[vdss]
 let vdsk = v(xb.d2)-v(xb.rbp)
 let cmarg = v(vbp)-v(xb.d2)-@n.xb.xmn2c.nsg13_lv_nmos[vdss]
+let pcmarg = v(xb.a3)-v(vbp)-@n.xb.xmp3c.nsg13_lv_pmos[vdss]
 let istart = abs(@n.xb.xmsw5.nsg13_lv_pmos[ids])+abs(@n.xb.xmsi.nsg13_lv_nmos[ids])
 * bias current: the supply less the bench's VBP unit and replica inverter
 let ibias = -i(vdd)-abs(i(vup))-abs(@n.xrt.nsg13_lv_pmos[ids])
@@ -66,6 +69,7 @@ meas tran a_vbn avg v(vbn) from=35u to=40u
 meas tran a_vpg avg v(vpg) from=35u to=40u
 meas tran a_vcm avg v(vcm) from=35u to=40u
 meas tran a_rb_ohm avg rb from=35u to=40u
+meas tran a_pcasc_margin_v avg pcmarg from=35u to=40u
 meas tran a_iref_a avg iref from=35u to=40u
 meas tran a_iunitp_a avg i(vup) from=35u to=40u
 meas tran a_iunitn_a avg i(vun) from=35u to=40u
@@ -118,6 +122,7 @@ echo "tail_margin_v = $&a_tail_margin_v"
 echo "pmos_margin_v = $&a_pmos_margin_v"
 echo "core_vds_k_v = $&a_vds_k"
 echo "cascode_margin_v = $&a_cascode_margin_v"
+echo "pmos_cascode_margin_v = $&a_pcasc_margin_v"
 echo "istart_na = $&istart_na"
 echo "istart_ppm = $&istart_ppm"
 echo "ibias_ua = $&ibias_ua"

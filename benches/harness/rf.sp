@@ -1,5 +1,5 @@
 .param flo=700e6 frf={flo+5e6} fbb=5e6 tedge={0.042/flo}
-.param arf=5m abb=0 vac=0 lodelay=0 code1=1 code0=1 tm=0 seq=0 qrun=0
+.param arf=5m abb=0 vac=0 lodelay=0 code1=1 code0=1 tm=0 seq=0 qrun=0 pselac=0
 
 * RF SOURCE
 * 100 Ohm differential; the 5 MHz part is the tester's baseband tone in test mode
@@ -27,12 +27,12 @@ rloqp loqps loqp 50
 rloqn loqns loqn 50
 
 * CONTROL PINS
-* static code levels, parked with tm=1; with seq=1 the sequencer drives the pins instead
+* static code levels, parked with tm=1, PSEL from pselac; with seq=1 the sequencer drives the pins instead
 * (benches/harness/testmode.sp)
 .if (seq == 0)
 vg1 g1b 0 {code1*vdd}
 vg0 g0b 0 {code0*vdd}
-vpsel pselb 0 0
+vpsel pselb 0 {pselac*vdd}
 vpark parkb 0 {tm*vdd}
 .endif
 rg1 g1b g1 200

@@ -14,19 +14,25 @@ RF_COLUMNS = ["time", "v(rfp)", "v(rfn)", "v(ifp)", "v(ifn)", "i(vddi)", "i(vddq
               "v(xiq.xcore.vcm)"]
 TM_COLUMNS = ["time", "v(rfp)", "v(rfn)", "v(ifp)", "v(ifn)", "v(g1)", "v(g0)", "v(psel)", "v(park)", "v(tbusy)"]
 SPLIT_COLUMNS = ["frequency", "hr", "hi", "tr", "ti"]
+TMAC_COLUMNS = ["frequency", "hr", "hi"]
 
 
-def main(folder, iq):
+def main(folder, iq, parked_tm):
     vdd = float(os.environ["SIGNOFF_VDD"])
     vcg = {}
     records = {}
     for code in branch.CODES:
         records[code] = branch.load(folder / f"rf_{code}.dat", RF_COLUMNS)
         vcg[code] = branch.vcg_db(records[code])
-    # the test-mode record: the sequencer's eight steps, read while its busy flag is up
-    test_record = branch.load(folder / "tm.dat", TM_COLUMNS)
-    branch.within_run(test_record)
-    steps = branch.test_steps(test_record)
+    if parked_tm:
+        # the mismatch bench: the eight test-mode gains from parked .ac runs
+        steps = branch.parked_steps({(code, psel): read(folder / f"tmac_{code}_{psel}.dat", TMAC_COLUMNS)
+                                     for code in branch.CODES for psel in (0, 1)})
+    else:
+        # the test-mode record: the sequencer's eight steps, read while its busy flag is up
+        test_record = branch.load(folder / "tm.dat", TM_COLUMNS)
+        branch.within_run(test_record)
+        steps = branch.test_steps(test_record)
     branch.in_order(steps)
     predicted = branch.prediction_db(steps)
     split = {}
@@ -67,6 +73,6 @@ def main(folder, iq):
 
 if __name__ == "__main__":
     try:
-        main(Path(os.environ["SIGNOFF_DIR"]), "--iq" in sys.argv[1:])
+        main(Path(os.environ["SIGNOFF_DIR"]), "--iq" in sys.argv[1:], "--parked-tm" in sys.argv[1:])
     except (MeasureError, KeyError) as error:
         sys.exit(f"vcg post: {error}")

@@ -1,0 +1,84 @@
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+
+* RF MODE, FOUR CODES
+* with iq11=1 (the mismatch bench's .csparam) the Q LO runs in quadrature in code 11, so that the one transient
+* gives the I/Q balance too; otherwise the Q branch is parked as the RF load
+save v(rfp) v(rfn) v(ifp) v(ifn) i(vddi) i(vddq) v(ifqp) v(ifqn) v(xiq.xcore.vcm)
+foreach code 00 01 10 11
+  let c1 = floor($code/10)
+  let c0 = $code - 10*c1
+  alterparam code1=$&c1
+  alterparam code0=$&c0
+  if $code = 11
+    alterparam qrun=$&iq11
+  end
+  reset
+  * 30 ns to settle, then one IF period: VCG within 0.004 dB of 40 ns in codes 00 and 11 at the
+  * three corners
+  tran 20p 230n 30n 20p
+  wrdata rf_{$code}.dat v(rfp) v(rfn) v(ifp) v(ifn) i(vddi) i(vddq) v(ifqp) v(ifqn) v(xiq.xcore.vcm)
+  destroy all
+end
+alterparam qrun=0
+
+* PARKED LOSS SPLIT
+* LO static, switches parked straight: RF drive, then a test current at the TIA inputs, at the
+* 5 MHz IF and at the 705 MHz RF
+alterparam tm=1
+alterparam lodelay=1
+alterparam arf=0
+save v(rfp) v(rfn) v(ifp) v(ifn) v(xiq.xcore.xi.tip) v(xiq.xcore.xi.tin)
+foreach code 00 01 10 11
+  let c1 = floor($code/10)
+  let c0 = $code - 10*c1
+  alterparam code1=$&c1
+  alterparam code0=$&c0
+  alterparam vac=1
+  alterparam iac=0
+  reset
+  ac lin 3 5meg 705meg
+  let hr = real((v(ifp)-v(ifn))/(v(rfp)-v(rfn)))
+  let hi = imag((v(ifp)-v(ifn))/(v(rfp)-v(rfn)))
+  let tr = real((v(xiq.xcore.xi.tip)-v(xiq.xcore.xi.tin))/(v(rfp)-v(rfn)))
+  let ti = imag((v(xiq.xcore.xi.tip)-v(xiq.xcore.xi.tin))/(v(rfp)-v(rfn)))
+  wrdata split_rf_{$code}.dat hr hi tr ti
+  destroy all
+  alterparam vac=0
+  alterparam iac=1
+  reset
+  ac lin 3 5meg 705meg
+  let hr = real(v(ifp)-v(ifn))
+  let hi = imag(v(ifp)-v(ifn))
+  let tr = real(v(xiq.xcore.xi.tip)-v(xiq.xcore.xi.tin))
+  let ti = imag(v(xiq.xcore.xi.tip)-v(xiq.xcore.xi.tin))
+  wrdata split_inj_{$code}.dat hr hi tr ti
+  destroy all
+end
+
+* TEST-MODE GAINS, PARKED .AC
+* what the sequencer's test mode reads (the 5 MHz gain from the pins to the IF with PARK high and the LO
+* static, in each code and each PSEL state), taken here as a parked .ac: the mismatch samples need the
+* analog gains, and the sequencer's own transient runs in the vcg bench at every corner
+save v(rfp) v(rfn) v(ifp) v(ifn)
+alterparam vac=1
+alterparam iac=0
+foreach code 00 01 10 11
+  let c1 = floor($code/10)
+  let c0 = $code - 10*c1
+  alterparam code1=$&c1
+  alterparam code0=$&c0
+  foreach ps 0 1
+    alterparam pselac=$ps
+    reset
+    ac lin 1 5meg 5meg
+    let hr = real((v(ifp)-v(ifn))/(v(rfp)-v(rfn)))
+    let hi = imag((v(ifp)-v(ifn))/(v(rfp)-v(rfn)))
+    wrdata tmac_{$code}_{$ps}.dat hr hi
+    destroy all
+  end
+end
+.endc
