@@ -4,7 +4,7 @@ TT_BENCHES := vcg ifbw loop noise edges startup codestep model logic flow
 PYTHON ?= python3
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech
 
-.PHONY: run test unit signoff gmid layout extracted drc lvs crossings records attempts noise-inject plots logic flow flow-picture model model-records clean
+.PHONY: run test unit signoff gmid layout extracted drc lvs crossings records attempts noise-inject plots logic flow flow-picture model model-records curves clean
 
 JOBS ?= $(shell nproc)
 
@@ -108,6 +108,10 @@ model: build/model/dolvik_bb.osdi
 build/model/dolvik_bb.osdi: model/dolvik_bb.va
 	mkdir -p build/model
 	openvaf model/dolvik_bb.va -o $@
+
+# code-11 gain against VDD and temperature at tt, and the mismatch spread, for the datasheet (about 20 CPU minutes)
+curves: build/layout/tia.gds build/extracted/tia_merged.spice build/cosim/dolvik_seq.vvp
+	$(PYTHON) design/curves/run.py
 
 # IM3 against tone level and the output spectrum on the model at tt, after the model bench (about 4 minutes)
 model-records: build/model/dolvik_bb.osdi build/extracted/tia_merged.spice

@@ -24,9 +24,9 @@ FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (-?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
 
 # aims of the design, tighter than the rows: code 11 centred, prediction and steps with margin
 AIMS = {
-    "vcg.vcg11_db": (23.4, 24.6),
+    "vcg.vcg11_db": (23.6, 24.4),
     "vcg.pred_err_db": (-0.6, 0.6),
-    "vcg.step_db": (5.6, 6.4),
+    "vcg.step_db": (5.7, 6.3),
 }
 
 
