@@ -86,9 +86,11 @@ vfdp fzp 0 dc {vdd/4} sin({vdd/4} {az/2} {fz}) ac 0.5
 vfdn fzn 0 dc {vdd/4} sin({vdd/4} {-az/2} {fz}) ac 0.5 180
 
 * gear at reltol 1e-3. A 5 MHz drive over 200 ns gave the quad's admittance within 0.01% of a 1 MHz
-* drive over 1 us (tt, first-cut quad), at a quarter of the time. A 1 TOhm shunt on every node (1 pA/V,
-* no noise of its own) lets the operating point converge by source stepping, as in the vcg bench.
-.options method=gear reltol=1e-3 rshunt=1e12
+* drive over 1 us (tt, first-cut quad), at a quarter of the time. A 1 GOhm shunt on every node (1 nA/V,
+* no noise of its own): with the cascoded reference's gate legs in both the fixture and the branch, the
+* parked operating point failed gmin and source stepping at slow_cold with 1 TOhm (the vcg bench's), and
+* converges by gmin stepping with 1 GOhm.
+.options method=gear reltol=1e-3 rshunt=1e9
 
 .control
 set num_threads=1

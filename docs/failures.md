@@ -325,32 +325,45 @@ Runs are `make drc` and `make lvs` (the kit's KLayout decks) on the output of `m
 
 ## Gain against the supply, matching, common mode and the 2.6 GHz LO
 
-These are design changes that were simulated and are not in the cells yet, each for the row it broke.
-Figures are `signoff sim` on a copy of signoff/dolvik.toml without its `at` rows, TIA extracted.
+Figures are `signoff sim` on signoff/dolvik.toml (or a copy without its `at` rows), TIA extracted, bias, gm
+and quad from their schematics.
 
 - **The gain spread is the reference's.** The spread bench (parked 5 MHz gain in code 11, times 2/pi, 20
-  samples of MOS, resistor and MIM mismatch) reads sigma 0.19 dB at tt and 0.27 dB at slow_cold with each
-  branch on its own reference, and 0.23 and 0.32 dB with one reference shared by I and Q. Shared, the two
-  branches' gains were 98 to 99% correlated over the samples and their difference had a sigma of 0.05 dB, so nearly all of the spread
-  is the reference's V_T mismatch, which every tail finger copies. A reference at four units (80 uA) took
-  it to 0.13 dB at tt, and at eight units (160 uA) to 0.12 dB at slow_cold, inside the 0.15 dB aimed at.
-- **The cascoded reference stalls the slow_cold runs.** Wide-swing cascodes on the PMOS mirror and a
-  cascode on the K device biased from a replica of its foot held the reference current within 0.7% from
-  1.08 to 1.32 V (bias_op, tt), and the supply bench read 24.31 / 24.58 / 24.73 dB in code 11 (0.42 dB,
-  against 0.65 dB for the cells as they are). With it the vcg bench at slow_cold did not finish: the
-  operating point of the parked loss split failed gmin and source stepping and the transient operating point
-  did not end in 30 minutes; the noise bench stalled the same way, and code_change read 2.62 us at slow_cold
-  against its 2 us row. Of the remaining spread, 0.31 dB is VDD (VDDLO held) and 0.12 dB VDDLO (VDD held),
-  and the VDD part is the Gm's own: its PMOS runs near the edge of saturation at 1.08 V, so gm and r_o
-  (1.60 / 1.77 / 1.88 kOhm) follow the supply.
-- **One reference for I and Q slows the code change.** With one bias block feeding both branches, a rising
+  samples of MOS, resistor and MIM mismatch) read sigma 0.19 dB at tt and 0.27 dB at slow_cold with each
+  branch on its own one-unit reference, and 0.23 and 0.32 dB with one reference shared by I and Q. Shared,
+  the two branches' gains were 98 to 99% correlated over the samples and their difference had a sigma of
+  0.05 dB, so nearly all of the spread is the reference's V_T mismatch, which every tail finger copies.
+  Fix: the reference at eight units (160 uA at tt), every device eight times the area at the same density:
+  sigma 0.081 dB at tt and 0.121 dB at slow_cold with I and Q on it (spread, 20 samples).
+- **The slow_cold runs stalled in ngspice's KLU solver, not in the circuit.** With the cascoded reference, the
+  skewed LO path or the true-mirror OTA, the vcg bench at slow_cold never finished: the operating point of an
+  RF or parked run failed gmin and source stepping and the transient operating point did not end in 30
+  minutes. The same deck with ngspice's Sparse solver and a 1 TOhm shunt on every node (`.options
+  rshunt=1e12`) reached the operating point by source stepping in 7 s; with KLU the matrix held 1e75 entries
+  (singular pivots on the internal nodes of a kit resistor in the extracted TIA and on the PSP noise nodes).
+  Main's own decks took the transient operating point at slow_cold too, and one code-11 op there did not end
+  in 5 minutes when run alone. Fix: every branch bench runs Sparse with the 1 TOhm shunt; a code-11 transient
+  costs 11% more CPU than with KLU (93.6 s against 104.3 s at tt) and its IF swing is unchanged to 1e-7. The
+  noise bench, whose deck holds both a switching fixture and the branch, still failed its parked operating
+  point at slow_cold with the cascoded reference at 1 TOhm, and converges by gmin stepping with a 1 GOhm
+  shunt.
+- **The supply still moves the gain.** Wide-swing cascodes on the PMOS mirror and a cascode on the K device
+  biased from a replica of its foot hold the reference current within 0.7% from 1.08 to 1.32 V (bias_op, tt)
+  and every cascode and mirror device 17 mV or more over V_DSsat at 1.08 V (bias_margin at the three
+  corners). The supply bench reads 24.31 / 24.57 / 24.73 dB in code 11 at tt (0.42 dB, against 0.65 dB with
+  the one-unit reference). A parked .ac of the pair at tt splits it: VDD alone moves code 11 by 0.31 dB
+  (VDDLO held at 1.2 V) and VDDLO alone by 0.11 dB. At the Gm (one fixed-half unit, tt, 1.08 to 1.32 V) the
+  tail current rises 1.7% (its V_SD 252 to 283 mV), the PMOS gm 2.9% (its V_SD 0.37 to 0.58 V at L=0.25,
+  DIBL), the NMOS gm 1.0% and r_o 18%: the Gm's own 2.2% is 0.19 dB of the 0.31. Holding it needs the
+  Gm's supply regulated, which the 1.08 V headroom leaves no room for in this stack; open.
+- **One reference for I and Q slowed the code change.** With one bias block feeding both branches, a rising
   G1 settled in 2.90 and 3.02 us at slow_cold (codestep, against the 2 us row), and the test-mode prediction
   read -2.64 dB in one code there, because the step was read before it settled. At each rising G1 both
-  branches' precharge switches close their switched PMOS gates onto VPG and both switched tails take their
-  gate charge from VBP, twice what one reference carried before. 10 pF of MIM from VPG to VDD took the
-  settling to 2.40 us, and 20 pF on VPG with 10 pF on VBP to 2.18 us; still over the row. Not yet fixed: the
-  branches keep a reference each. A fix needs the precharge to draw from a line of its own, or the shared
-  lines buffered.
+  branches' switched PMOS gates (6.4 pF a side) leave their VDD clamps for VPG through 80 kOhm and put
+  about 20 pC on it, which only the VPG replica's 20 uA sink takes away (1 us). 10 pF of MIM from VPG to
+  VDD took the settling to 2.40 us, and 20 pF on VPG with 10 pF on VBP to 2.18 us: a cap only shares the
+  charge. Fix: the VPG replica at four units (80 uA): a rising G1 settles in 1.30 us at slow_cold with I and
+  Q on the eight-unit reference, as one branch did on its own.
 - **The true-mirror second stage moves the RF gain at fast_hot.** Biasing the OTA's second stage by a true
   mirror of its L=1 loads, with a 29x CMFB mirror, a 2.5 pF Miller cap and the core redrawn (DRC 0, LVS
   match, 350 x 472 um), held the parked output common mode within 6.3 mV of VCM at the three corners and
