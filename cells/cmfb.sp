@@ -12,21 +12,22 @@ XCSN SNSN SMID cap_cmim w=14u l=14u
 XCV VCM VSS cap_cmim w=26u l=26u
 
 * TAIL
-* 12 VBP units, 240 uA; pmos_tt L=0.5 gm/ID=10: 2.69 uA/um (unit 2.5 uA/um)
-XMT CT VBP VDD VDD sg13_lv_pmos w=96u l=0.5u ng=48
+* 16 VBP units, 320 uA; pmos_tt L=0.5 gm/ID=10: 2.69 uA/um (unit 2.5 uA/um)
+XMT CT VBP VDD VDD sg13_lv_pmos w=128u l=0.5u ng=64
 
 * ERROR PAIR
-* bulk at source; pmos_tt L=0.25 gm/ID=16: 1.42 uA/um, 120 uA
-XM1 DS SMID CT CT sg13_lv_pmos w=84u l=0.25u ng=21
-XM2 CMC VCM CT CT sg13_lv_pmos w=84u l=0.25u ng=21
+* bulk at source; pmos_tt L=0.25 gm/ID=16: 1.42 uA/um, 160 uA
+XM1 DS SMID CT CT sg13_lv_pmos w=112u l=0.25u ng=28
+XM2 CMC VCM CT CT sg13_lv_pmos w=112u l=0.25u ng=28
 
 * LOADS
-* 5 VBN units (100 uA) beside each diode: the diode carries a sixth of the side current, so
-* the OTA's 18x mirror gives the CM loop its gain and can sink 2.5 mA with the input pair off.
+* 7 VBN units (140 uA) beside each diode: the diode carries an eighth of the side current, so
+* the OTA's 29x mirror gives the CM loop its gain.
 * nmos_tt L=0.5 gm/ID=10: 9.77 uA/um (unit 10 uA/um)
-XM5 DS VBN VSS VSS sg13_lv_nmos w=10u l=0.5u ng=10
-XM6 CMC VBN VSS VSS sg13_lv_nmos w=10u l=0.5u ng=10
-* diodes, 20 uA; nmos_tt L=0.25 gm/ID=12: 9.77 uA/um
-XM3 DS DS VSS VSS sg13_lv_nmos w=2u l=0.25u ng=1
-XM4 CMC CMC VSS VSS sg13_lv_nmos w=2u l=0.25u ng=1
+XM5 DS VBN VSS VSS sg13_lv_nmos w=14u l=0.5u ng=14
+XM6 CMC VBN VSS VSS sg13_lv_nmos w=14u l=0.5u ng=14
+* diodes, L=0.5 as the OTA's CM control; their width sets the
+* mirror ratio that centres the output CM on VCM over the corners
+XM3 DS DS VSS VSS sg13_lv_nmos w=1.25u l=0.5u ng=1
+XM4 CMC CMC VSS VSS sg13_lv_nmos w=1.25u l=0.5u ng=1
 .ends cmfb

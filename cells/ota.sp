@@ -18,29 +18,31 @@ XM1N D1N INN TAIL TAIL sg13_lv_pmos w=378u l=0.5u ng=42
 
 * FIRST-STAGE LOADS
 * gates at the midpoint of R1P/R1N: diodes for CM, current sinks for DM
-* nmos_tt L=0.5 gm/ID=10: 9.77 uA/um, 300 uA; L=0.5 for flicker noise, at the density that puts
-* V_GS within 7 mV of the second stage's L=0.25 gm/ID=12 entry at tt
-XM3P D1P XM VSS VSS sg13_lv_nmos w=30u l=0.5u ng=15
-XM3N D1N XM VSS VSS sg13_lv_nmos w=30u l=0.5u ng=15
+* nmos_tt L=1 gm/ID=8: 9.08 uA/um, 300 uA. Their Vth mismatch reaches the input times gm3/gm1,
+* so L=1 at a low gm/ID halves it against L=0.5 (0.5 mV sigma with the pair's 0.23 mV)
+XM3P D1P XM VSS VSS sg13_lv_nmos w=32u l=1u ng=16
+XM3N D1N XM VSS VSS sg13_lv_nmos w=32u l=1u ng=16
 XR1P D1P XM VSS rhigh w=1u l=28u b=0
 XR1N D1N XM VSS rhigh w=1u l=28u b=0
 
 * SECOND STAGE
-* mirrors of the loads by V_GS: 740 uA at VDS 0.3 V; nmos_tt L=0.25 gm/ID=12: 9.77 uA/um
-XM5P OUTP D1P VSS VSS sg13_lv_nmos w=84u l=0.25u ng=42
-XM5N OUTN D1N VSS VSS sg13_lv_nmos w=84u l=0.25u ng=42
-* CM control, 18x the CMFB diode: 360 uA; nmos_tt L=0.25 gm/ID=12: 9.77 uA/um
-XM6P OUTP CMC VSS VSS sg13_lv_nmos w=36u l=0.25u ng=18
-XM6N OUTN CMC VSS VSS sg13_lv_nmos w=36u l=0.25u ng=18
+* true mirrors of the loads, same L and finger width: 2.5x, 720 uA at VDS 0.3 V against the
+* loads' 0.49 V; the ratio moves under 3% over the corners, so the CMFB only trims
+XM5P OUTP D1P VSS VSS sg13_lv_nmos w=80u l=1u ng=40
+XM5N OUTN D1N VSS VSS sg13_lv_nmos w=80u l=1u ng=40
+* CM control, 29x the CMFB diode: 390 uA; L=0.5 as the diode, so that its V_DS of VCM against the
+* diode's V_GS costs less of the ratio than at L=0.25
+XM6P OUTP CMC VSS VSS sg13_lv_nmos w=36u l=0.5u ng=18
+XM6N OUTN CMC VSS VSS sg13_lv_nmos w=36u l=0.5u ng=18
 * 52 VBP units, 1040 uA; pmos_tt L=0.5 gm/ID=10: 2.69 uA/um
 XM7P OUTP VBP VDD VDD sg13_lv_pmos w=416u l=0.5u ng=208
 XM7N OUTN VBP VDD VDD sg13_lv_pmos w=416u l=0.5u ng=208
 
 * MILLER COMPENSATION
-* 1.5 pF keeps GBW = gm1/Cc where it was with the 200 uA pair; 1.2 kOhm puts the zero in the left
-* half-plane, on the second-stage pole, which the L=0.5 loads lower at slow_cold
-XCCP D1P ZP cap_cmim w=31.8u l=31.8u
-XCCN D1N ZN cap_cmim w=31.8u l=31.8u
-XRZP ZP OUTP VSS rppd w=2u l=9u b=0
-XRZN ZN OUTN VSS rppd w=2u l=9u b=0
+* 2.5 pF and 1 kOhm: the L=1 second stage loads D1 with about 1 pF more, which lowers its pole; the
+* larger Cc lowers GBW to keep the drawn core's margin (1.5 pF with 1.2 kOhm gave 47 deg extracted)
+XCCP D1P ZP cap_cmim w=41u l=41u
+XCCN D1N ZN cap_cmim w=41u l=41u
+XRZP ZP OUTP VSS rppd w=2u l=7.5u b=0
+XRZN ZN OUTN VSS rppd w=2u l=7.5u b=0
 .ends ota

@@ -133,6 +133,20 @@ unless a block bench is named.
   the second-stage pole uncompensated. Rz is 0.8 kOhm with Cc 1.0 pF.
 - **Gain step 5.80 dB at slow_cold.** The 20 um R_F switch was 66 Ohm at 0.26 V of overdrive. It is 80 um
   (33 Ohm).
+- **Output CM off VCM by +41 mV at slow_cold and -23 mV at fast_hot.** The second stage (L=0.25) copied the
+  first-stage loads (L=0.5) by V_GS, so its current ratio ran from 1.44 at slow_cold to 3.14 at fast_hot, and
+  the CMFB had to supply the difference; at slow_cold its DS diode cut off. The second stage is now a true
+  mirror of the loads (both L=1, same finger width, ratio 2.29 to 2.41 over the seven corners), the CM control
+  and the CMFB diodes are both L=0.5, and the CMFB diode carries an eighth of its side current (tail 16
+  units, sinks 7) with a 29x mirror. Parked .op of the branch (scratch deck, schematic TIA) then reads the
+  CM -6.3 (fast_hot) to +5.8 mV (ss, -40 C, 1.08 V, bcs) from VCM, against -28 to +39 mV before. With the LO
+  running (code-11 transient, extracted core) it reads -0.5 mV at tt (with Cc 1.5 pF) and -5.5 mV at fast_hot.
+- **Differential margin 47 deg on the drawn core.** The L=1 second stage adds about 1 pF at D1 and lowers the
+  second-stage pole: the tia_loop row read 46.7 deg at slow_cold extracted (56.1 on the schematic) with
+  Cc 1.5 pF and Rz 1.2 kOhm. Cc is now 2.5 pF and Rz 1 kOhm (schematic 68.2 deg worst).
+- **OTA offset 1.1 mV sigma.** The first-stage loads' Vth mismatch reached the input times gm3/gm1 at
+  L=0.5 (about 0.9 mV of the 1 mV estimate). At L=1 the loads' share halves; the loop_mismatch .op offset
+  over the 10 samples went from -1.06..2.25 mV (sigma 1.14) to -1.13..0.74 mV (sigma 0.58).
 - **Codes x1 dead at slow_cold.** The switched C_F's plate floated when its switch was off (G0=1), the
   operating point did not converge, and ngspice's fallback transient op left the Gm outputs at VDD (ifbw bench,
   parked gain -36 dB in code 01). A 1 MOhm rhigh across each C_F switch now holds the plate at the input's DC
@@ -199,6 +213,8 @@ Runs are `make drc` and `make lvs` (the kit's KLayout decks) on the output of `m
 - **Capacitor units.** C_IN and C_F were split into equal units (four of 40.75 x 40.75 um a side for C_IN, two of
   46.8 x 23.4 um for each C_F) for common-centroid placement; cells/tia.sp draws the same units, and
   both LVS decks match them unit for unit.
+- **Core wider after the offset and CM changes.** The L=1 loads and second stage, and the larger CMFB
+  tail and pair, widen the NMOS and PMOS rows: the drawn core grows from 273 x 468 um to 350 x 472 um.
 - **Branch benches seven times slower on the extracted TIA.** Magic extracts every finger of a drawn transistor
   as a device of its own, so the TIA came back as about a thousand PSP instances against the schematic's 24,
   and the loop bench took 3 min 54 s instead of 32 s at tt. layout/merge_fingers.py writes each transistor's
