@@ -18,18 +18,20 @@ XM1N D1N INN TAIL TAIL sg13_lv_pmos w=378u l=0.5u ng=42
 
 * FIRST-STAGE LOADS
 * gates at the midpoint of R1P/R1N: diodes for CM, current sinks for DM
-* nmos_tt L=1 gm/ID=8: 9.08 uA/um, 300 uA. Their Vth mismatch reaches the input times gm3/gm1,
-* so L=1 at a low gm/ID halves it against L=0.5 (0.5 mV sigma with the pair's 0.23 mV)
-XM3P D1P XM VSS VSS sg13_lv_nmos w=32u l=1u ng=16
-XM3N D1N XM VSS VSS sg13_lv_nmos w=32u l=1u ng=16
+* nmos_tt L=1 gm/ID=11: 4.6 uA/um, 300 uA; 4 um fingers as the second stage. Their Vth mismatch
+* reaches the input times gm3/gm1; 64 um2 of gate keeps it under the L=0.5 loads' share. The density
+* is the second stage's headroom (below); V_GS 0.35 V at fast_hot leaves the input pair 140 mV
+XM3P D1P XM VSS VSS sg13_lv_nmos w=64u l=1u ng=16
+XM3N D1N XM VSS VSS sg13_lv_nmos w=64u l=1u ng=16
 XR1P D1P XM VSS rhigh w=1u l=28u b=0
 XR1N D1N XM VSS rhigh w=1u l=28u b=0
 
 * SECOND STAGE
-* true mirrors of the loads, same L and finger width: 2.5x, 720 uA at VDS 0.3 V against the
-* loads' 0.49 V; the ratio moves under 3% over the corners, so the CMFB only trims
-XM5P OUTP D1P VSS VSS sg13_lv_nmos w=80u l=1u ng=40
-XM5N OUTN D1N VSS VSS sg13_lv_nmos w=80u l=1u ng=40
+* true mirrors of the loads, same L and finger width: 2.5x, 750 uA, so the CMFB only trims.
+* V_DS is the output CM, VDD/4: at gm/ID=8 V_DSsat was 0.29 V against 0.33 V at fast_hot and the
+* 80 mV IF swing drove it into triode (code 11 lost 0.9 dB); at gm/ID=11 the margin is 90 mV
+XM5P OUTP D1P VSS VSS sg13_lv_nmos w=160u l=1u ng=40
+XM5N OUTN D1N VSS VSS sg13_lv_nmos w=160u l=1u ng=40
 * CM control, 29x the CMFB diode: 390 uA; L=0.5 as the diode, so that its V_DS of VCM against the
 * diode's V_GS costs less of the ratio than at L=0.25
 XM6P OUTP CMC VSS VSS sg13_lv_nmos w=36u l=0.5u ng=18
@@ -39,10 +41,11 @@ XM7P OUTP VBP VDD VDD sg13_lv_pmos w=416u l=0.5u ng=208
 XM7N OUTN VBP VDD VDD sg13_lv_pmos w=416u l=0.5u ng=208
 
 * MILLER COMPENSATION
-* 2.5 pF and 1 kOhm: the L=1 second stage loads D1 with about 1 pF more, which lowers its pole; the
-* larger Cc lowers GBW to keep the drawn core's margin (1.5 pF with 1.2 kOhm gave 47 deg extracted)
+* 2.5 pF: the L=1 second stage loads D1 with about 2 pF, which lowers its pole, and the larger Cc
+* lowers GBW to hold the margin. 0.7 kOhm puts the zero just above the unity-gain frequency: with
+* 1 kOhm the 160 um second stage's zero lifted the loop gain there (53 deg extracted, slow_cold)
 XCCP D1P ZP cap_cmim w=41u l=41u
 XCCN D1N ZN cap_cmim w=41u l=41u
-XRZP ZP OUTP VSS rppd w=2u l=7.5u b=0
-XRZN ZN OUTN VSS rppd w=2u l=7.5u b=0
+XRZP ZP OUTP VSS rppd w=2u l=5.25u b=0
+XRZN ZN OUTN VSS rppd w=2u l=5.25u b=0
 .ends ota

@@ -147,6 +147,20 @@ unless a block bench is named.
 - **OTA offset 1.1 mV sigma.** The first-stage loads' Vth mismatch reached the input times gm3/gm1 at
   L=0.5 (about 0.9 mV of the 1 mV estimate). At L=1 the loads' share halves; the loop_mismatch .op offset
   over the 10 samples went from -1.06..2.25 mV (sigma 1.14) to -1.13..0.74 mV (sigma 0.58).
+- **Code 11 at 23.08 dB at fast_hot with the true-mirror second stage.** The L=1 second stage ran at
+  gm/ID=8, so its V_DSsat (0.29 V at fast_hot) sat 37 mV under its V_DS, the output CM of VDD/4 = 0.33 V
+  (main's L=0.25 stage had 106 mV). The code-11 IF swing, about 80 mV a side, drove it into triode on every
+  negative half: on the schematic branch the code-11 transient read 23.83 dB (scratch, fast_hot), 23.08 dB
+  extracted. The closed-loop input impedance was a lesser part: at 5 MHz it read 24+j25 Ohm (G0=0) and
+  36+j44 Ohm (G0=1) against main's 16+j12 and 25+j23 Ohm, from the lower GBW of Cc 2.5 pF and the lower
+  second-stage gain; at 705 MHz both read about -j20 Ohm, C_IN's. Loads and second stage are now twice as
+  wide at the same L=1 (64 and 160 um, 4 um fingers, same mirror ratio), gm/ID about 11: margin 89 mV at
+  fast_hot, input pair margin 55 -> 143 mV, Z_in 18+j23 and 27+j42 Ohm; code 11 read 24.69 dB on the
+  schematic branch at fast_hot.
+- **Differential margin 53 deg after the wider second stage.** Twice the gate on D1 lowered the second
+  pole, and with Rz 1 kOhm the zero lifted the loop gain near unity gain: tia_loop read 53.0 deg at
+  slow_cold extracted (57.8 schematic); Rz 1.5 kOhm gave 36.8 and Cc 3 pF 59.0 (schematic). Rz is now
+  0.7 kOhm with Cc 2.5 pF: 72.9 deg schematic, 65.7 deg extracted at slow_cold.
 - **Codes x1 dead at slow_cold.** The switched C_F's plate floated when its switch was off (G0=1), the
   operating point did not converge, and ngspice's fallback transient op left the Gm outputs at VDD (ifbw bench,
   parked gain -36 dB in code 01). A 1 MOhm rhigh across each C_F switch now holds the plate at the input's DC
@@ -215,6 +229,8 @@ Runs are `make drc` and `make lvs` (the kit's KLayout decks) on the output of `m
   both LVS decks match them unit for unit.
 - **Core wider after the offset and CM changes.** The L=1 loads and second stage, and the larger CMFB
   tail and pair, widen the NMOS and PMOS rows: the drawn core grows from 273 x 468 um to 350 x 472 um.
+- **Second stage twice as wide.** M3 and M5 went to 4 um fingers at the same finger count, so the NMOS row
+  grows in height only: 350 x 474 um, DRC 0, LVS match.
 - **Branch benches seven times slower on the extracted TIA.** Magic extracts every finger of a drawn transistor
   as a device of its own, so the TIA came back as about a thousand PSP instances against the schematic's 24,
   and the loop bench took 3 min 54 s instead of 32 s at tt. layout/merge_fingers.py writes each transistor's
