@@ -156,7 +156,9 @@ unless a block bench is named.
   second-stage gain; at 705 MHz both read about -j20 Ohm, C_IN's. Loads and second stage are now twice as
   wide at the same L=1 (64 and 160 um, 4 um fingers, same mirror ratio), gm/ID about 11: margin 89 mV at
   fast_hot, input pair margin 55 -> 143 mV, Z_in 18+j23 and 27+j42 Ohm; code 11 read 24.69 dB on the
-  schematic branch at fast_hot.
+  schematic branch at fast_hot. With the drawn core (vcg bench, extracted TIA) code 11 reads 24.58 / 23.85 /
+  24.73 dB, steps 5.75 to 5.98 dB, prediction error -0.19 to 0.57 dB and cm11 -1.4 / +4.6 / -8.6 mV at
+  tt / slow_cold / fast_hot.
 - **Differential margin 53 deg after the wider second stage.** Twice the gate on D1 lowered the second
   pole, and with Rz 1 kOhm the zero lifted the loop gain near unity gain: tia_loop read 53.0 deg at
   slow_cold extracted (57.8 schematic); Rz 1.5 kOhm gave 36.8 and Cc 3 pF 59.0 (schematic). Rz is now
