@@ -398,12 +398,12 @@ and quad from their schematics.
   VDD took the settling to 2.40 us, and 20 pF on VPG with 10 pF on VBP to 2.18 us: a cap only shares the
   charge. Fix: the VPG replica at four units (80 uA): a rising G1 settles in 1.30 us at slow_cold with I and
   Q on the eight-unit reference, as one branch did on its own.
-- **The true-mirror second stage moves the RF gain at fast_hot.** Biasing the OTA's second stage by a true
-  mirror of its L=1 loads, with a 29x CMFB mirror, a 2.5 pF Miller cap and the core redrawn (DRC 0, LVS
-  match, 350 x 472 um), held the parked output common mode within 6.3 mV of VCM at the three corners and
-  halved the OTA's own offset (sigma 0.58 mV against 1.14 mV over ten samples, loop_mismatch). In the branch
-  it cost the RF gain at fast_hot: code 11 read 23.08 dB, the RF-only loss 1.0 to 1.9 dB, a step 5.24 dB and
-  the prediction error 1.38 dB, all past their rows, and the slow_cold vcg run stalled. Not in the cells.
+- **The true-mirror second stage moved the RF gain at fast_hot.** Biasing the OTA's second stage by a true
+  mirror of its L=1 loads, with a 29x CMFB mirror and a 2.5 pF Miller cap, held the parked output common
+  mode within 6.3 mV of VCM at the three corners and halved the OTA's own offset (sigma 0.58 mV against
+  1.14 mV over ten samples, loop_mismatch), but in the branch code 11 read 23.08 dB at fast_hot, a step
+  5.24 dB and the prediction error 1.38 dB. Cause and fix are in the TIA section: the second stage's
+  headroom at fast_hot, mended with loads and second stage twice as wide.
 - **Two-stage skewed LO path.** A complex gate (LO, its complement and the run term) and a NAND driver that
   also takes the parked terms, each with skewed edges, gave a droop of 2.31 dB at slow_cold (VCG 23.57 dB at
   700 MHz, 21.26 dB at 2.6 GHz), a switch overlap of 17.9 ps at 700 MHz, 22.1 ps at 2.6 GHz and 7.9 to
