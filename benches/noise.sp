@@ -6,8 +6,10 @@
 
 .param flo=700e6 tedge=60p fz=5e6 az=5m fpark=0 stage=0
 
-* The branches join from the second stage on: the switching fixture's transient runs alone.
-.if (stage == 1)
+* Three stages: the switching fixture alone (its transient, then its parked admittance), then the
+* branches alone. With the fixture's reference and the pair's in one circuit the parked operating point
+* failed gmin and source stepping at slow_cold; each alone reaches it by source stepping.
+.if (stage == 2)
 
 * SUPPLIES
 vddi vddi 0 {vdd}
@@ -59,6 +61,8 @@ ceq xiq.xi.tip xiq.xi.tin 1e-21
 
 .endif
 
+.if (stage < 2)
+
 * SWITCHING QUAD FIXTURE
 * bias, Gm (code 11) and quad of the branch with the LO running at 700 MHz; the TIA inputs are
 * replaced by a 5 mV differential 5 MHz drive at VDD/4 (the TIA input level), and the current
@@ -85,12 +89,13 @@ vfzn ftin fzn 0
 vfdp fzp 0 dc {vdd/4} sin({vdd/4} {az/2} {fz}) ac 0.5
 vfdn fzn 0 dc {vdd/4} sin({vdd/4} {-az/2} {fz}) ac 0.5 180
 
+.endif
+
 * gear at reltol 1e-3. A 5 MHz drive over 200 ns gave the quad's admittance within 0.01% of a 1 MHz
-* drive over 1 us (tt, first-cut quad), at a quarter of the time. A 1 GOhm shunt on every node (1 nA/V,
-* no noise of its own): with the cascoded reference's gate legs in both the fixture and the branch, the
-* parked operating point failed gmin and source stepping at slow_cold with 1 TOhm (the vcg bench's), and
-* converges by gmin stepping with 1 GOhm.
-.options method=gear reltol=1e-3 rshunt=1e9
+* drive over 1 us (tt, first-cut quad), at a quarter of the time. A 1 TOhm shunt on every node (1 pA/V,
+* no noise of its own) lets the operating point converge by source stepping, as in the vcg bench; a
+* 1 GOhm shunt starved the reference's start-up leg (tens of nA) and left the reference off.
+.options method=gear reltol=1e-3 rshunt=1e12
 
 .control
 set num_threads=1
@@ -137,6 +142,11 @@ set gpark = "$&g_park"
 set bpark = "$&b_park"
 echo "g_park = $gpark" >> equivalent.txt
 echo "b_park = $bpark" >> equivalent.txt
+
+* THE BRANCHES ALONE
+alterparam stage=2
+reset
+save all
 
 * PARKED GAINS
 * pins to IF at 5 MHz, which the TIA side's noise is referred through (times 2/pi, as in RF mode);

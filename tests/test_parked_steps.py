@@ -7,7 +7,7 @@ from measure import branch
 from measure.wrdata import MeasureError
 
 
-def ac(gain, phase_deg=180.0, freqs=(5e6,)):
+def ac(gain, phase_deg=180.0, freqs=(5e6, 705e6)):
     h = gain * np.exp(1j * math.radians(phase_deg))
     f = np.array(freqs, float)
     return {"frequency": f, "hr": np.full_like(f, h.real), "hi": np.full_like(f, h.imag)}
@@ -46,7 +46,7 @@ class ParkedSteps(unittest.TestCase):
 
     def test_no_point_at_the_if_fails(self):
         given = records(GAINS)
-        given[("01", 0)] = ac(2.0, freqs=(4e6,))
+        given[("01", 0)] = ac(2.0, freqs=(4e6, 705e6))
         with self.assertRaises(MeasureError):
             branch.parked_steps(given)
 

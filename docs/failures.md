@@ -378,9 +378,11 @@ and quad from their schematics.
   Main's own decks took the transient operating point at slow_cold too, and one code-11 op there did not end
   in 5 minutes when run alone. Fix: every branch bench runs Sparse with the 1 TOhm shunt; a code-11 transient
   costs 11% more CPU than with KLU (93.6 s against 104.3 s at tt) and its IF swing is unchanged to 1e-7. The
-  noise bench, whose deck holds both a switching fixture and the branch, still failed its parked operating
-  point at slow_cold with the cascoded reference at 1 TOhm, and converges by gmin stepping with a 1 GOhm
-  shunt.
+  noise bench, whose deck held both a switching fixture (with its own reference) and the pair, still failed
+  its parked operating point at slow_cold with the cascoded reference; a 1 GOhm shunt reached one, but with
+  the reference nearly off (VBP 0.79 V at 1.08 V, the start-up leg's tens of nA starved by the shunts) and
+  34 nV/rtHz read. Each part alone converges by source stepping: the fixture now runs alone, then the pair
+  alone (tt reads as before).
 - **The supply still moves the gain.** Wide-swing cascodes on the PMOS mirror and a cascode on the K device
   biased from a replica of its foot hold the reference current within 0.7% from 1.08 to 1.32 V (bias_op, tt)
   and every cascode and mirror device 17 mV or more over V_DSsat at 1.08 V (bias_margin at the three
