@@ -16,12 +16,12 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-save v(rfp) v(rfn) v(ifp) v(ifn) i(vddi) i(vddq)
+save v(rfp) v(rfn) v(ifp) v(ifn) i(vddi) i(vddq) i(vloi)
 
 * LO 700 MHZ
 * 30 ns to settle, then one IF period, as in the vcg bench
 tran 20p 230n 30n 20p
-wrdata lo_700.dat v(rfp) v(rfn) v(ifp) v(ifn) i(vddi) i(vddq)
+wrdata lo_700.dat v(rfp) v(rfn) v(ifp) v(ifn) i(vddi) i(vddq) i(vloi)
 destroy all
 
 * LO 2.6 GHZ
@@ -30,7 +30,7 @@ destroy all
 alterparam flo=2.6e9
 reset
 tran 10p 230n 30n 10p
-wrdata lo_2600.dat v(rfp) v(rfn) v(ifp) v(ifn) i(vddi) i(vddq)
+wrdata lo_2600.dat v(rfp) v(rfn) v(ifp) v(ifn) i(vddi) i(vddq) i(vloi)
 .endc
 
 .end

@@ -3,7 +3,7 @@
 .include cells/tia.sp
 .include cells/dolvik.sp
 
-.param flo=700e6 tedge=60p tctl=100p tlo={1/flo}
+.param flo=700e6 tedge={0.042/flo} tctl=100p tlo={1/flo} ctl=1
 .param tpk1={2.25*tlo} tps1={3.25*tlo} tps2={4.25*tlo} tpk2={5.25*tlo}
 .param tps3={6.25*tlo} tpk3={7.75*tlo} tpk4={8.75*tlo}
 
@@ -13,7 +13,8 @@ rsp rfp 0 50
 rsn rfn 0 50
 
 * LO
-* square wave with 60 ps edges from 50 Ohm; LOP rises at half periods, falls at whole ones
+* square wave with edges 4.2% of the period (60 ps at 700 MHz) from 50 Ohm; LOP rises at half
+* periods, falls at whole ones
 vlop lops 0 pulse(0 {vddlo} {0.5*tlo} {tedge} {tedge} {0.5*tlo-tedge} {tlo})
 vlon lons 0 pulse({vddlo} 0 {0.5*tlo} {tedge} {tedge} {0.5*tlo-tedge} {tlo})
 rlop lops lop 50
@@ -22,10 +23,11 @@ rlon lons lon 50
 * CONTROL PINS
 * PARK edges a quarter period from the LO's, each into the LO state that moves the switches:
 * parks straight from crossed, runs from straight, PSEL toggled parked and running,
-* parks crossed from straight, runs from crossed
-vpark parks 0 pwl(0 0 {tpk1} 0 {tpk1+tctl} {vdd} {tpk2} {vdd} {tpk2+tctl} 0 {tpk3} 0 {tpk3+tctl} {vdd}
-+ {tpk4} {vdd} {tpk4+tctl} 0)
-vpsel psels 0 pwl(0 0 {tps1} 0 {tps1+tctl} {vdd} {tps2} {vdd} {tps2+tctl} 0 {tps3} 0 {tps3+tctl} {vdd})
+* parks crossed from straight, runs from crossed; ctl=0 holds both low for the LO-only runs
+vpark parks 0 pwl(0 0 {tpk1} 0 {tpk1+tctl} {ctl*vdd} {tpk2} {ctl*vdd} {tpk2+tctl} 0 {tpk3} 0 {tpk3+tctl}
++ {ctl*vdd} {tpk4} {ctl*vdd} {tpk4+tctl} 0)
+vpsel psels 0 pwl(0 0 {tps1} 0 {tps1+tctl} {ctl*vdd} {tps2} {ctl*vdd} {tps2+tctl} 0 {tps3} 0 {tps3+tctl}
++ {ctl*vdd})
 rpark parks park 200
 rpsel psels psel 200
 rg1 vddi g1 200
@@ -58,6 +60,36 @@ destroy all
 save v(xi.xcore.xquad.ga) v(xi.xcore.xquad.gb) v(lop) v(lon) v(park) v(psel)
 tran 1p 15.2n 0 2p
 wrdata gates.dat v(xi.xcore.xquad.ga) v(xi.xcore.xquad.gb) v(lop) v(lon) v(park) v(psel)
+destroy all
+
+* LO ONLY
+* PARK and PSEL held low; one LO period to settle, then at least six crossings. VDDLO 10% above
+* and below the corner's VDD, at 700 MHz and 2.6 GHz
+alterparam ctl=0
+alterparam flo=2.6e9
+reset
+tran 1p 2.7n 0 2p
+wrdata lo_2600.dat v(xi.xcore.xquad.ga) v(xi.xcore.xquad.gb) v(lop) v(lon)
+destroy all
+alterparam vddlo={1.1*vdd}
+reset
+tran 1p 2.7n 0 2p
+wrdata lo_2600_lohi.dat v(xi.xcore.xquad.ga) v(xi.xcore.xquad.gb) v(lop) v(lon)
+destroy all
+alterparam vddlo={0.9*vdd}
+reset
+tran 1p 2.7n 0 2p
+wrdata lo_2600_lolo.dat v(xi.xcore.xquad.ga) v(xi.xcore.xquad.gb) v(lop) v(lon)
+destroy all
+alterparam flo=700e6
+reset
+tran 1p 6.8n 0 2p
+wrdata lo_700_lolo.dat v(xi.xcore.xquad.ga) v(xi.xcore.xquad.gb) v(lop) v(lon)
+destroy all
+alterparam vddlo={1.1*vdd}
+reset
+tran 1p 6.8n 0 2p
+wrdata lo_700_lohi.dat v(xi.xcore.xquad.ga) v(xi.xcore.xquad.gb) v(lop) v(lon)
 .endc
 
 .end

@@ -50,3 +50,12 @@ def gap_at(time, gate_a, gate_b, threshold, control_edges, span):
         inside = [min(end, t + span) - max(start, t) for start, end in spans if end > t and start < t + span]
         result.append(max(inside, default=0.0))
     return result
+
+
+def running_overlap(time, gate_a, gate_b, lo_diff, threshold, period, settle, least):
+    """overlap_at for each LO crossing after settle that leaves a whole period of record after it."""
+    time, lo_diff = waveform(time, lo_diff)
+    found = [c for c in crossings(time, lo_diff, 0.0) if settle <= c <= time[-1] - period]
+    if len(found) < least:
+        raise MeasureError(f"{len(found)} LO crossings after {settle * 1e9:.3g} ns, not {least}")
+    return overlap_at(time, gate_a, gate_b, threshold, found, 0.5 * period)

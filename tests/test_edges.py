@@ -46,6 +46,50 @@ class Overlap(unittest.TestCase):
         self.assertEqual(gap[1], 0.0)
 
 
+def running(skews, period=400e-12, step=0.5e-12):
+    """LO square wave of the period from 0.25 period; ga follows it and gb its complement, each
+    rising the first skew after a crossing and falling the second skew after it."""
+    t = np.arange(0, 4e-9, step)
+    lo = np.where(((t - 0.25 * period) % period) < 0.5 * period, 1.0, -1.0)
+    lo[t < 0.25 * period] = -1.0
+    crossings = np.arange(0.25 * period, t[-1], 0.5 * period)
+    ga = np.zeros_like(t)
+    gb = np.full_like(t, VDD)
+    for k, c in enumerate(crossings):
+        rise, fall = (ga, gb) if k % 2 == 0 else (gb, ga)
+        late = t >= c
+        rise[late] = VDD * ramp(t[late], c + skews[0])
+        fall[late] = VDD * (1 - ramp(t[late], c + skews[1]))
+    return t, ga, gb, lo
+
+
+class Running(unittest.TestCase):
+    def test_known_overlap_at_every_crossing(self):
+        # the falling gate starts 40 ps after the rising one: above 0.75 VDD for 40 - 2 * 0.25 * 40 ps
+        t, ga, gb, lo = running([10e-12, 50e-12])
+        found = edges.running_overlap(t, ga, gb, lo, 0.75 * VDD, 400e-12, 300e-12, 6)
+        self.assertGreaterEqual(len(found), 6)
+        for value in found:
+            self.assertAlmostEqual(value * 1e12, 20.0, delta=0.5)
+
+    def test_gap_reads_zero(self):
+        t, ga, gb, lo = running([50e-12, 10e-12])
+        found = edges.running_overlap(t, ga, gb, lo, 0.75 * VDD, 400e-12, 300e-12, 6)
+        self.assertEqual(max(found), 0.0)
+
+    def test_late_response_lands_in_its_own_window(self):
+        # a response 120 to 190 ps after the crossing still counts once per crossing at a 400 ps period
+        t, ga, gb, lo = running([120e-12, 150e-12])
+        found = edges.running_overlap(t, ga, gb, lo, 0.75 * VDD, 400e-12, 300e-12, 6)
+        for value in found:
+            self.assertAlmostEqual(value * 1e12, 10.0, delta=0.5)
+
+    def test_too_few_crossings_fails(self):
+        t, ga, gb, lo = running([10e-12, 50e-12])
+        with self.assertRaises(MeasureError):
+            edges.running_overlap(t, ga, gb, lo, 0.75 * VDD, 400e-12, 3.5e-9, 6)
+
+
 class Crossings(unittest.TestCase):
     def test_both_directions(self):
         t = np.linspace(0, 1, 1001)

@@ -18,6 +18,15 @@ LO_HZ = 700e6
 PARK_EDGES, PSEL_EDGES = 4, 3
 # LO crossings count from 0.5 ns after PARK falls to half an LO period before it rises
 SETTLE, LEAD = 0.5e-9, 0.5 / LO_HZ
+# LO-only runs: figure name, record and LO frequency; VDDLO 10% above (lohi) or below (lolo) VDD
+LO_RUNS = [
+    ("overlap_2600_ps", "lo_2600.dat", 2.6e9),
+    ("overlap_lohi_ps", "lo_700_lohi.dat", 700e6),
+    ("overlap_lolo_ps", "lo_700_lolo.dat", 700e6),
+    ("overlap_2600_lohi_ps", "lo_2600_lohi.dat", 2.6e9),
+    ("overlap_2600_lolo_ps", "lo_2600_lolo.dat", 2.6e9),
+]
+LO_COLUMNS = ["time", GA, GB, "v(lop)", "v(lon)"]
 
 
 def main(folder):
@@ -65,6 +74,13 @@ def main(folder):
     for value in gap:
         print(f"gap_ps = {value * 1e12:.2f}")
     print(f"vt_gate_v = {threshold:.4f}")
+
+    # the switch threshold is VDD's: the TIA input level and V_T do not follow VDDLO
+    for name, record, f_lo in LO_RUNS:
+        r = read(folder / record, LO_COLUMNS)
+        found = edges.running_overlap(r["time"], r[GA], r[GB], r["v(lop)"] - r["v(lon)"], threshold,
+                                      1 / f_lo, 0.75 / f_lo, 6)
+        print(f"{name} = {min(found) * 1e12:.2f}")
 
 
 if __name__ == "__main__":

@@ -85,13 +85,31 @@ unless a block bench is named.
   below it at every LO crossing. The gate drivers are twice as strong, for sharper edges, and the LO
   complements come through a slower inverter (L=0.17). Overlap above the threshold is 8.5 / 21.3 / 30.4 ps at
   slow_cold / tt / fast_hot.
+- **No conversion at a 2.6 GHz LO at slow_cold.** The L=0.17 complement, three NAND levels and a two-stage
+  driver took the LO through six stages, and the overlap came from a delay that each level stretched: at
+  2.6 GHz and slow_cold the gates stayed above 0.96 V all period and code 11 fell 27.2 dB from 700 MHz (droop
+  bench). Each gate now sees the LO through two skewed stages: a complex gate, run and (LO or LO complement),
+  that falls fast with the direct pin and rises slowly through its PMOS pair, and a NAND driver that also takes
+  the parked-and-selected term. The overlap comes from the skew and the complement's pull-down, about 20 ps
+  from 0.7 to 2.6 GHz, and the gates swing rail to rail in a 192 ps half period at slow_cold. With the
+  complement's NMOS at 14 um: droop 2.34 dB at slow_cold (plo 0.64 / 2.32 mW at 0.7 / 2.6 GHz); edges
+  overlap 21.3 ps at slow_cold (2.6 GHz 26.0, VDDLO 10% high 23.9, 10% low 12.2, at 2.6 GHz 24.9 and 34.3)
+  and 21.6 ps at tt, gap 0. That raised the RF-only loss at tt to 0.30 to 0.56 dB from 0.28 to 0.53, so the
+  NMOS went to 24 um (0.29 to 0.55 dB, VCG code 11 24.52 dB against 24.53; vcg bench, tt). Topologies tried
+  first in a quad-only transient (not committed): a 3-PMOS-stack complex gate with a three-inverter taper,
+  an OR-NAND into an AOI22 and an inverter, and heavily skewed inverters; at slow_cold each put 100 to 190 ps
+  between turn-on and turn-off and left the gates high at 2.6 GHz.
+- **Open: vcg bench at slow_cold did not finish.** With the two-stage gating the vcg bench at slow_cold hung in
+  the parked .ac's operating point (gmin stepping failed, then source stepping, code 10) and signoff stopped
+  it after 30 minutes; the design before this change finished in 13 minutes. Not yet analysed.
 - **Control pair shorted to its own pin.** The first control pair named its outputs park and psel, which ngspice
   reads as the PARK and PSEL ports, so each pair drove its own input. The outputs are pk, pkb, ps, psb.
 - **Operating point lost at slow_cold with cross-coupled control pairs.** A cross-coupled NAND pair with delayed
   feedback failed the .op at slow_cold (gmin and source stepping, then the transient op). The pairs are now
   feed-forward: the input ORed and NANDed with its own delayed copy.
 - **More overlap, more noise.** Three inverters in the LO complements gave 57 ps of overlap at tt, which shorts the
-  TIA inputs for longer and raises the OTA's noise gain. One inverter at L=0.17 was kept. The overlap still
+  TIA inputs for longer and raises the OTA's noise gain. One inverter at L=0.17 was kept (since replaced by
+  the skewed two-stage gating, whose noise gain has not been rerun). The overlap still
   raises the noise gain from 5.7 to 6.0 at tt and 5.9 to 6.6 at fast_hot.
 
 ## TIA
