@@ -95,7 +95,9 @@ unless a block bench is named.
   complement's NMOS at 14 um: droop 2.34 dB at slow_cold (plo 0.64 / 2.32 mW at 0.7 / 2.6 GHz); edges
   overlap 21.3 ps at slow_cold (2.6 GHz 26.0, VDDLO 10% high 23.9, 10% low 12.2, at 2.6 GHz 24.9 and 34.3)
   and 21.6 ps at tt, gap 0. That raised the RF-only loss at tt to 0.30 to 0.56 dB from 0.28 to 0.53, so the
-  NMOS went to 24 um (0.29 to 0.55 dB, VCG code 11 24.52 dB against 24.53; vcg bench, tt). Topologies tried
+  NMOS went to 24 um (0.29 to 0.55 dB, VCG code 11 24.52 dB against 24.53; vcg bench, tt). At slow_cold that
+  gives droop 2.31 dB (plo 0.65 / 2.38 mW) and overlap 17.9 ps (2.6 GHz 22.1, VDDLO high 21.0, low 7.9, at
+  2.6 GHz 22.1 and 25.8), gap 0. Topologies tried
   first in a quad-only transient (not committed): a 3-PMOS-stack complex gate with a three-inverter taper,
   an OR-NAND into an AOI22 and an inverter, and heavily skewed inverters; at slow_cold each put 100 to 190 ps
   between turn-on and turn-off and left the gates high at 2.6 GHz.
