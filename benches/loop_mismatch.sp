@@ -1,6 +1,8 @@
 * Dolvik OTA loops and IF output offset with the kit's mismatch models, switches parked
 
 .lib cornerMOSlv.lib mos_tt_mismatch
+.lib cornerRES.lib res_typ_mismatch
+.lib cornerCAP.lib cap_typ_mismatch
 
 .include cells/tia.sp
 .include cells/dolvik.sp

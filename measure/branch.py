@@ -36,6 +36,31 @@ def vcg_db(data, f_lo=F_LO, f_rf=F_RF, window=WINDOW):
     return 20 * math.log10(a_if / a_rf)
 
 
+def _window(data, window):
+    stop = data["time"][-1]
+    return stop - window, stop
+
+
+def _column(data, name):
+    if name not in data:
+        raise MeasureError(f"the record has no column {name}")
+    return data[name]
+
+
+def if_offset_mv(data, window=WINDOW, positive="v(ifp)", negative="v(ifn)"):
+    """Mean differential IF output over the last window, the tones at the IF and LO taken out, in mV."""
+    start, stop = _window(data, window)
+    out = _column(data, positive) - _column(data, negative)
+    return 1e3 * tones.level(data["time"], out, [F_IF, F_LO, F_RF, 2 * F_LO], start, stop)
+
+
+def output_cm_mv(data, vcm="v(xi.xcore.vcm)", window=WINDOW):
+    """Mean IF output common mode less the VCM line over the last window, in mV."""
+    start, stop = _window(data, window)
+    cm = 0.5 * (_column(data, "v(ifp)") + _column(data, "v(ifn)")) - _column(data, vcm)
+    return 1e3 * tones.level(data["time"], cm, [F_IF, F_LO, F_RF, 2 * F_LO], start, stop)
+
+
 def mean_power_mw(data, column, volts, window=WINDOW):
     t = data["time"]
     keep = t >= t[-1] - window

@@ -5,7 +5,7 @@ set wr_vecnames
 option numdgt=9
 
 * RF MODE, FOUR CODES
-save v(rfp) v(rfn) v(ifp) v(ifn) i(vddi) i(vddq)
+save v(rfp) v(rfn) v(ifp) v(ifn) i(vddi) i(vddq) v(xi.xcore.vcm)
 foreach code 00 01 10 11
   let c1 = floor($code/10)
   let c0 = $code - 10*c1
@@ -15,7 +15,7 @@ foreach code 00 01 10 11
   * 30 ns to settle, then one IF period: VCG within 0.004 dB of 40 ns in codes 00 and 11 at the
   * three corners
   tran 20p 230n 30n 20p
-  wrdata rf_{$code}.dat v(rfp) v(rfn) v(ifp) v(ifn) i(vddi) i(vddq)
+  wrdata rf_{$code}.dat v(rfp) v(rfn) v(ifp) v(ifn) i(vddi) i(vddq) v(xi.xcore.vcm)
   destroy all
 end
 

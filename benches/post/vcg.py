@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from measure import branch  # noqa: E402
 from measure.wrdata import MeasureError, read  # noqa: E402
 
-RF_COLUMNS = ["time", "v(rfp)", "v(rfn)", "v(ifp)", "v(ifn)", "i(vddi)", "i(vddq)"]
+RF_COLUMNS = ["time", "v(rfp)", "v(rfn)", "v(ifp)", "v(ifn)", "i(vddi)", "i(vddq)", "v(xi.xcore.vcm)"]
 TM_COLUMNS = ["time", "v(rfp)", "v(rfn)", "v(ifp)", "v(ifn)", "v(g1)", "v(g0)", "v(psel)", "v(park)", "v(tbusy)"]
 SPLIT_COLUMNS = ["frequency", "hr", "hi", "tr", "ti"]
 
@@ -54,6 +54,9 @@ def main(folder):
         print(f"plan_dev{code}_db = {vcg[code] - branch.ideal_vcg_db(code):.4f}")
     for code, psel, gain in steps:
         print(f"tm{code}_psel{psel}_db = {20 * math.log10(gain):.4f}")
+    # code 11 with the LO running: the IF output's DC offset and its common mode against VCM
+    print(f"offset11_mv = {branch.if_offset_mv(records['11']):.4f}")
+    print(f"cm11_mv = {branch.output_cm_mv(records['11']):.4f}")
 
 
 if __name__ == "__main__":

@@ -23,6 +23,32 @@ unless a block bench is named.
   state and blocked the core: the forced dead state took 16.7 us to recover at slow_cold (bias_op). A 1 MOhm
   pull-up keeps the gate high while the reference is dead, and recovery is back to 3.6 us. A PMOS cascode on
   the mirror side was tried as well; it gained 0.04 dB of tracking, started just as badly, and was dropped.
+- **Gain followed the supply.** Code 11 rose 0.52 dB from 1.08 to 1.32 V at tt with VDDLO held. The K
+  device's cascode sat in triode at 1.08 V (its gate two V_GS up), and the PMOS mirror had no cascode, so
+  xmp4's V_SD (VDD - VBN) and with it I_ref and every VBP copy followed VDD: I_ref 20.08 / 20.71 / 21.11 uA
+  and the Gm's tail current 1.52 / 1.58 / 1.62 mA at 1.08 / 1.2 / 1.32 V (bias_op, gm_ac, tt). Fix: a
+  wide-swing cascode on both PMOS mirror devices and a cascode on the K device whose gate is set from
+  a replica of the K branch's foot (R_B units, a triode stand-in for xmn2, a copy of the cascode), so
+  that its drain sits at V(R_B) plus V_DSsat. I_ref now moves 0.7% (19.59 / 19.66 / 19.73 uA a unit)
+  and the tail current 1.7% (bias_margin, gm_ac at tt); the rest is the tail's own V_SD, which the VPG
+  replica lets move 30 mV. Not yet enough: with VDD = VDDLO, code 11 reads 24.31 / 24.58 / 24.73 dB
+  (supply bench, tt, 0.42 dB against the 0.2 dB aimed at). What is left is the tail's V_SD, the Gm's
+  r_o (1.60 / 1.77 / 1.88 kOhm) and VDDLO at the quad.
+- **Cascode bias lost the margin at 105 C.** The first cascode gates came from long triode devices
+  (L = 2.6 and 1.3 um), whose V_DS rose 44% from tt to fast_hot while V_DSsat rose 25%: the core's
+  NMOS cascode went 150 mV into triode at fast_hot (bias_margin). The NMOS gate now comes from an L=0.5
+  triode device over R_B units, the PMOS gate from one dense PMOS diode (a V_GS difference, which
+  follows V_DSsat over temperature better), and the PMOS cascodes run at 1/12 of the mirror's density.
+  The least margin is now 15 mV (xmp3c at fast_hot) and 18 mV (xmp3 at slow_cold); at the 1.08 V
+  corners every cascode and mirror device of the core keeps at least 17 mV.
+- **Pull resistors on the cascode gates followed the supply.** A 1 MOhm rhigh from each cascode gate
+  to its rail fed 0.5 to 0.7 uA, a tenth of the gate generator's current, and it moved with VDD. The
+  start-up now pulls the gates to their rails through two small switches driven by its own inverters,
+  off once the reference is alive.
+- **Reference devices too small for matching.** The core pair (2u x 0.5u) and the VBP diode (8u x 0.5u)
+  set every tail finger's current, and their V_T mismatch gave the code-11 Gm a sigma of 0.23 dB (gm_ac
+  with the kit's MOS mismatch, 30 samples at tt). The reference now runs four VBP units (80 uA) at the
+  same densities, with R_B as four parallel strings: sigma 0.11 dB, for 0.14 mW more.
 
 ## Gm
 
@@ -316,6 +342,47 @@ Runs are `make drc` and `make lvs` (the kit's KLayout decks) on the output of `m
   codestep bench's hold_min_us (settled within 0.05 dB, plus the window): 2.32 us at slow_cold, 116 cycles.
   Code 10 now reads 22.11 and 22.14 dB in its two PSEL states and its prediction error is 0.36 dB, from
   0.52 (slow_cold).
+
+## Gain against the supply, matching, common mode and the 2.6 GHz LO
+
+These are design changes that were simulated and are not in the cells yet, each for the row it broke.
+Figures are `signoff sim` on a copy of signoff/dolvik.toml without its `at` rows, TIA extracted.
+
+- **The gain spread is the reference's.** The spread bench (parked 5 MHz gain in code 11, times 2/pi, 20
+  samples of MOS, resistor and MIM mismatch) reads sigma 0.19 dB at tt and 0.27 dB at slow_cold with each
+  branch on its own reference, and 0.23 and 0.32 dB with one reference shared by I and Q. Shared, the two
+  branches' gains were 98 to 99% correlated over the samples and their difference had a sigma of 0.05 dB, so nearly all of the spread
+  is the reference's V_T mismatch, which every tail finger copies. A reference at four units (80 uA) took
+  it to 0.13 dB at tt, and at eight units (160 uA) to 0.12 dB at slow_cold, inside the 0.15 dB aimed at.
+- **The cascoded reference stalls the slow_cold runs.** Wide-swing cascodes on the PMOS mirror and a
+  cascode on the K device biased from a replica of its foot held the reference current within 0.7% from
+  1.08 to 1.32 V (bias_op, tt), and the supply bench read 24.31 / 24.58 / 24.73 dB in code 11 (0.42 dB,
+  against 0.65 dB for the cells as they are). With it the vcg bench at slow_cold did not finish: the
+  operating point of the parked loss split failed gmin and source stepping and the transient operating point
+  did not end in 30 minutes; the noise bench stalled the same way, and code_change read 2.62 us at slow_cold
+  against its 2 us row. Of the remaining spread, 0.31 dB is VDD (VDDLO held) and 0.12 dB VDDLO (VDD held),
+  and the VDD part is the Gm's own: its PMOS runs near the edge of saturation at 1.08 V, so gm and r_o
+  (1.60 / 1.77 / 1.88 kOhm) follow the supply.
+- **One reference for I and Q slows the code change.** With one bias block feeding both branches, a rising
+  G1 settled in 2.90 and 3.02 us at slow_cold (codestep, against the 2 us row), and the test-mode prediction
+  read -2.64 dB in one code there, because the step was read before it settled. At each rising G1 both
+  branches' precharge switches close their switched PMOS gates onto VPG and both switched tails take their
+  gate charge from VBP, twice what one reference carried before. 10 pF of MIM from VPG to VDD took the
+  settling to 2.40 us, and 20 pF on VPG with 10 pF on VBP to 2.18 us; still over the row. Not yet fixed: the
+  branches keep a reference each. A fix needs the precharge to draw from a line of its own, or the shared
+  lines buffered.
+- **The true-mirror second stage moves the RF gain at fast_hot.** Biasing the OTA's second stage by a true
+  mirror of its L=1 loads, with a 29x CMFB mirror, a 2.5 pF Miller cap and the core redrawn (DRC 0, LVS
+  match, 350 x 472 um), held the parked output common mode within 6.3 mV of VCM at the three corners and
+  halved the OTA's own offset (sigma 0.58 mV against 1.14 mV over ten samples, loop_mismatch). In the branch
+  it cost the RF gain at fast_hot: code 11 read 23.08 dB, the RF-only loss 1.0 to 1.9 dB, a step 5.24 dB and
+  the prediction error 1.38 dB, all past their rows, and the slow_cold vcg run stalled. Not in the cells.
+- **Two-stage skewed LO path.** A complex gate (LO, its complement and the run term) and a NAND driver that
+  also takes the parked terms, each with skewed edges, gave a droop of 2.31 dB at slow_cold (VCG 23.57 dB at
+  700 MHz, 21.26 dB at 2.6 GHz), a switch overlap of 17.9 ps at 700 MHz, 22.1 ps at 2.6 GHz and 7.9 to
+  25.8 ps with VDDLO 10% above or below VDD, and no gap at PARK or PSEL edges (edges, slow_cold); VDDLO took
+  0.65 mW at 700 MHz and 2.38 mW at 2.6 GHz. The vcg bench at slow_cold then stalled in the parked operating
+  point of code 10. Not in the cells; the droop row stays a stretch row that reads 27.2 dB at slow_cold.
 
 ## Open at the last run
 
