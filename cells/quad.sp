@@ -53,7 +53,7 @@ xnlo y lo m1 vn sg13_lv_nmos w=16u l=0.13u ng=4     ; turn-on edge into 64 um of
 xnlob y lob m1 vn sg13_lv_nmos w=2u l=0.13u ng=1    ; static LO levels only
 xnrun m1 run vn vn sg13_lv_nmos w=32u l=0.13u ng=8  ; held on while running: 2x, so the stack costs the LO device little
 xplo m2 lo vp vp sg13_lv_pmos w=24u l=0.13u ng=6    ; on first at turn-off, so m2 is at VDDLO when the complement falls
-xplob y lob m2 vp sg13_lv_pmos w=24u l=0.13u ng=6   ; turn-off edge: 1.5x the NMOS for a slower rise than fall
+xplob y lob m2 vp sg13_lv_pmos w=24u l=0.13u ng=6   ; turn-off edge: 1.5x the NMOS for a slow rise; 26 um loses the VDDLO-low overlap at slow_cold
 xprun y run vp vp sg13_lv_pmos w=4u l=0.13u ng=1    ; holds y high when parked, static
 .ends qaoi
 

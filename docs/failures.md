@@ -127,9 +127,19 @@ unless a block bench is named.
   first in a quad-only transient (not committed): a 3-PMOS-stack complex gate with a three-inverter taper,
   an OR-NAND into an AOI22 and an inverter, and heavily skewed inverters; at slow_cold each put 100 to 190 ps
   between turn-on and turn-off and left the gates high at 2.6 GHz.
-- **Open: vcg bench at slow_cold did not finish.** With the two-stage gating the vcg bench at slow_cold hung in
-  the parked .ac's operating point (gmin stepping failed, then source stepping, code 10) and signoff stopped
-  it after 30 minutes; the design before this change finished in 13 minutes. Not yet analysed.
+- **vcg bench at slow_cold did not finish.** With the two-stage gating the vcg bench at slow_cold hung in the
+  parked .ac's operating point (gmin stepping failed, then source stepping, code 10) and signoff stopped it
+  after 30 minutes. Cause: ngspice's KLU operating point, not the quad; the benches now run Sparse with a
+  1 TOhm node shunt, and the same quad finishes at slow_cold: VCG code 11 23.57 dB, steps 5.75 to 5.95 dB,
+  prediction error 0.39 to 0.65 dB (vcg bench, slow_cold, extracted TIA).
+- **RF-only loss above the earlier quad's.** The skewed gating loses 0.29 to 0.55 dB in RF mode at tt against
+  0.28 to 0.53 with the six-stage LO path, and 0.39 to 0.67 against 0.37 to 0.63 at slow_cold, where its overlap
+  above the switch threshold is 18 ps rather than 8.5. The overlap costs gain: a 32 um
+  PMOS pair in the complex gate took the slow_cold overlap to 0 and code 11 up 0.027 dB (droop bench), ten
+  times what the switching function alone predicts from the gate waveforms, so the TIA inputs shorted during the
+  overlap are the likely loss. The overlap with VDDLO 10% low is the limit on cutting it: at slow_cold it is
+  7.9 ps at 24 um, 0 at 26 um and at 28 um (nominal 12.4 and 7.4 ps; edges bench). Open: the pair stays at
+  24 um; lowering the overlap needs sharper gate tails near VDDLO rather than less skew.
 - **Control pair shorted to its own pin.** The first control pair named its outputs park and psel, which ngspice
   reads as the PARK and PSEL ports, so each pair drove its own input. The outputs are pk, pkb, ps, psb.
 - **Operating point lost at slow_cold with cross-coupled control pairs.** A cross-coupled NAND pair with delayed
