@@ -26,35 +26,27 @@ vq q0 0 1
 set num_threads=1
 op
 
-* margins V_DS - V_DSsat in mV; magnitudes for the PMOS
+* margins V_DS - V_DSsat in mV; magnitudes for the PMOS. xmp3 and xmp4 are diode and mirror of VBP
+* (drains VBP and VBN); xmn2c is the one cascode, which the K device's drain sits under
 let m_xmn1 = (v(vbn) - @n.xb.xmn1.nsg13_lv_nmos[vdss])*1e3
 let m_xmn2 = (v(xb.d2) - v(xb.rbp) - @n.xb.xmn2.nsg13_lv_nmos[vdss])*1e3
-let m_xmp3 = (v(vdd) - v(xb.a3) - @n.xb.xmp3.nsg13_lv_pmos[vdss])*1e3
-let m_xmp4 = (v(vdd) - v(xb.a4) - @n.xb.xmp4.nsg13_lv_pmos[vdss])*1e3
+let m_xmp3 = (v(vdd) - v(vbp) - @n.xb.xmp3.nsg13_lv_pmos[vdss])*1e3
+let m_xmp4 = (v(vdd) - v(vbn) - @n.xb.xmp4.nsg13_lv_pmos[vdss])*1e3
 let m_xmp5 = (v(vdd) - v(xb.vcn) - @n.xb.xmp5.nsg13_lv_pmos[vdss])*1e3
-let m_xmn6 = (v(xb.vcp) - @n.xb.xmn6.nsg13_lv_nmos[vdss])*1e3
 let m_xmnr = (v(vpg) - @n.xb.xmnr.nsg13_lv_nmos[vdss])*1e3
 let m_xmn2c = (v(vbp) - v(xb.d2) - @n.xb.xmn2c.nsg13_lv_nmos[vdss])*1e3
-let m_xmp3c = (v(xb.a3) - v(vbp) - @n.xb.xmp3c.nsg13_lv_pmos[vdss])*1e3
-let m_xmp4c = (v(xb.a4) - v(vbn) - @n.xb.xmp4c.nsg13_lv_pmos[vdss])*1e3
 echo "mirror_xmn1_mv = $&m_xmn1"
 echo "mirror_xmn2_mv = $&m_xmn2"
 echo "mirror_xmp3_mv = $&m_xmp3"
 echo "mirror_xmp4_mv = $&m_xmp4"
 echo "mirror_xmp5_mv = $&m_xmp5"
-echo "mirror_xmn6_mv = $&m_xmn6"
 echo "casc_xmn2c_mv = $&m_xmn2c"
-echo "casc_xmp3c_mv = $&m_xmp3c"
-echo "casc_xmp4c_mv = $&m_xmp4c"
 * least of each kind: min(a, b) = (a + b - |a - b|)/2
 let mm = m_xmn1
-foreach dev m_xmn2 m_xmp3 m_xmp4 m_xmp5 m_xmn6
+foreach dev m_xmn2 m_xmp3 m_xmp4 m_xmp5
   let mm = (mm + $dev - abs(mm - $dev))/2
 end
 let cm = m_xmn2c
-foreach dev m_xmp3c m_xmp4c
-  let cm = (cm + $dev - abs(cm - $dev))/2
-end
 echo "mirror_margin_mv = $&mm"
 echo "casc_margin_mv = $&cm"
 * the VPG replica's sink, a VBN copy whose drain is VPG: apart, since the Gm stack sets VPG, not the
@@ -76,18 +68,14 @@ echo "iunit_vbp_ua = $&iunit_vbp_ua"
 * node voltages, for the design notes
 let v_rbp = v(xb.rbp)
 let v_d2 = v(xb.d2)
-let v_a3 = v(xb.a3)
 let v_vcn = v(xb.vcn)
-let v_vcp = v(xb.vcp)
 let v_vbp = v(vbp)
 let v_vbn = v(vbn)
 let v_vpg = v(vpg)
 let v_rt = v(rt)
 echo "rbp_v = $&v_rbp"
 echo "d2_v = $&v_d2"
-echo "a3_v = $&v_a3"
 echo "vcn_v = $&v_vcn"
-echo "vcp_v = $&v_vcp"
 echo "vbp_v = $&v_vbp"
 echo "vbn_v = $&v_vbn"
 echo "vpg_v = $&v_vpg"

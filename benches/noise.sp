@@ -53,8 +53,10 @@ vtn snsn ifn dc 0 ac 0 180
 * Open until the switching quad has been measured. It then holds, across the TIA inputs, the
 * admittance that the quad adds while the LO runs over what the parked path gives at 1 MHz.
 * Noiseless: the quad's and Gm's own noise is counted elsewhere. A negative susceptance goes into
-* leq, whose 1 F series cap keeps it off the operating point.
-req xiq.xi.tip xiq.xi.tin 1e15 noisy=0
+* leq, whose 1 F series cap keeps it off the operating point; req has its own 1 F cap for the same
+* reason (with req across the inputs at DC, source stepping failed at slow_cold).
+req xiq.xi.tip rqb 1e15 noisy=0
+cqr rqb xiq.xi.tin 1
 leq xiq.xi.tip lqb 1e9
 cqb lqb xiq.xi.tin 1
 ceq xiq.xi.tip xiq.xi.tin 1e-21

@@ -1,19 +1,24 @@
 # Dolvik
 
-Dolvik is the baseband half of one I branch of a zero-IF receiver on IHP SG13G2 (sg13_lv devices, 1.2 V):
-an inverter transconductor, a passive NMOS switching quad and a transimpedance amplifier with switched
-feedback. Its voltage conversion gain is 6, 12, 18 or 24 dB by a 2-bit code, and it holds without trim over
-1.08 to 1.32 V and -40 to 105 C, because the Gm is biased from a constant-gm reference whose resistor is the
-same rppd unit as the TIA's feedback resistor: Gm tracks 1/R_B, so Gm·R_TIA is a ratio of like resistors. A
-second instance makes the Q branch.
+Dolvik is the baseband half of a zero-IF receiver's I/Q pair on IHP SG13G2 (sg13_lv devices, 1.2 V): in each
+of the I and Q branches an inverter transconductor, a passive NMOS switching quad and a transimpedance
+amplifier with switched feedback, both branches biased from one constant-gm reference. Its voltage conversion
+gain is 6, 12, 18 or 24 dB by a 2-bit code, and it holds without trim over 1.08 to 1.32 V and -40 to 105 C,
+because the Gm is biased from the reference whose resistor is the same rppd unit as the TIA's feedback
+resistor: Gm tracks 1/R_B, so Gm·R_TIA is a ratio of like resistors. The top cell is `dolvik_iq`
+(cells/dolvik_iq.sp); each branch is `dolvik_core` (cells/dolvik.sp).
 
 ```
-             VDD                                   VDDLO        VDD
-              |                                      |            |
-RFP ──┬──► [gm] ══ Cc ══► [quad] ══════════════► [tia: ota + cmfb + R_F/C_F + C_IN] ══► IFP IFN
-RFN ──┤     ▲ G1 VBP VPG   ▲ LOP LON PARK PSEL      ▲ G0         ▲ VCM VBP VBN
-      │     └──────── [bias: constant-gm on rppd R_B, start-up, VPG replica, VCM = VDD/4] ──┘
-      └──► Q branch input
+                         VDDI                         VDDLOI       VDDI
+                          |                             |            |
+RFP ──┬──────────────► [gm] ══ Cc ══► [quad] ═════════════► [tia: ota + cmfb + R_F/C_F + C_IN] ══► IFIP IFIN
+RFN ──┤                 ▲ G1           ▲ LOIP LOIN PARK PSEL   ▲ G0
+      │                 │ VBP VPG                              │ VBP VBN VCM
+      │   [bias: constant-gm on rppd R_B, eight units, cascoded mirrors, start-up, VPG replica, VCM = VDD/4]
+      │                 │ VBP VPG                              │ VBP VBN VCM
+      └──────────────► [gm] ══ Cc ══► [quad] ═════════════► [tia] ═══════════════════════════════════► IFQP IFQN
+                          |            ▲ LOQP LOQN PARK PSEL    ▲ G0
+                         VDDQ          VDDLOQ
 
 tester clock, start, hold count ──► [dolvik_seq: test-mode sequencer, rtl/] ──► G1 G0 PARK PSEL in test mode
 ```

@@ -412,7 +412,9 @@ and quad from their schematics.
   its parked operating point at slow_cold with the cascoded reference; a 1 GOhm shunt reached one, but with
   the reference nearly off (VBP 0.79 V at 1.08 V, the start-up leg's tens of nA starved by the shunts) and
   34 nV/rtHz read. Each part alone converges by source stepping: the fixture now runs alone, then the pair
-  alone (tt reads as before).
+  alone. The switching equivalent's resistor across the TIA inputs then failed source stepping in the last
+  analyses at slow_cold; it now sits behind a 1 F series cap, as its inductor did, so that it acts at the
+  1 MHz IF and not at DC.
 - **The supply still moves the gain.** Wide-swing cascodes on the PMOS mirror and a cascode on the K device
   biased from a replica of its foot hold the reference current within 0.7% from 1.08 to 1.32 V (bias_op, tt)
   and every cascode and mirror device 17 mV or more over V_DSsat at 1.08 V (bias_margin at the three
