@@ -4,7 +4,7 @@ TT_BENCHES := vcg ifbw loop noise edges startup codestep model logic flow
 PYTHON ?= python3
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech
 
-.PHONY: run test unit signoff gmid layout extracted drc lvs crossings records attempts noise-inject plots logic flow flow-picture model model-records clean
+.PHONY: run test unit signoff gmid layout extracted drc lvs crossings records attempts noise-inject plots logic flow flow-picture model model-records twotone ifresp clean
 
 JOBS ?= $(shell nproc)
 
@@ -112,6 +112,17 @@ build/model/dolvik_bb.osdi: model/dolvik_bb.va
 # IM3 against tone level and the output spectrum on the model at tt, after the model bench (about 4 minutes)
 model-records: build/model/dolvik_bb.osdi build/extracted/tia_merged.spice
 	python3 design/records/model.py
+
+# a transistor two-tone run in code 00 at tt beside the model's IM3, into docs/records/twotone.md (one
+# 2 us branch transient, about 20 CPU minutes, and the model bench)
+twotone: build/model/dolvik_bb.osdi build/extracted/tia_merged.spice
+	python3 design/records/twotone.py
+
+# the VCG against the IF in RF mode beside the parked .ac, codes 00 and 11 at tt and slow_cold, into
+# docs/records/ifresp.md and docs/plots/if_response_rf.png (twenty branch transients, IFRESP_JOBS at once)
+IFRESP_JOBS ?= 3
+ifresp: build/extracted/tia_merged.spice
+	JOBS=$(IFRESP_JOBS) python3 design/records/ifresp.py
 
 clean:
 	rm -rf build

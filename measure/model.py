@@ -21,6 +21,22 @@ def third_order(time, v_in, i_out, freq, start, stop):
     return 4 * a_3 * math.cos(p_3 - 3 * p_in) / a_in ** 3
 
 
+def third_order_two_tone(time, v_in, i_out, f_1, f_2, start, stop):
+    """Cubic coefficient g3 of i = g1 v + g3 v^3 from two tones: each third-order product is
+    (3/4) g3 A_1^2 A_2 (and A_1 A_2^2), projected on the phase 2 phi_1 - phi_2 (and 2 phi_2 - phi_1) of the
+    inputs, so a compressive g3 is negative. The two products are averaged. The difference tone then sees
+    the circuit's impedances at the spacing, as in a two-tone test, which a one-tone harmonic does not.
+    """
+    (a_1, p_1), (a_2, p_2) = tones.fit(time, v_in, [f_1, f_2], start, stop)
+    lines = tones.fit(time, i_out, [f_1, f_2, 2 * f_1 - f_2, 2 * f_2 - f_1], start, stop)
+    (a_12, p_12), (a_21, p_21) = lines[2], lines[3]
+    if min(a_1, a_2) <= 0:
+        raise MeasureError("an input tone for the third-order fit is missing")
+    g_12 = 4 / 3 * a_12 * math.cos(p_12 - (2 * p_1 - p_2)) / (a_1 * a_1 * a_2)
+    g_21 = 4 / 3 * a_21 * math.cos(p_21 - (2 * p_2 - p_1)) / (a_1 * a_2 * a_2)
+    return 0.5 * (g_12 + g_21)
+
+
 def transimpedance_fit(freq, z, f_max=20e6):
     """R_F, C_F and the second pole of Z = R_F / ((1 + s R_F C_F)(1 + s / w_2)), fitted up to f_max.
 

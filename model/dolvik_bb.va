@@ -46,6 +46,13 @@ module dolvik_bb(inp, inn, outp, outn, g1, g0, vss);
     parameter real vknee_10 = 0.4 from (0:inf);
     parameter real vknee_11 = 0.4 from (0:inf);
 
+    // input: the differential resistance whose divider with the 100 Ohm source has the magnitude of the
+    // branch's at the RF (the pins' phase is not kept: the model's gain is referred to its pins)
+    parameter real rin_00 = 1e9 from (0:inf);
+    parameter real rin_01 = 1e9 from (0:inf);
+    parameter real rin_10 = 1e9 from (0:inf);
+    parameter real rin_11 = 1e9 from (0:inf);
+
     // PINS
     parameter real vdd = 1.2 from (0:inf);        // logic level of G1 and G0
     parameter real vcm = 0.3;                     // output common mode
@@ -58,11 +65,12 @@ module dolvik_bb(inp, inn, outp, outn, g1, g0, vss);
         pick = (1 - w1) * (1 - w0) * p00 + (1 - w1) * w0 * p01 + w1 * (1 - w0) * p10 + w1 * w0 * p11;
     endfunction
 
-    real w1, w0, v, i, gm1, gm3, eta, rf, cf, fp2, vlim, vknee, u, vo;
+    real w1, w0, v, i, rin, gm1, gm3, eta, rf, cf, fp2, vlim, vknee, u, vo;
 
     analog begin
         w1 = 0.5 * (1 + tanh((V(g1, vss) - vdd / 2) / (0.02 * vdd)));
         w0 = 0.5 * (1 + tanh((V(g0, vss) - vdd / 2) / (0.02 * vdd)));
+        rin = pick(w1, w0, rin_00, rin_01, rin_10, rin_11);
         gm1 = pick(w1, w0, gm1_00, gm1_01, gm1_10, gm1_11);
         gm3 = pick(w1, w0, gm3_00, gm3_01, gm3_10, gm3_11);
         eta = pick(w1, w0, eta_00, eta_01, eta_10, eta_11);
@@ -72,8 +80,11 @@ module dolvik_bb(inp, inn, outp, outn, g1, g0, vss);
         vlim = pick(w1, w0, vlim_00, vlim_01, vlim_10, vlim_11);
         vknee = min(pick(w1, w0, vknee_00, vknee_01, vknee_10, vknee_11), 0.99 * vlim);
 
-        // Gm and quad: i = (2/pi) eta (g1 v + g3 v^3)
+        // input: v / rin drawn from the pins
         v = V(inp, inn);
+        I(inp, inn) <+ v / rin;
+
+        // Gm and quad: i = (2/pi) eta (g1 v + g3 v^3)
         i = 2 / `M_PI * eta * (gm1 * v + gm3 * v * v * v);
 
         // TIA: i into R_F || C_F

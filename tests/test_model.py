@@ -13,6 +13,32 @@ def cubic_record(g1, g3, amplitude, phase=0.7, freq=705e6, periods=12, step=5e-1
     return t, v, g1 * v + g3 * v ** 3
 
 
+def two_tone_record(g1, g3, amplitude, f_1=705e6, f_2=715e6, span=100e-9, step=5e-12):
+    t = np.arange(0, span, step)
+    v = amplitude * (np.cos(2 * np.pi * f_1 * t + 0.4) + np.cos(2 * np.pi * f_2 * t - 1.3))
+    return t, v, g1 * v + g3 * v ** 3
+
+
+class ThirdOrderTwoTone(unittest.TestCase):
+    def fit(self, g3, amplitude=0.045):
+        t, v, i = two_tone_record(3.7e-3, g3, amplitude)
+        return model.third_order_two_tone(t, v, i, 705e6, 715e6, 0, t[-1])
+
+    def test_compressive_cubic_back(self):
+        self.assertAlmostEqual(self.fit(-4.8e-3), -4.8e-3, delta=1e-6)
+
+    def test_expansive_cubic_keeps_its_sign(self):
+        self.assertAlmostEqual(self.fit(2.4e-3), 2.4e-3, delta=1e-6)
+
+    def test_twice_the_amplitude_does_not_change_g3(self):
+        self.assertAlmostEqual(self.fit(-4.8e-3, 0.09), -4.8e-3, delta=1e-6)
+
+    def test_one_tone_missing_fails(self):
+        t, v, i = cubic_record(3.7e-3, -4.8e-3, 0.05)
+        with self.assertRaises(MeasureError):
+            model.third_order_two_tone(t, 0 * v, i, 705e6, 715e6, 0, t[-1])
+
+
 def transimpedance(freq, r_f, c_f, f_2):
     s = 2j * np.pi * np.asarray(freq)
     return r_f / ((1 + s * r_f * c_f) * (1 + s / (2 * np.pi * f_2)))

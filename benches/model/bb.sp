@@ -1,4 +1,4 @@
-* Baseband model of the branch: gain at a 5 MHz equivalent IF tone in code 11, two-tone IM3 in code 00
+* Baseband model of the branch: gain at a 5 MHz equivalent IF tone in each code, two-tone IM3 in code 00
 
 .param code1=1 code0=1 a1=5m a2=0 f1=5e6 f2=5.5e6
 
@@ -26,13 +26,20 @@ set wr_vecnames
 option numdgt=9
 save v(inp) v(inn) v(outp) v(outn)
 
-* GAIN, CODE 11
+* GAIN, EVERY CODE
 * 10 mV differential, as the vcg bench's RF; 200 ns to settle, one IF period
-tran 0.5n 400n 0 0.5n
-let vin = v(inp)-v(inn)
-let vout = v(outp)-v(outn)
-wrdata bb_gain.dat vin vout
-destroy all
+foreach code 00 01 10 11
+  let c1 = floor($code/10)
+  let c0 = $code - 10*c1
+  alterparam code1=$&c1
+  alterparam code0=$&c0
+  reset
+  tran 0.5n 400n 0 0.5n
+  let vin = v(inp)-v(inn)
+  let vout = v(outp)-v(outn)
+  wrdata bb_gain_{$code}.dat vin vout
+  destroy all
+end
 
 * IM3, CODE 00
 * two tones of 50 mV differential each; 0.5 us to settle, then 2 us, one period of their spacing

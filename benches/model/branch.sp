@@ -1,4 +1,4 @@
-* Dolvik branch in code 11 at a 700 MHz LO, the transistors that the model is held to
+* Dolvik branch at a 700 MHz LO in one code, the transistors that the model is held to
 
 .include cells/dolvik.sp
 .include benches/harness/rf.sp
@@ -7,16 +7,23 @@
 * as the vcg bench
 .options method=trap reltol=1e-3 rshunt=1e12
 
+* CODE
+* the bench sets it; each code runs as its own ngspice process in its own folder
+.param case1=1 case0=1
+.csparam c1={case1}
+.csparam c0={case0}
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
 save v(rfp) v(rfn) v(ifp) v(ifn)
-alterparam code1=1
-alterparam code0=1
+alterparam code1=$&c1
+alterparam code0=$&c0
 reset
+* as the vcg bench: 30 ns to settle, then one period of the 5 MHz IF
 tran 20p 230n 30n 20p
-wrdata rf_11.dat v(rfp) v(rfn) v(ifp) v(ifn)
+wrdata rf.dat v(rfp) v(rfn) v(ifp) v(ifn)
 .endc
 .end

@@ -1,6 +1,6 @@
 * Gm block for the model: transconductance and output admittance at the RF, third-order coefficient
 
-.param code1=1 vsw=0.3 frf=705e6 vac=1 yac=0 arf=0
+.param code1=1 vsw=0.3 frf=705e6 frf2=715e6 vac=1 yac=0 arf=0
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
@@ -8,9 +8,11 @@ xb vdd 0 vbp vpg vbn vcm bias
 vg1 g1 0 {code1*vdd}
 
 * RF SOURCE
-* 100 Ohm differential: 1 V differential AC for the transconductance, a sine for the third order
-vsp sp 0 dc 0 ac {0.5*vac} sin(0 {0.5*arf} {frf})
-vsn sn 0 dc 0 ac {0.5*vac} 180 sin(0 {-0.5*arf} {frf})
+* 100 Ohm differential: 1 V differential AC for the transconductance, two sines for the third order
+vsp sp1 0 dc 0 ac {0.5*vac} sin(0 {0.5*arf} {frf})
+vsp2 sp sp1 sin(0 {0.5*arf} {frf2})
+vsn sn1 0 dc 0 ac {0.5*vac} 180 sin(0 {-0.5*arf} {frf})
+vsn2 sn sn1 sin(0 {-0.5*arf} {frf2})
 rsp sp rfp 50
 rsn sn rfn 50
 
@@ -54,11 +56,14 @@ foreach code 0 1
   destroy all
 
 * THIRD ORDER
-* 100 mV differential at 705 MHz, the peak of the two 50 mV tones; fitted over the last ten periods
+* two tones of 50 mV differential at the source, as the IM3 figure's, at 705 and 715 MHz: the difference
+* tone then meets the tail and bias nodes as in a two-tone test, which a one-tone third harmonic at 2.1 GHz
+* does not (IM3 0.3 dB more at a 2 MHz spacing, 1.5 dB less from one tone, code 00,
+* tt); 20 ns to settle, then one period of the spacing
   alterparam yac=0
-  alterparam arf=0.1
+  alterparam arf=0.05
   reset
-  tran 5p 16n 0 5p
+  tran 5p 120n 0 5p
   let id = -(i(vop)-i(von))
   let vd = v(rfp)-v(rfn)
   wrdata gm_tran_{$code}.dat vd id

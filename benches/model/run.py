@@ -1,7 +1,9 @@
-"""Model bench: the baseband model's parameters from block runs at this corner, the model against one
-transistor code-11 transient, and the model's two-tone IM3 in code 00.
+"""Model bench: the baseband model's parameters from block runs at this corner, the model against the
+transistors in every code, and the model's two-tone IM3 in code 00.
 
-Runs in SIGNOFF_DIR with the corner's models and cells ($SIGNOFF_HEADER, $SIGNOFF_NETLIST).
+Runs in SIGNOFF_DIR with the corner's models and cells ($SIGNOFF_HEADER, $SIGNOFF_NETLIST). The ngspice runs
+that do not need one another's results run side by side, at most MODEL_JOBS (default 4) at once, each in a
+folder of its own.
 """
 
 import math
@@ -25,15 +27,16 @@ OSDI = ROOT / "build/model/dolvik_bb.osdi"
 F_LO = 700e6
 F_IF = 5e6
 F_RF = F_LO + F_IF        # the gm block's RF, the vcg bench's tone
+F_RF2 = F_RF + 10e6       # the gm block's second tone for the third order
 V_RF = 0.01               # differential RF at the pins in the vcg bench, 5 mV a side
+R_SOURCE = 100            # the benches' differential source resistance
 CODES = ("00", "01", "10", "11")
 # The quad runs into the TIA itself, whose input impedance rises with the IF as its loop gain falls, so
 # eta reads low at a higher IF (code 11 at tt: 0.869 at 10 MHz and 0.786 at 20 MHz against 0.908 at
-# 5 MHz). Code 11, which err_db holds to the transistors, runs at the VCG's 5 MHz IF (about 30 s of CPU);
-# code 00, for the IM3, at 10 MHz (about 16 s), where its eta reads 0.14 dB low at tt.
-QUAD_RUNS = {"11": 5e6, "00": 10e6}
-# Codes not run take the eta of the run code with the same G1, so the same Gm and source impedance.
-ETA_FROM = {"01": "00", "10": "11"}
+# 5 MHz). Every code runs at the VCG's 5 MHz IF, with its own Gm source impedance (G1) and TIA (G0):
+# borrowing eta across G0 left code 10 0.26 dB off the transistors, and code 00 at 10 MHz read 0.14 dB low.
+QUAD_RUNS = {code: F_IF for code in CODES}
+ETA_FROM = {}
 
 
 class BenchError(Exception):
@@ -52,9 +55,9 @@ def compile_model(out=OSDI):
     os.replace(partial, out)
 
 
-def write_deck(folder, template, name, params=""):
+def write_deck(folder, template, name, params="", decks=DECKS):
     """The template under the corner's header and cells, its relative paths made absolute."""
-    lines = (DECKS / template).read_text().splitlines()
+    lines = (decks / template).read_text().splitlines()
     body = []
     for line in lines[1:]:
         match = re.match(r"^(\.include|pre_osdi)\s+(\S+)\s*$", line)
@@ -71,6 +74,19 @@ def write_deck(folder, template, name, params=""):
     path = folder / name
     path.write_text("\n".join(text) + "\n")
     return path
+
+
+def jobs():
+    value = int(os.environ.get("MODEL_JOBS", "4"))
+    if value < 1:
+        raise BenchError("MODEL_JOBS must be at least 1")
+    return value
+
+
+def own_folder(folder, name):
+    where = folder / name
+    where.mkdir(exist_ok=True)
+    return where
 
 
 def simulate(folder, deck):
@@ -110,7 +126,8 @@ def gm_block(folder):
         admittance, = point(folder / f"gm_yout_{g1}.dat", ["y"], F_RF)
         tran = read(folder / f"gm_tran_{g1}.dat", ["time", "vd", "id"])
         stop = tran["time"][-1]
-        g3 = model.third_order(tran["time"], tran["vd"], tran["id"], F_RF, stop - 10 / F_RF, stop)
+        g3 = model.third_order_two_tone(tran["time"], tran["vd"], tran["id"], F_RF, F_RF2, stop - 1 / (F_RF2 - F_RF),
+                                        stop)
         if admittance.real <= 0 or admittance.imag <= 0:
             raise MeasureError(f"Gm output admittance {admittance:.3g} S in G1={g1} is not an RC")
         result[g1] = {"gm1": abs(transconductance), "gm3": g3, "yout": admittance}
@@ -138,29 +155,64 @@ def quad_block(folder, gm, tia, code, f_if):
     i_rf = 0.5 * source["gm1"] * V_RF
     params = (f".param fif={f_if:.6g} irf={i_rf:.6g} ro={1 / source['yout'].real:.6g} "
               f"co={source['yout'].imag / (2 * math.pi * F_RF):.6g} vin={tia[code[1]]['vin']:.6g} code0={code[1]}")
-    deck = write_deck(folder, "quad.sp", f"quad_{code}.sp", params)
-    simulate(folder, deck)
-    data = read(folder / "quad_tran.dat", ["time", "id"])
-    (folder / "quad_tran.dat").rename(folder / f"quad_tran_{code}.dat")
+    where = own_folder(folder, f"quad_{code}")
+    simulate(where, write_deck(where, "quad.sp", f"quad_{code}.sp", params))
+    data = read(where / "quad_tran.dat", ["time", "id"])
     stop = data["time"][-1]
     return model.eta(data["time"], data["id"], 2 * i_rf, f_if, stop - 1 / f_if, stop)
 
 
-def quad_etas(folder, gm, tia):
+def quad_etas(folder, gm, tia, pool=None):
     """eta of every code: the run codes from their runs, the others from the run named in ETA_FROM."""
     if set(QUAD_RUNS) | set(ETA_FROM) != set(CODES) or set(QUAD_RUNS) & set(ETA_FROM) \
             or not set(ETA_FROM.values()) <= set(QUAD_RUNS):
         raise BenchError("the quad runs and the codes that take their eta do not cover the four codes once")
-    eta = {code: quad_block(folder, gm, tia, code, f_if) for code, f_if in QUAD_RUNS.items()}
+    if pool is None:
+        eta = {code: quad_block(folder, gm, tia, code, f_if) for code, f_if in QUAD_RUNS.items()}
+    else:
+        runs = {code: pool.submit(quad_block, folder, gm, tia, code, f_if) for code, f_if in QUAD_RUNS.items()}
+        eta = {code: run.result() for code, run in runs.items()}
     eta.update({code: eta[run] for code, run in ETA_FROM.items()})
     return eta
 
 
-def model_card(gm, tia, eta, vdd):
+def input_resistance(divider):
+    """Differential input resistance whose divider with the source has the given magnitude."""
+    if not 0 < divider < 1:
+        raise MeasureError(f"the pins read {divider:.4g} of the source, not a passive load")
+    return R_SOURCE * divider / (1 - divider)
+
+
+def input_block(folder):
+    """The pins over the source at the RF, per code, and the input resistance that gives that divider."""
+    simulate(folder, write_deck(folder, "zin.sp", "zin.sp"))
+    result = {}
+    for code in CODES:
+        divider, = point(folder / f"zin_{code}.dat", ["h"], F_RF)
+        result[code] = {"divider": abs(divider), "rin": input_resistance(abs(divider))}
+    return result
+
+
+def transistor_run(folder, code):
+    """One code of the branch at the 700 MHz LO; returns its record."""
+    where = own_folder(folder, f"rf_{code}")
+    simulate(where, write_deck(where, "branch.sp", f"branch_{code}.sp",
+                               f".param case1={code[0]} case0={code[1]}"))
+    return read(where / "rf.dat", ["time", "v(rfp)", "v(rfn)", "v(ifp)", "v(ifn)"])
+
+
+def pins_over_source(data):
+    """The pins' RF amplitude over the source's, from a branch record."""
+    stop = data["time"][-1]
+    pins = model.tones.fit(data["time"], data["v(rfp)"] - data["v(rfn)"], [F_RF, F_IF], stop - 1 / F_IF, stop)
+    return pins[0][0] / V_RF
+
+
+def model_card(gm, tia, eta, zin, vdd):
     values = {}
     for code in CODES:
         source, load = gm[code[0]], tia[code[1]]
-        values.update({f"gm1_{code}": source["gm1"], f"gm3_{code}": source["gm3"], f"eta_{code}": eta[code],
+        values.update({f"rin_{code}": zin[code]["rin"], f"gm1_{code}": source["gm1"], f"gm3_{code}": source["gm3"], f"eta_{code}": eta[code],
                        f"rf_{code}": load["rf"], f"cf_{code}": load["cf"], f"fp2_{code}": load["fp2"],
                        f"vlim_{code}": load["vlim"], f"vknee_{code}": load["vknee"]})
     values["vdd"] = vdd
@@ -175,39 +227,51 @@ def main(folder):
     vdd = float(os.environ["SIGNOFF_VDD"])
     compile_model()
 
-    # TRANSISTORS
-    # the code-11 branch transient (about two thirds of the bench's time) runs as a second ngspice process
-    # beside the block runs, which follow one another; no file of one is read or written by the other
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        transistors = pool.submit(simulate, folder, write_deck(folder, "branch.sp", "branch.sp"))
-
-        # BLOCKS
-        gm = gm_block(folder)
-        tia = tia_block(folder)
-        eta = quad_etas(folder, gm, tia)
+    with ThreadPoolExecutor(max_workers=jobs()) as pool:
+        # BLOCKS FIRST, THEN THE TRANSISTORS
+        # the gm and tia runs are short and the quad runs wait for them; the branch transients take most
+        # of the bench's time and share no file with any other run
+        gm_run = pool.submit(gm_block, own_folder(folder, "gm"))
+        tia_run = pool.submit(tia_block, own_folder(folder, "tia"))
+        zin_run = pool.submit(input_block, own_folder(folder, "zin"))
+        transistors = {code: pool.submit(transistor_run, folder, code) for code in CODES}
+        gm, tia = gm_run.result(), tia_run.result()
+        eta = quad_etas(folder, gm, tia, pool)
+        zin = zin_run.result()
 
         # MODEL
-        card, values = model_card(gm, tia, eta, vdd)
-        simulate(folder, write_deck(folder, "bb.sp", "bb.sp", card))
-        gain = read(folder / "bb_gain.dat", ["time", "vin", "vout"])
-        stop = gain["time"][-1]
-        vcg_model = model.gain_db(gain["time"], gain["vin"], gain["vout"], F_IF, stop - 1 / F_IF, stop)
-        tones = read(folder / "bb_im3.dat", ["time", "vout"])
+        card, values = model_card(gm, tia, eta, zin, vdd)
+        where = own_folder(folder, "bb")
+        simulate(where, write_deck(where, "bb.sp", "bb.sp", card))
+        vcg_model = {}
+        for code in CODES:
+            gain = read(where / f"bb_gain_{code}.dat", ["time", "vin", "vout"])
+            stop = gain["time"][-1]
+            vcg_model[code] = model.gain_db(gain["time"], gain["vin"], gain["vout"], F_IF, stop - 1 / F_IF, stop)
+        tones = read(where / "bb_im3.dat", ["time", "vout"])
         stop = tones["time"][-1]
         im3 = model.im3_dbc(tones["time"], tones["vout"], 5e6, 5.5e6, stop - 2e-6, stop)
-        transistors.result()
+        records = {code: run.result() for code, run in transistors.items()}
 
-    vcg_transistors = branch.vcg_db(read(folder / "rf_11.dat", ["time", "v(rfp)", "v(rfn)", "v(ifp)", "v(ifn)"]))
+    vcg_transistors = {code: branch.vcg_db(records[code]) for code in CODES}
 
     for code, f_if in QUAD_RUNS.items():
         print(f"eta_run_{code} = {eta[code]:.6g}")
         print(f"eta_run_if_mhz_{code} = {f_if / 1e6:g}")
     for code, run in ETA_FROM.items():
         print(f"code {code} not run: its eta is that of the run of code {run}")
-    print(f"err_db = {vcg_model - vcg_transistors:.4f}")
+    print(f"err_db = {vcg_model['11'] - vcg_transistors['11']:.4f}")
+    # one value per code, in code order 00 01 10 11
+    for code in CODES:
+        print(f"err_code_db = {vcg_model[code] - vcg_transistors[code]:.4f}")
     print(f"im3_dbc = {im3:.2f}")
-    print(f"vcg11_model_db = {vcg_model:.4f}")
-    print(f"vcg11_transistors_db = {vcg_transistors:.4f}")
+    for code in CODES:
+        print(f"vcg{code}_model_db = {vcg_model[code]:.4f}")
+        print(f"vcg{code}_transistors_db = {vcg_transistors[code]:.4f}")
+    # the input: the parked divider that sets rin, beside the running branch's
+    for code in CODES:
+        print(f"pins_parked_{code} = {zin[code]['divider']:.5f}")
+        print(f"pins_running_{code} = {pins_over_source(records[code]):.5f}")
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
 

@@ -186,12 +186,30 @@ def model_against_transistors(run, out):
     finish(fig, ax, out, "model.png", f"baseband model against transistors, code 11 ({SOURCE}, model bench)")
 
 
+def model_by_code(run, out):
+    fig, ax = plt.subplots(figsize=SIZE)
+    x = np.arange(len(branch.CODES))
+    for k, corner in enumerate(CORNERS):
+        path = run / "spec/model" / corner / "command.log"
+        found = figures(path)
+        if len(found.get("err_code_db", [])) != len(branch.CODES):
+            raise MeasureError(f"{path}: err_code_db is not printed once per code")
+        ax.bar(x + (k - 1) * 0.25, found["err_code_db"], 0.25, label=corner, color=COLOURS[corner])
+    ax.axhline(0.3, color="0.5", lw=0.8, ls="--")
+    ax.axhline(-0.3, color="0.5", lw=0.8, ls="--")
+    ax.set_xticks(x, [f"code {code}" for code in branch.CODES])
+    ax.set_ylabel("model minus transistors, VCG (dB)")
+    ax.set_ylim(-0.4, 0.4)
+    ax.legend(fontsize=7)
+    finish(fig, ax, out, "model_codes.png", f"baseband model against transistors, every code ({SOURCE}, model bench)")
+
+
 def main():
     run = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/signoff/dolvik"
     out = Path(sys.argv[2]) if len(sys.argv) > 2 else ROOT / "docs/plots"
     out.mkdir(parents=True, exist_ok=True)
     for plot in (vcg_by_code, prediction_error, if_response, loop_gains, noise, startup,
-                 model_against_transistors):
+                 model_against_transistors, model_by_code):
         plot(run, out)
         print(f"plots: {plot.__name__} written")
 

@@ -26,7 +26,7 @@ from measure.wrdata import MeasureError, read  # noqa: E402
 CONFIG = "signoff/dolvik.toml"
 DECK = "design/records/model_tones.sp"
 LEVELS = ["2.5m", "5m", "10m", "17.5m", "25m", "35m", "50m", "70m", "100m"]
-CARD = re.compile(r"^(gm1|gm3|eta|rf|cf|fp2|vlim|vknee)_[01]{2}$|^(vdd|vcm)$")
+CARD = re.compile(r"^(rin|gm1|gm3|eta|rf|cf|fp2|vlim|vknee)_[01]{2}$|^(vdd|vcm)$")
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
 OUT = ROOT / "docs/records/model.md"
 PLOT = ROOT / "docs/records/model_im3.png"
