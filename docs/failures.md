@@ -364,6 +364,39 @@ Figures are `signoff sim` on a copy of signoff/dolvik.toml without its `at` rows
   0.65 mW at 700 MHz and 2.38 mW at 2.6 GHz. The vcg bench at slow_cold then stalled in the parked operating
   point of code 10. Not in the cells; the droop row stays a stretch row that reads 27.2 dB at slow_cold.
 
+## Model and records
+
+Runs are `signoff sim signoff/dolvik.toml model --corner C` (schematic of bias, gm and quad, TIA extracted)
+with MODEL_JOBS=1, so that wall time is CPU time, unless named otherwise.
+
+- **Codes 01 and 10 borrowed eta.** The model held code 11 alone; from its parameters codes 00 / 01 / 10 read
+  -0.13 / +0.01 / -0.26 dB against the transistors at tt, because code 00's eta came from a 10 MHz run and
+  01 and 10 took the eta of the code with the same G1. A run per G0 would not do either: at tt eta reads
+  0.957 / 0.939 / 0.932 / 0.908 in codes 00 / 01 / 10 / 11, so the G1 of the Gm's source impedance moves it
+  0.23 dB at one G0. Every code now has its own quad run at the 5 MHz IF, and the bench runs the branch in
+  all four codes and prints err_code_db in code order: -0.004 / -0.016 / -0.032 / -0.045 dB at tt,
+  -0.017 / -0.056 / -0.077 / -0.120 at slow_cold, +0.005 / +0.002 / -0.016 / -0.019 at fast_hot.
+- **Model input drew no current.** With no input impedance the model's pins took the whole source, 50 mV a
+  tone in the IM3 figure, where the branch's pins take 44.2 mV (two-tone record, tt). The model now has an
+  input resistance per code whose divider with the 100 Ohm source has the branch's magnitude at 705 MHz,
+  from a parked .ac of the vcg bench's harness (benches/model/zin.sp, a few seconds): 761 / 1085 Ohm in
+  G1 = 0 / 1 at tt. The running branch's pins agree within 0.4% at the three corners (printed beside it).
+- **IM3 from one tone missed the transistors by 3.2 dB.** Once the pins took 44 mV, the model's IM3 read
+  -54.33 dBc at tt against -51.18 on the transistors (`make twotone`), past the 3 dB aimed at. g3 came from
+  the third harmonic of one 705 MHz tone, whose second-order products sit at DC and 1.41 GHz; in a two-tone
+  test the difference tone sits at the spacing, where the tail and bias nodes are not shunted. The gm
+  block now fits g3 from the two third-order products of tones at 705 and 715 MHz (120 ns at 5 ps):
+  -5.73 mS/V^2 in G1 = 0 against -4.80 from one tone, and 2 MHz apart -5.95 (a hand run, not committed),
+  so the 10 MHz spacing leaves about 0.3 dB to the record's 0.5 MHz. The model reads -52.79 dBc at tt, 1.6 dB
+  under the transistors; -47.92 at slow_cold and -58.09 at fast_hot.
+- **Input run stopped the bench after ten minutes.** zin.sp ran `ac lin 1` and then `ac lin 2`, which both
+  wrote one row, and the record reader takes two at least, so the first full run at tt ended with no figure
+  after its transistor runs. The sweep is three points around 705 MHz.
+- **CPU.** Four branch transients of 230 ns (30 ns to settle, one IF period, the vcg bench's) are most of
+  the bench: it took 183 s of CPU at tt before (one code), and now 562 s at slow_cold and 605 s at
+  fast_hot. A shorter window is not open to the tone fit, which refuses less than one IF period, and the
+  parked Q branch stays in (0.32 dB of VCG). The runs go side by side, MODEL_JOBS (default 4) at a time.
+
 ## Open at the last run
 
 - **No conversion at a 2.6 GHz LO at slow_cold.** The stretch droop row read 2.34 dB at slow_cold before the
