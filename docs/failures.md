@@ -397,8 +397,9 @@ and quad from their schematics.
   branch on its own one-unit reference, and 0.23 and 0.32 dB with one reference shared by I and Q. Shared,
   the two branches' gains were 98 to 99% correlated over the samples and their difference had a sigma of
   0.05 dB, so nearly all of the spread is the reference's V_T mismatch, which every tail finger copies.
-  Fix: the reference at eight units (160 uA at tt), every device eight times the area at the same density:
-  sigma 0.081 dB at tt and 0.121 dB at slow_cold with I and Q on it (spread, 20 samples).
+  Fix: the reference at eight units (160 uA at tt), every core and mirror device eight times the area at
+  the same density: sigma 0.088 dB at tt and 0.116 dB at slow_cold with I and Q on it (spread, 20
+  samples; 0.081 and 0.121 dB with the fully cascoded core below).
 - **The slow_cold runs stalled in ngspice's KLU solver, not in the circuit.** With the cascoded reference, the
   skewed LO path or the true-mirror OTA, the vcg bench at slow_cold never finished: the operating point of an
   RF or parked run failed gmin and source stepping and the transient operating point did not end in 30
@@ -415,15 +416,24 @@ and quad from their schematics.
   alone. The switching equivalent's resistor across the TIA inputs then failed source stepping in the last
   analyses at slow_cold; it now sits behind a 1 F series cap, as its inductor did, so that it acts at the
   1 MHz IF and not at DC.
-- **The supply still moves the gain.** Wide-swing cascodes on the PMOS mirror and a cascode on the K device
-  biased from a replica of its foot hold the reference current within 0.7% from 1.08 to 1.32 V (bias_op, tt)
-  and every cascode and mirror device 17 mV or more over V_DSsat at 1.08 V (bias_margin at the three
-  corners). The supply bench reads 24.31 / 24.57 / 24.73 dB in code 11 at tt (0.42 dB, against 0.65 dB with
-  the one-unit reference). A parked .ac of the pair at tt splits it: VDD alone moves code 11 by 0.31 dB
-  (VDDLO held at 1.2 V) and VDDLO alone by 0.11 dB. At the Gm (one fixed-half unit, tt, 1.08 to 1.32 V) the
-  tail current rises 1.7% (its V_SD 252 to 283 mV), the PMOS gm 2.9% (its V_SD 0.37 to 0.58 V at L=0.25,
-  DIBL), the NMOS gm 1.0% and r_o 18%: the Gm's own 2.2% is 0.19 dB of the 0.31. Holding it needs the
-  Gm's supply regulated, which the 1.08 V headroom leaves no room for in this stack; open.
+- **The supply still moves the gain; the cascoded reference is not in the cells.** Wide-swing cascodes
+  on the PMOS mirror and a cascode on the K device biased from a replica of its foot held the reference
+  current within 0.7% from 1.08 to 1.32 V (bias_op, tt) and every cascode and mirror device 17 mV or
+  more over V_DSsat at 1.08 V (bias_margin at the three corners). The supply bench read 24.31 / 24.57 /
+  24.73 dB in code 11 at tt (0.42 dB, against 0.61 dB on the one-cascode core). But that core's
+  operating point was left to chance: the bias block alone, with its consumer loads, failed Newton,
+  gmin and source stepping at all three corners and reached its point only by ngspice's transient
+  operating point; in the branch the same .op converged by source stepping in one analysis and failed
+  in the next (noise bench, slow_cold, identical circuit at DC). Nodesets of the core and start-up nodes
+  let Newton converge at slow_cold and fast_hot but not at tt. A reference whose DC point a simulator
+  cannot find is one a corner run, a mismatch sample or a customer's simulation can lose, so the cells
+  keep the one-cascode core (xmn2c, in triode at 1.08 V) at eight units, whose .op converges by dynamic
+  gmin stepping at the three corners. Of the 0.42 dB with the cascoded core, a parked .ac of the pair at
+  tt gave 0.31 dB to VDD alone (VDDLO held at 1.2 V) and 0.11 dB to VDDLO alone; at the Gm (one fixed-half
+  unit, tt, 1.08 to 1.32 V) the tail current rose 1.7% (its V_SD 252 to 283 mV), the PMOS gm 2.9% (its
+  V_SD 0.37 to 0.58 V at L=0.25, DIBL), the NMOS gm 1.0% and r_o 18%. A third attempt on the Gm (the
+  section "Gm against the supply" below) took the spread to 0.24 dB on the cascoded core but the gain
+  sigma at slow_cold to 0.175 dB. Open: the spread row stays listed with 0.61 dB.
 - **One reference for I and Q slowed the code change.** With one bias block feeding both branches, a rising
   G1 settled in 2.90 and 3.02 us at slow_cold (codestep, against the 2 us row), and the test-mode prediction
   read -2.64 dB in one code there, because the step was read before it settled. At each rising G1 both
@@ -495,3 +505,37 @@ with MODEL_JOBS=1, so that wall time is CPU time, unless named otherwise.
   input) is too short a pulse for the NAND that drives the gate driver. Not fixed: it needs a shorter chain
   (one complex gate for the LO, PARK and PSEL terms) or a driver that skews its own edges. The row is a
   stretch row and gates nothing, so it is printed as missed.
+
+## Gm against the supply
+
+Tried on the fully cascoded eight-unit reference (not in the cells; see the next entry of "Gain against the
+supply" for why that reference is not in them either). Not in the cells: it broke the gain spread row.
+
+- **The PMOS's V_SD and the tail's replica carried the supply into Gm.** With the tail's V_SD held by
+  the VPG replica, the PMOS takes the whole supply step on its V_SD (0.37 to 0.58 V at tt). At L=0.25,
+  DIBL and r_o moved the Gm of one branch (bias and gm blocks, 40 Ohm switch stand-in, tt, schematic)
+  by 3.6% at 5 MHz and 2.4% at 705 MHz from 1.08 to 1.32 V. Its replica's sink xmnr, whose V_DS is
+  VPG (0.23 to 0.44 V), ran 69 to 78 uA, so the replica's triode xmtr lifted the tail's V_SD from 252
+  to 283 mV and the tail current 1.7%. Supply bench before: 24.31 / 24.57 / 24.73 dB, 0.42 dB.
+  Attempts (Gm at 705 MHz, 1.08 to 1.32 V; parked pair gain at 5 MHz, VDD = VDDLO, tt, scratch deck):
+  - PMOS L=0.35 at its gm/ID=10 density (W x 1.34): 705 MHz not run, 5 MHz 3.2%.
+  - PMOS L=0.5 (W x 1.84): 1.9% at 705 MHz; C_RF drains 137 to 211 fF.
+  - xmnr at L=1: its V_DS still moves 1:1 with VDD, the current 14%; tail V_SD 305 to 343 mV: worse.
+  - xmtr's gate on VSS instead of VPG, L=0.25 PMOS: tail current flat within 0.3%, 1.5% at 705 MHz.
+  - both, PMOS L=0.5 and xmtr on VSS: 1.0% at 705 MHz; parked pair 0.25 dB (0.39 before), VDD
+    alone 0.16 dB (0.29 before). L=0.35 with xmtr on VSS: 1.3%, parked pair 0.29 dB.
+  Fix kept: PMOS L=0.5 with its input caps, replica and gate resistors scaled to hold the C_gd ratio
+  and the 0.5 us gate RC, xmtr's gate on VSS, and Cc at eleven units so that C_RF stays where it was.
+  Supply bench after (`signoff sim signoff/dolvik.toml supply --corner tt`, schematic Gm and bias):
+  24.32 / 24.48 / 24.56 dB, 0.24 dB: still over the 0.2 dB aim. A weaker xmtr (4u and 3u wide)
+  to steepen the tail's fall put the PMOS at the knee at 1.08 V (V_SD 0.27 and 0.22 V) and raised the
+  spread at 705 MHz to 2.4% and 4.6%. What is left is about 0.09 dB of Gm (PMOS DIBL, 1.0%) and the
+  switch's on resistance against VDDLO, which is not in the Gm.
+  Other benches after the change (schematic): codestep at slow_cold 1.30 us (met, as before);
+  startup at slow_cold 12.5 uA, 1.19 us, Gm 0.10 us (met); gain_sigma at slow_cold (spread, 20
+  samples) 0.175 dB, missed, against 0.121 dB before the change: not yet traced (candidates: the
+  single xmtr now sets the tail's V_SD from its own V_T, and the smaller Cc's corner at 5 MHz).
+  vcg at tt (`signoff sim signoff/dolvik.toml vcg --corner tt`, schematic): code 11 24.48 dB (24.26
+  at 105 C, 24.32 at 1.08 V), steps 5.81 to 5.87 dB, prediction error -0.02 to 0.23 dB, power 6.24 mW;
+  test-only loss 0.33 to 0.38 dB and RF-only loss 0.31 to 0.62 dB, both over their 0.3 dB: the
+  test-only loss rose with the smaller Cc (its corner nearer the 5 MHz tone).
