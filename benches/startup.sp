@@ -51,7 +51,9 @@ xrr1 rbr rr1 0 rppd w=1u l=7.5u b=0
 xrr2 rr1 rr2 0 rppd w=1u l=7.5u b=0
 xrr3 rr2 0 0 rppd w=1u l=7.5u b=0
 
-.options method=gear reltol=1e-4
+* A 1 TOhm shunt on every node (1 pA/V, a thousandth of the start-up leg's few nA): without it the
+* supply-ramp transient stopped at slow_cold at the PARK fall (timestep too small on G1).
+.options method=gear reltol=1e-4 rshunt=1e12
 
 .control
 set num_threads=1
