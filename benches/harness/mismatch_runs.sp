@@ -74,7 +74,7 @@ foreach code 00 01 10 11
   foreach ps 0 1
     alterparam pselac=$ps
     reset
-    ac lin 2 5meg 705meg
+    ac lin 3 5meg 705meg
     let hr = real((v(ifp)-v(ifn))/(v(rfp)-v(rfn)))
     let hi = imag((v(ifp)-v(ifn))/(v(rfp)-v(rfn)))
     wrdata tmac_{$code}_{$ps}.dat hr hi

@@ -35,7 +35,10 @@ Noise is an estimate from parked-state .noise with a noiseless equivalent of the
 inputs, not a periodic noise analysis; `make noise-inject` checks its noise gain against a transient with the
 LO running (docs/noise-injection.md). The two model rows come from the baseband Verilog-A model
 (model/dolvik_bb.va), whose parameters the model bench takes from runs of the Gm, TIA and quad blocks at the
-same corner and compares with one transistor transient in code 11.
+same corner and compares with a transistor transient in each code. Every bench instantiates the I/Q pair
+(`dolvik_iq`): a bench that measures the I branch parks Q as the RF load, and the mismatch bench's code-11
+transient runs Q with its LO in quadrature to read the I/Q balance. `signoff` (the project's sign-off tool,
+installed on this machine) prints every row; only its last line SIGNOFF PASS is a sign-off.
 
 | row | limit | tt | slow_cold | fast_hot | crossings |
 |---|---|---|---|---|---|

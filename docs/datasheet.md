@@ -1,13 +1,14 @@
 # Dolvik datasheet
 
-Dolvik is the baseband half of one I branch of a zero-IF receiver on IHP SG13G2, for a 1.2 V supply. An
-inverter transconductor (Gm) turns the RF input voltage into current, a passive NMOS quad driven by the LO
-switches that current into a transimpedance amplifier (TIA), and the TIA's feedback resistor turns it into
-the IF voltage. The voltage conversion gain (VCG) is 6, 12, 18 or 24 dB by a 2-bit code and holds without trim
-over 1.08 to 1.32 V and -40 to 105 C: the Gm is biased from a constant-gm reference whose resistor is the same
-rppd as the TIA's feedback resistor, so Gm·R_TIA is a ratio of like resistors. A second instance makes the Q
-branch. A test mode parks the switches and steps the codes, so that a tester without an RF source can predict
-the RF gain from a 5 MHz baseband tone.
+Dolvik is the baseband half of a zero-IF receiver's I/Q pair on IHP SG13G2, for a 1.2 V supply. In each
+branch an inverter transconductor (Gm) turns the RF input voltage into current, a passive NMOS quad driven by
+its LO switches that current into a transimpedance amplifier (TIA), and the TIA's feedback resistor turns it
+into the IF voltage. The voltage conversion gain (VCG) is 6, 12, 18 or 24 dB by a 2-bit code and holds without
+trim over 1.08 to 1.32 V and -40 to 105 C: both branches' Gm are biased from one constant-gm reference whose
+resistor is the same rppd as the TIA's feedback resistor, so Gm·R_TIA is a ratio of like resistors. The top
+cell `dolvik_iq` holds the reference and the I and Q branches on the same RF pins. A test mode parks the
+switches and steps the codes, so that a tester without an RF source can predict the RF gain from a 5 MHz
+baseband tone.
 
 All figures come from ngspice simulations of the transistor circuit (bias, Gm and quad as schematics with
 estimated wire loads, the TIA core from its drawn and extracted layout), unless a row says model. Each names its
@@ -21,14 +22,17 @@ tt, in CI. No other combination of supply and temperature has been simulated.
 
 | pin | direction | level | function |
 |---|---|---|---|
-| RFP, RFN | in | AC-coupled inside | RF input, differential |
-| LOP, LON | in | 0 to VDDLO, complementary | LO |
-| IFP, IFN | out | common mode about VDD/4 | IF output, differential |
-| G1 | in | CMOS, VDD | 1 adds the switched Gm half (Gm 12.8 mS instead of 3.2 mS a side) |
-| G0 | in | CMOS, VDD | 1 sets R_TIA to 2 kOhm, 0 to 1 kOhm |
+| RFP, RFN | in | AC-coupled inside | RF input, differential, shared by I and Q |
+| LOIP, LOIN | in | 0 to VDDLOI, complementary | I LO |
+| LOQP, LOQN | in | 0 to VDDLOQ, complementary | Q LO, a quarter period after the I LO |
+| IFIP, IFIN | out | common mode VCM = VDD/4 | I IF output, differential |
+| IFQP, IFQN | out | common mode VCM = VDD/4 | Q IF output, differential |
+| G1 | in | CMOS, VDD | 1 adds the switched Gm half (Gm 12.8 mS instead of 3.2 mS a side), both branches |
+| G0 | in | CMOS, VDD | 1 sets R_TIA to 2 kOhm, 0 to 1 kOhm, both branches |
 | PARK, PSEL | in | CMOS, VDD | PARK = 1 holds the switches: PSEL = 0 straight, 1 crossed |
-| VDD | supply | 1.08 to 1.32 V | core |
-| VDDLO | supply | as VDD | LO buffers and switch drivers only |
+| VDDI | supply | 1.08 to 1.32 V | the reference and the I branch's core |
+| VDDQ | supply | as VDDI | the Q branch's core; tied to VDDI in use, a pin of its own so that each current reads alone |
+| VDDLOI, VDDLOQ | supply | as VDDI | each branch's LO buffers and switch drivers only |
 | VSS | supply | 0 V | |
 
 ## Conditions of every run
@@ -39,7 +43,7 @@ tt, in CI. No other combination of supply and temperature has been simulated.
 | RF and LO | LO 700 MHz, RF 705 MHz (5 MHz IF), 5 mV peak a side |
 | LO drive | square wave 0 to VDDLO from 50 Ohm a side, edges 4.2% of the period (60 ps at 700 MHz) |
 | IF load | 2 pF a side (cap_cmim, the next stage's sampling input) |
-| RF load | the Q branch: a second whole Dolvik on its own supplies on the same RF pins, parked |
+| other branch | Q parked straight as the RF load when I is measured; in the mismatch bench's code-11 run Q converts with its LO in quadrature |
 | control pins | from 200 Ohm, 100 ps edges; in test mode from the sequencer through the kit's inverters |
 
 ## Gain plan
