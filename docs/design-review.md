@@ -59,18 +59,18 @@ The last parts were read against the plan's test mode, model and CI budget. Figu
 
 ## Fourth part: gain over supply and mismatch, I and Q, offset, common mode and LO range
 
-The specification built was read again against what an I/Q receiver would tape out (W1 to W8). The runs named
-are `signoff sim` of the branch's benches on a copy of signoff/dolvik.toml without its `at` rows, TIA
-extracted, unless CI is named. Design changes that broke a row are described in docs/failures.md (Gain
-against the supply, matching, common mode and the 2.6 GHz LO) and are not in the cells.
+The specification built was read again against what an I/Q receiver would tape out (W1 to W8). "CI" is
+`signoff run signoff/dolvik.toml` from `bash .ci/run` on a clean clone; other runs are `signoff sim` of one bench
+on signoff/dolvik.toml. TIA extracted, bias, Gm and quad from their schematics. What was tried and not kept is in
+docs/failures.md (Gain against the supply, matching, common mode and the 2.6 GHz LO; Gm against the supply).
 
 | id | failing case | severity | fix | run and result |
 |---|---|---|---|---|
-| W1 | code 11 follows the supply | high | cascoded reference tried (reference current within 0.7% over 1.08 to 1.32 V) | new supply bench and row supply_spread: 0.65 dB at tt (24.12 / 24.53 / 24.77 dB) with the cells as they are, 0.42 dB with the cascoded reference, which stalled the slow_cold runs; 0.31 dB of it is VDD at the Gm, 0.12 dB VDDLO. Open, in signoff/pending |
-| W2 | gain spread with mismatch, MOS mismatch only loaded | high | the mismatch decks name the kit's resistor and MIM mismatch sections (signoff's sample runs already loaded them, as their run.sp shows); new spread bench, row gain_sigma at tt and slow_cold over 20 samples | gain_sigma 0.27 dB at slow_cold; a shared reference showed the spread to be the reference's (I and Q 98% correlated) and eight reference units reached 0.12 dB, not in the cells. Open, in signoff/pending |
-| W3 | IF offset read from an .op with the LO static | high | measure/branch.py if_offset_mv: the mean differential output of the code-11 transient with the tones fitted out; rows if_offset_running (every sample) and if_offset_running_3sigma on the mismatch bench; the .op row stays, labelled LO static | see the README's table (mismatch bench, 10 samples, CI). The cause was not found sample by sample; a true-mirror OTA halved the OTA's own offset but is not in the cells |
-| W4 | output CM misses VCM by up to 41 mV | medium | row output_cm on the vcg bench (cm11_mv, LO running) | the true-mirror second stage held it within 6.3 mV parked, but cost the RF gain at fast_hot and is not in the cells. Open, in signoff/pending |
-| W5 | no conversion at 2.6 GHz at slow_cold | medium | a two-stage skewed LO path tried | droop 2.31 dB at slow_cold with overlaps of 7.9 ps or more at 0.7 and 2.6 GHz and with VDDLO 10% from VDD, but the slow_cold vcg operating point stalled; not in the cells. Open, in signoff/pending |
-| W6 | model checked in code 11 only | medium | none yet | open, in signoff/pending |
-| W7 | IF bandwidth known parked only | low | none yet | open, in signoff/pending |
-| W8 | CI budget with every addition | medium | the new benches are .ac and .op runs except the supply bench (three code-11 transients at tt); `make run` runs a copy of the configuration without the `at` rows (design/typical/config.py), so it simulates tt alone | .ci/run's figures in the README |
+| W1 | code 11 follows the supply | high | reference at eight units; supply bench and row supply_spread; bias_margin bench with rows for the reference's cascode and mirror margins at 1.08 V. A fully cascoded reference (0.42 dB) and a Gm at L=0.5 with a VSS-gated tail replica (0.24 dB) were simulated and not kept: the first's operating point could not be found reliably, the second put the gain sigma at 0.175 dB at slow_cold | supply, tt (CI): 24.18 / 24.56 / 24.79 dB at 1.08 / 1.2 / 1.32 V, 0.61 dB; bias_margin at 1.08 V: the one cascode and the K device in triode (-63 and -55 mV at tt). Open, in signoff/pending with three recorded attempts. Crossings (make crossings): code 11 23.44 to 24.91 dB, outside 24.0 +/- 0.4 |
+| W2 | gain spread with mismatch, MOS mismatch only loaded | high | the mismatch decks name the kit's resistor and MIM mismatch sections; spread bench, row gain_sigma at tt and slow_cold over 20 samples; the reference at eight units | spread (`signoff sim ... spread --corner slow_cold,tt --samples 20`): sigma 0.088 dB at tt, 0.116 dB at slow_cold; met. I against Q in the mismatch bench's code-11 transient, Q in quadrature, 10 samples at tt: gain -0.11 to 0.02 dB, phase 89.47 to 90.51 deg; met |
+| W3 | IF offset read from an .op with the LO static | high | rows if_offset_running (every sample) and if_offset_running_3sigma on the mismatch bench's code-11 transient; the .op row stays, labelled LO static; an OTA whose second stage is a true mirror of wider loads | mismatch, 10 samples at tt: -4.06 to 7.34 mV, every sample met; 3 sigma -9.6 to 12.7 mV, open in signoff/pending. Not yet split sample by sample between the OTA's own offset and the quad's |
+| W4 | output CM misses VCM by up to 41 mV | medium | OTA second stage biased by a true mirror of its L=1 loads, loads and second stage twice as wide for headroom at fast_hot, CMFB mirror 29x; row output_cm on the vcg bench with the LO running | vcg (CI): cm11 -1.41 / 4.62 / -8.55 mV at tt / slow_cold / fast_hot; crossings -3.15 to 5.49 mV; met |
+| W5 | no conversion at 2.6 GHz at slow_cold | medium | two-stage skewed LO path (complex gate, NAND driver); rows gain_droop_gate and the switch overlap at 2.6 GHz and with VDDLO 10% from VDD | droop and edges (CI): see the README's table; droop 1.09 to 2.24 dB, overlaps 7.9 ps or more (signoff sim of both benches at the three corners); met |
+| W6 | model checked in code 11 only | medium | eta from a quad run of each code, the model's input resistance from the branch's divider, g3 from two tones; row model_agreement_codes; make twotone | model (signoff sim at the three corners): every code within -0.12 to +0.005 dB; two-tone code 00 at tt: transistors -51.18 dBc, model -52.79 dBc (docs/records/twotone.md) |
+| W7 | IF bandwidth known parked only | low | make ifresp: VCG against the IF in RF mode beside the parked .ac | tt, on the cells before this version's reference and TIA: code 11 RF-mode -3 dB at 19.8 MHz, parked 26.7 MHz (docs/records/ifresp.md); slow_cold not run, in signoff/pending |
+| W8 | CI budget with every addition | medium | the mismatch bench reads its test-mode gains from parked .ac runs in place of the sequencer's transient; the benches left KLU, whose operating point stalled | CI's wall and CPU time in the README; over 170 CPU minutes, in signoff/pending |

@@ -301,6 +301,20 @@ Runs are `make drc` and `make lvs` (the kit's KLayout decks) on the output of `m
   try is fewer time points at the same accuracy (the LO edges' breakpoints, the parked Q branch's share) or
   fewer heavy runs in CI.
 
+- **The mismatch bench ran the sequencer's test mode in every sample.** Ten samples of four RF transients
+  and the sequencer's test-mode transient were 104 of the 191 CPU minutes of a CI run, about a third of each
+  sample the test mode. Fix: the mismatch bench reads the eight test-mode gains from parked .ac runs (PARK
+  high, LO static, each code in each PSEL state, the gain the tester's 5 MHz tone reads), and the sequencer's
+  own transient stays in the vcg bench at every corner. On the same cells the prediction errors of the ten
+  samples read 0.20 to 0.21, 0.39 to 0.40, 0.08 to 0.12 and 0.27 to 0.31 dB by code, against 0.20, 0.39,
+  0.10 and 0.33 dB from the sequencer's transient at tt in the vcg bench. The first cut asked ngspice for one
+  .ac point and then two; both wrote a single data row, which the record reader refuses, so the CI run that
+  first had it printed no mismatch figure. Three points (5 to 705 MHz) write three.
+- **The start-up bench stopped at slow_cold.** With the eight-unit reference, the I/Q pair and the new TIA,
+  the supply-ramp transient stopped at the PARK fall (timestep too small on G1). Fix: the same 1 TOhm node
+  shunt as the branch benches (1 pA/V, a thousandth of the start-up leg's few nA); the start-up rows read
+  as before.
+
 ## Test-mode sequencer
 
 - **Reset test ended early under the planted fault.** The reset test counted a fixed 13 cycles from start to
