@@ -99,7 +99,7 @@ corners.
 ![TIA core layout](docs/tia_layout.png)
 
 The TIA core (OTA, CMFB, R_F and C_F legs with their switches, keepers, C_IN and the G0 inverter) is drawn on
-the kit's PCells in 273 x 468 um, of which the MIM capacitors take the upper half. The input pair and the CMFB
+the kit's PCells in 350 x 474 um, of which the MIM capacitors take the upper half. The input pair and the CMFB
 error pair are common-centroid (ABBA) with dummies, the second stage and the first-stage loads are
 interdigitated, the R_F units alternate between the two sides between dummies, C_F and C_IN are
 common-centroid arrays of equal units, and every transistor group sits in its own tap ring. Magic extracts
@@ -115,18 +115,17 @@ transients and the sequencer's test mode take about 85 of them. One code-11 tran
 extracted TIA, KLU, trapezoidal rule) takes about 1.7 minutes of one core at tt; the parked Q branch, kept as
 the RF load, is half of that.
 
-The four rows above the overlap are rows of the project added with their benches: the running offset from
-the mismatch bench's code-11 transient (the .op row, LO static, stays beside it), the common mode from the vcg
-bench, the gain spread from the spread bench (a parked .ac, seconds a sample, at tt and slow_cold) and the
-supply spread from the supply bench (three code-11 transients at tt). The figures in the tt and slow_cold
-columns of those rows come from `signoff sim` of each bench at that corner with the cells of this version.
-Four design changes aimed at them were simulated and are not in the cells, each because it broke a row of
-the specification at slow_cold or fast_hot: one reference shared by I and Q (code change 2.2 to 3.0 us at
-slow_cold), a cascoded eight-unit reference (gain sigma 0.12 dB, supply spread 0.42 dB, but the slow_cold
-operating point stalled), an OTA whose second stage is a true mirror (common mode within 6.3 mV parked, but
-code 11 at 23.08 dB and the prediction error at 1.38 dB at fast_hot) and a skewed two-stage LO path (droop
-2.31 dB at slow_cold, but the slow_cold operating point stalled). docs/failures.md (Gain against the supply,
-matching, common mode and the 2.6 GHz LO) gives each.
+The rows of the project below the loss rows came with this version's changes: one reference for I and Q
+(eight units, its VPG replica at four so that a rising G1 of both branches settles as one did), the I/Q
+balance and the running offset from the mismatch bench's code-11 transient with Q in quadrature (the .op
+offset row, LO static, stays beside it), the common mode from the vcg bench (an OTA whose second stage is a
+true mirror of wider loads), the gain spread from the spread bench (a parked .ac, seconds a sample, at tt and
+slow_cold), the supply spread from the supply bench (three code-11 transients at tt) with the reference's
+saturation margins at 1.08 V, the LO path from 0.7 to 2.6 GHz (a skewed two-stage gate and driver: the droop
+now gates, with the switch overlap at 2.6 GHz and with VDDLO 10% from VDD) and the model in every code. The
+supply spread is open: a fully cascoded reference took it to 0.42 dB but ngspice could not find its operating
+point reliably, and a Gm at L=0.5 on that reference to 0.24 dB at the cost of the gain spread; docs/failures.md
+(Gain against the supply; Gm against the supply) gives each attempt.
 
 Rows not met yet are listed in `signoff/pending`, which CI prints. The RF-only and test-only loss rows are
 missed and marked out of reach in signoff/dolvik.toml: seven attempts, each a patch run on a copy of the

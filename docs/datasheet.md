@@ -177,7 +177,7 @@ No row holds the model in codes 01 and 10.
 
 ## Layout
 
-The TIA core is drawn (layout/tia.py) in 273 x 468 um and passes the kit's DRC and LVS decks; the branch
+The TIA core is drawn (layout/tia.py) in 350 x 474 um and passes the kit's DRC and LVS decks; the branch
 benches simulate its extracted netlist. The sequencer is placed and routed by the stock flow in 114 x 114 um.
 
 ![TIA core layout](tia_layout.png)

@@ -312,8 +312,8 @@ Runs are `make drc` and `make lvs` (the kit's KLayout decks) on the output of `m
   first had it printed no mismatch figure. Three points (5 to 705 MHz) write three.
 - **The start-up bench stopped at slow_cold.** With the eight-unit reference, the I/Q pair and the new TIA,
   the supply-ramp transient stopped at the PARK fall (timestep too small on G1). Fix: the same 1 TOhm node
-  shunt as the branch benches (1 pA/V, a thousandth of the start-up leg's few nA); the start-up rows read
-  as before.
+  shunt as the branch benches (1 pA/V, a thousandth of the start-up leg's few nA); the start-up rows are
+  met at the three corners (reference 13.6 to 31.9 uA, settling 1.13 us or less).
 
 ## Test-mode sequencer
 
