@@ -62,7 +62,7 @@ def supply_curves(folder):
     """temp -> {vdd: code-11 VCG in dB} from the supply runs at tt."""
     table = {}
     for temp in TEMPS:
-        name = "tt" if temp == 27 else f"tt_temp_{temp}"
+        name = f"tt_temp_{float(temp)}"
         found = figures(folder / "spec/supply" / name / "post.log")
         table[temp] = {}
         for tag, vdd in SUPPLIES.items():
