@@ -31,15 +31,21 @@ class RecordError(Exception):
     """A run of the record failed."""
 
 
-def run(corner, reuse):
-    folder = ROOT / "build/records" / f"ifresp_{corner}"
-    log = folder / "spec/ifresp" / corner / "command.log"
-    command = ["signoff", "sim", CONFIG, "ifresp", "--corner", corner, "--out", str(folder.relative_to(ROOT))]
+def sim(bench, corner, reuse):
+    """One command bench of the records' configuration at a corner: (its command, its command log)."""
+    folder = ROOT / "build/records" / f"{bench}_{corner}"
+    log = folder / "spec" / bench / corner / "command.log"
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(folder.relative_to(ROOT))]
     if not (reuse and log.is_file()):
         result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, env=os.environ)
         if result.returncode not in (0, 1) or not log.is_file():
-            raise RecordError(f"ifresp at {corner} failed: {(result.stdout + result.stderr).strip()[-400:]}")
-    return " ".join(command), figures(log), log.parent
+            raise RecordError(f"{bench} at {corner} failed: {(result.stdout + result.stderr).strip()[-400:]}")
+    return " ".join(command), log
+
+
+def run(corner, reuse):
+    command, log = sim("ifresp", corner, reuse)
+    return command, figures(log), log.parent
 
 
 def figures(log):

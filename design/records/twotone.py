@@ -8,7 +8,6 @@ Usage: python3 design/records/twotone.py [--corner tt] [--reuse]
 """
 
 import argparse
-import subprocess
 import sys
 from pathlib import Path
 
@@ -17,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "design/records"))
 
 import model as model_record  # noqa: E402
-from ifresp import figures  # noqa: E402
+from ifresp import RecordError, figures, sim  # noqa: E402
 
 CONFIG = "design/records/transistors.toml"
 OUT = ROOT / "docs/records/twotone.md"
@@ -25,23 +24,13 @@ SOURCE_MV = 50.0          # each tone's differential amplitude at the source
 R_SOURCE = 100.0
 
 
-class RecordError(Exception):
-    """A run of the record failed."""
-
-
 def transistors(corner, reuse):
-    folder = ROOT / "build/records" / f"twotone_{corner}"
-    log = folder / "spec/twotone" / corner / "command.log"
-    command = ["signoff", "sim", CONFIG, "twotone", "--corner", corner, "--out", str(folder.relative_to(ROOT))]
-    if not (reuse and log.is_file()):
-        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-        if result.returncode not in (0, 1) or not log.is_file():
-            raise RecordError(f"twotone at {corner} failed: {(result.stdout + result.stderr).strip()[-400:]}")
+    command, log = sim("twotone", corner, reuse)
     values = figures(log)
     for name in ("twotone_pins_mv", "twotone_out_mv", "twotone_vcg_db", "im3_transistors_dbc"):
         if name not in values:
             raise RecordError(f"twotone at {corner} printed no {name}")
-    return " ".join(command), values
+    return command, values
 
 
 def main():
