@@ -70,31 +70,58 @@ Where a row holds one value per code, the range covers the codes.
 
 | row | limit | min | tt | max | crossings | mismatch | source |
 |---|---|---|---|---|---|---|---|
-| VCG code 11 (dB) | 22.5 to 25.5 | 23.61 | 24.53 | 24.67 | 23.51 to 24.78 | 24.22 to 24.92 | extracted TIA, CI |
-| code steps (dB) | 5.4 to 6.6 | 5.73 | 5.81 to 5.99 | 5.99 | 5.60 to 6.03 | 5.80 to 6.02 | extracted TIA, CI |
-| IF -3 dB bandwidth, parked (MHz) | at least 14 | 23.1 | 26.7 to 27.3 | 33.1 | 21.6 to 35.7 | | extracted TIA, CI |
-| OTA DM phase margin (deg) | at least 55 | 61.2 | 64.0 to 88.7 | 92.5 | 60.2 to 96.0 | 62.9 to 89.0 | extracted TIA, CI |
-| CMFB phase margin (deg) | at least 45 | 71.3 | 79.2 to 81.3 | 98.4 | 78.1 to 89.4 | 78.7 to 82.0 | extracted TIA, CI |
-| input noise at 1 MHz, code 11 (nV/rtHz) | at most 5 | 3.00 | 3.17 | 3.51 | 2.59 to 4.13 | | estimate from .noise, CI |
-| test-mode prediction error (dB) | -0.8 to 0.8 | -0.21 | 0.07 to 0.35 | 0.61 | -0.54 to 0.61 | 0.01 to 0.37 | extracted TIA, sequencer in the loop, CI |
-| power, code 11, VDD (mW) | at most 6.5 at tt | 3.25 | 5.68 | 9.83 | 4.27 to 7.56 | | extracted TIA, CI |
-| IF output offset, code 11 (mV) | -10 to 10 | | | | | -1.1 to 2.2 | extracted TIA, CI |
-| model minus transistors, VCG code 11 (dB) | -0.5 to 0.5 | -0.12 | -0.05 | -0.02 | | | model, CI |
-| IM3, code 00, two 50 mV tones (dBc), stretch | at most -40 | -56.9 | -52.2 | -48.0 | | | model, CI |
-| gain droop, 700 MHz to 2.6 GHz LO (dB), stretch | at most 3 | 1.40 | 1.40 | 27.2 (missed) | | | extracted TIA, CI |
-| RF-only loss per code (dB) | at most 0.3 | 0.28 | 0.28 to 0.53 | 0.68 | up to 0.92 | | extracted TIA, CI; missed, out of reach (docs/records/attempts/) |
-| test-only loss per code (dB) | at most 0.3 | -0.03 | 0.09 to 0.28 | 0.64 | up to 1.08 | | extracted TIA, CI; missed, out of reach (docs/records/attempts/) |
+| VCG code 11 (dB) | 22.5 to 25.5 | 23.76 | 24.56 | 24.83 | 23.44 to 24.91 | @MM_VCG@ | extracted TIA, CI |
+| code steps (dB) | 5.4 to 6.6 | 5.74 | 5.80 to 5.98 | 5.99 | 5.57 to 6.00 | @MM_STEP@ | extracted TIA, CI |
+| IF -3 dB bandwidth, parked (MHz) | at least 14 | 23.3 | 27.8 to 30.3 | 38.0 | 21.8 to 39.1 | | extracted TIA, CI |
+| OTA DM phase margin (deg) | at least 55 | 62.3 | 65.0 to 75.7 | 75.7 | 60.8 to 78.0 | @MM_PMDM@ | extracted TIA, CI |
+| CMFB phase margin (deg) | at least 45 | 74.3 | 91.4 to 114.5 | 114.5 | 71.4 to 94.4 | @MM_PMCM@ | extracted TIA, CI |
+| input noise at 1 MHz, code 11 (nV/rtHz) | at most 5 | 2.88 | 3.00 | 3.17 | 2.40 to 3.90 | | estimate from .noise, CI |
+| test-mode prediction error (dB) | -0.8 to 0.8 | -0.26 | 0.10 to 0.39 | 0.65 | -0.58 to 0.77 | @MM_PRED@ | extracted TIA, sequencer in the loop (mismatch: parked .ac), CI |
+| power, code 11, VDDI: the reference and the I branch (mW) | at most 6.5 at tt | 3.56 | 6.20 | 10.70 | 4.67 to 8.22 | | extracted TIA, CI |
+| power, code 11, VDDQ: the Q branch (mW) | | 3.27 | 5.70 | 9.84 | 4.29 to 7.57 | | extracted TIA, CI |
+| IF output common mode less VCM, LO running, code 11 (mV) | -10 to 10 | -8.55 | -1.41 | 4.62 | -3.15 to 5.49 | | extracted TIA, CI |
+| IF output offset, code 11, LO static (mV) | -10 to 10 | | | | | @MM_OPOFF@ | extracted TIA, CI |
+| IF output offset, code 11, LO running (mV) | -10 to 10, and 3 sigma | | | | | @MM_OFF@ | extracted TIA, CI |
+| I over Q gain, code 11, LO in quadrature (dB) | -0.2 to 0.2 | | | | | @MM_IQG@ | extracted TIA, CI |
+| I to Q phase, code 11 (deg) | 89 to 91 | | | | | @MM_IQP@ | extracted TIA, CI |
+| sigma of the parked code-11 gain, 20 samples (dB) | at most 0.15 | | 0.088 | 0.116 (slow_cold) | | | spread bench, CI |
+| code 11 over VDD = VDDLO = 1.08 to 1.32 V (dB) | at most 0.2 | | 0.61 (missed) | | | | supply bench, tt, CI |
+| model minus transistors, VCG per code (dB) | -0.3 to 0.3 (code 11: -0.5 to 0.5) | @MOD_MIN@ | @MOD_TT@ | @MOD_MAX@ | | | model, CI |
+| IM3, code 00, two 50 mV tones (dBc), stretch | at most -40 | @IM3_MIN@ | @IM3_TT@ | @IM3_MAX@ | | | model, CI |
+| gain droop, 700 MHz to 2.6 GHz LO (dB) | at most 3 | @DR_MIN@ | @DR_TT@ | @DR_MAX@ | | | extracted TIA, CI |
+| switch overlap at LO crossings, 0.7 / 2.6 GHz (ps) | at least 1 | @OV_MIN@ | @OV_TT@ | @OV_MAX@ | | | extracted TIA, CI |
+| switch overlap, VDDLO 10% above / below VDD, 0.7 and 2.6 GHz (ps) | at least 1 | @OVS_MIN@ | @OVS_TT@ | @OVS_MAX@ | | | extracted TIA, CI |
+| RF-only loss per code (dB) | at most 0.3 | 0.27 | 0.30 to 0.62 | 0.74 | up to 1.08 | | extracted TIA, CI; missed, out of reach (docs/records/attempts/) |
+| test-only loss per code (dB) | at most 0.3 | 0.03 | 0.09 to 0.28 | 0.63 | up to 1.07 | | extracted TIA, CI; missed, out of reach (docs/records/attempts/) |
 
 Noise is an estimate: ngspice has no periodic noise analysis, so the noise bench runs parked-state .noise with a
 noiseless equivalent of the switching quad across the TIA inputs, referred through 2/pi with square-wave
 folding. `make noise-inject` checked its noise gain against a tone injected with the LO running (6.06 against
-6.03 at tt, docs/noise-injection.md). The power row is specified at tt only; the other corners are given for
-the supply budget. At a 2.6 GHz LO the branch stops converting at slow_cold, because the quad's gate drivers
-cannot pass the short off time there (docs/failures.md); this stretch row gates nothing.
+6.03 at tt on the cells before this version's reference and TIA, docs/noise-injection.md). The power row is specified at tt only; the other corners are given for
+the supply budget. VDDLO's power in code 11 (droop bench, CI) is @PLO@.
 
 ![Test-mode prediction error](plots/prediction.png)
 
 ![IF response](plots/if_response.png)
+
+The bandwidth row is the parked .ac (the ifbw bench). In RF mode, with the LO running, the IF response of code 11
+falls 3 dB at 19.8 MHz at tt (`make ifresp`, docs/records/ifresp.md, run on the cells before this version's
+reference and TIA; slow_cold not yet run), against 26.7 MHz parked in that run: the quad's switching adds a
+resistance at the TIA inputs that raises the TIA's noise gain and lowers its loop bandwidth.
+
+![IF response in RF mode](plots/if_response_rf.png)
+
+### Gain against supply, temperature and mismatch
+
+Code 11 at tt over VDD = VDDLO and temperature, and the parked code-11 gain of the 20 mismatch samples of
+I and Q at tt and slow_cold (`make curves`, docs/records/curves.md; schematic bias, Gm and quad, extracted TIA).
+Code 11 moves 0.57, 0.61 and 0.98 dB from 1.08 to 1.32 V at -40, 27 and 105 C: the supply spread row (0.2 dB)
+is not met (docs/failures.md, Gain against the supply). Over the samples the gain's sigma is 0.088 dB at tt and
+0.116 dB at slow_cold, and I less Q has a sigma of 0.053 dB: the shared reference moves both branches together.
+
+![Code 11 against supply and temperature](plots/vcg_supply_temp.png)
+
+![Gain over mismatch samples](plots/gain_spread.png)
 
 ![OTA loop gains](plots/loop_gain.png)
 
@@ -104,10 +131,10 @@ cannot pass the short off time there (docs/failures.md); this stretch row gates 
 
 | figure | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| reference current after start-up (uA) | at least 1 | 20.7 | 13.6 | 31.9 |
-| bias and TIA common mode settled after power-up (us) | at most 10 | 0.90 | 1.12 | 0.90 |
-| gain within 0.5 dB after power-up, code 11 (us) | at most 10 | 0.20 | 1.24 | 0.52 |
-| gain within 0.5 dB after a G1 or G0 edge (us) | at most 2 | 0.88 | 1.30 | 0.58 |
+| reference current after start-up, one unit (uA) | at least 1 | 20.7 | 13.6 | 31.9 |
+| bias and TIA common mode settled after power-up (us) | at most 10 | 1.00 | 1.13 | 0.95 |
+| gain within 0.5 dB after power-up, code 11 (us) | at most 10 | 0.20 | 0.38 | 0.50 |
+| gain within 0.5 dB after a G1 or G0 edge (us) | at most 2 | @CS_TT@ | @CS_SC@ | @CS_FH@ |
 
 From the startup and codestep benches in CI (extracted TIA). Power-up is a 10 us supply ramp; times count from VDD at 90%.
 The startup bench also recovers the branch from a forced dead state with VDD up and from a 1 ms ramp.
@@ -118,9 +145,9 @@ The startup bench also recovers the branch from a forced dead state with VDD up 
 
 | figure | tt | slow_cold | fast_hot | source |
 |---|---|---|---|---|
-| IF output common mode (V) | 0.317 | 0.311 | 0.307 | startup bench, CI |
+| IF output common mode less VCM, LO running, code 11 (mV) | -1.41 | 4.62 | -8.55 | vcg bench, CI |
 
-The common mode is VDD/4 from an rhigh divider in the bias block. The model bench's DC sweep of the TIA alone
+VCM is VDD/4 from an rhigh divider in the bias block; the OTA's second stage is a true mirror of its loads, so the CMFB only trims. The model bench's DC sweep of the TIA alone
 gives its output limit at tt as 0.60 V (code x0) and 0.64 V (code x1) of differential output, with the gain
 compressing from about 0.53 V (docs/records/model.md).
 
