@@ -5,6 +5,10 @@ import numpy as np
 from .wrdata import MeasureError
 
 
+class NotSettled(MeasureError):
+    """The waveform is still outside its band at the end of the record."""
+
+
 def settle_time(time, value, start, band, final_window=None):
     """Time from start until value last enters final +- band; final is the mean of the last final_window seconds."""
     time = np.asarray(time, dtype=float)
@@ -19,7 +23,7 @@ def settle_time(time, value, start, band, final_window=None):
     tail = time >= time[-1] - window
     final = float(np.mean(value[tail]))
     if np.max(np.abs(value[tail] - final)) > band:
-        raise MeasureError("the waveform has not settled by its end")
+        raise NotSettled("the waveform has not settled by its end")
     after = time >= start
     outside = np.nonzero(after & (np.abs(value - final) > band))[0]
     if len(outside) == 0:

@@ -45,3 +45,18 @@ class ParkEdge(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class BoundedSettle(unittest.TestCase):
+    def test_settling_wave_reads_its_time(self):
+        wave = 1 - np.exp(-(T - 10e-6).clip(0) / 1e-6)
+        # within 1% of the final value 4.6 time constants after the step
+        self.assertAlmostEqual(startup.bounded_settle(T, wave, 10e-6, 0.01), 4.6e-6, delta=0.1e-6)
+
+    def test_wave_still_moving_reads_the_whole_window(self):
+        creep = T / T[-1]
+        self.assertAlmostEqual(startup.bounded_settle(T, creep, 20e-6, 0.001), 80e-6, delta=1e-9)
+
+    def test_garbled_waveform_still_fails(self):
+        with self.assertRaises(MeasureError):
+            startup.bounded_settle(T[::-1], T, 20e-6, 0.01)

@@ -48,9 +48,19 @@ def case(data, r_b, start, stop, sample):
     current = iref(data, r_b)[keep]
     cm = 0.5 * (data["v(ifp)"] + data["v(ifn)"])[keep]
     i_final = float(np.mean(current[t >= stop - 2e-6]))
-    t_iref, _ = settle.settle_time(t, current, start, IREF_BAND * abs(i_final), 2e-6)
-    t_cm, _ = settle.settle_time(t, cm, start, CM_BAND, 2e-6)
-    return value_at(data, "iref", sample, r_b), t_iref, t_cm
+    return value_at(data, "iref", sample, r_b), bounded_settle(t, current, start, IREF_BAND * abs(i_final)), \
+        bounded_settle(t, cm, start, CM_BAND)
+
+
+def bounded_settle(t, wave, start, band):
+    """Settling time from start; a wave still moving at the end of its window has taken at least the window.
+
+    Every window here is 30 us or longer, three times the start-up rows' 10 us, so a wave that never settles
+    fails them."""
+    try:
+        return settle.settle_time(t, wave, start, band, 2e-6)[0]
+    except settle.NotSettled:
+        return float(t[-1] - start)
 
 
 def park_edge(data):

@@ -42,35 +42,45 @@ installed on this machine) prints every row; only its last line SIGNOFF PASS is 
 
 | row | limit | tt | slow_cold | fast_hot | crossings |
 |---|---|---|---|---|---|
-| VCG code 11 (dB) | 22.5 to 25.5 | 24.53 | 23.61 | 24.67 | 23.51 to 24.78 |
-| VCG code 11, 10 mismatch samples at tt (dB) | 22.5 to 25.5 | 24.22 to 24.92 | | | |
-| code steps (dB) | 5.4 to 6.6 | 5.81 to 5.99 | 5.77 to 5.95 | 5.73 to 5.99 | 5.60 to 6.03 |
-| code steps, 10 mismatch samples (dB) | 5.4 to 6.6 | 5.80 to 6.02 | | | |
-| IF -3 dB bandwidth, parked (MHz) | at least 14 | 26.7 to 27.3 | 23.1 to 23.8 | 32.0 to 33.1 | 21.6 to 35.7 |
-| DM phase margin (deg) | at least 55 | 64.0 to 88.7 | 65.5 to 80.3 | 61.2 to 92.5 | 60.2 to 96.0 |
-| DM phase margin, 10 mismatch samples (deg) | at least 55 | 62.9 to 89.0 | | | |
-| CM phase margin (deg) | at least 45 | 79.2 to 81.3 | 93.7 to 98.4 | 71.3 to 75.2 | 78.1 to 89.4 |
-| CM phase margin, 10 mismatch samples (deg) | at least 45 | 78.7 to 82.0 | | | |
-| input noise at 1 MHz, code 11, estimate (nV/rtHz) | at most 5 | 3.17 | 3.00 | 3.51 | 2.59 to 4.13 |
-| test-mode prediction error, sequencer in the loop (dB) | -0.8 to 0.8 | 0.07 to 0.35 | 0.36 to 0.61 | -0.21 to 0.35 | -0.54 to 0.61 |
-| test-mode prediction error, 10 mismatch samples (dB) | -0.8 to 0.8 | 0.01 to 0.37 | | | |
-| IF output offset, code 11, 10 mismatch samples (mV) | -10 to 10 | -1.1 to 2.2 | | | |
-| power, code 11, VDD only (mW) | at most 6.5 | 5.68 | | | |
-| RF-only loss, per code (dB) | at most 0.3 | 0.28 to 0.53 | 0.37 to 0.63 | 0.34 to 0.68 | up to 0.92 (missed, out of reach) |
-| test-only loss, per code (dB) | at most 0.3 | 0.09 to 0.28 | -0.03 to 0.02 | 0.18 to 0.64 | up to 1.08 (missed, out of reach) |
-| IF output offset with the LO running, code 11, 10 mismatch samples (mV) | -10 to 10, and 3 sigma | -6.48 to 5.66; 3 sigma -13.4 to 13.0 (missed) | | | |
-| IF output common mode less VCM, LO running, code 11 (mV) | -10 to 10 | 17.2 (missed) | | | |
-| sigma of the parked code-11 gain, 20 mismatch samples (dB) | at most 0.15 | 0.19 (missed) | 0.27 (missed) | | |
-| code 11, largest less smallest over VDD = VDDLO = 1.08, 1.2, 1.32 V (dB) | at most 0.2 | 0.65 (missed) | | | |
-| switch-gate overlap at LO crossings (ps) | at least 1 | 21.0 | 7.9 | 30.0 | |
+| VCG code 11 (dB) | 22.5 to 25.5 | 24.56 | 23.76 | 24.83 | 23.44 to 24.91 |
+| VCG code 11, 10 mismatch samples at tt (dB) | 22.5 to 25.5 | 24.53 to 24.81 | | | |
+| code steps (dB) | 5.4 to 6.6 | 5.80 to 5.98 | 5.74 to 5.99 | 5.79 to 5.91 | 5.57 to 6.00 |
+| code steps, 10 mismatch samples (dB) | 5.4 to 6.6 | 5.83 to 6.03 | | | |
+| IF -3 dB bandwidth, parked (MHz) | at least 14 | 27.8 to 30.3 | 23.3 to 25.0 | 33.6 to 38.0 | 21.8 to 39.1 |
+| DM phase margin (deg) | at least 55 | 65.0 to 75.7 | 66.3 to 75.7 | 62.3 to 74.7 | 60.8 to 78.0 |
+| DM phase margin, 10 mismatch samples (deg) | at least 55 | 64.8 to 76.1 | | | |
+| CM phase margin (deg) | at least 45 | 91.4 to 114.5 | 101.7 to 112.3 | 74.3 to 78.8 | 71.4 to 94.4 |
+| CM phase margin, 10 mismatch samples (deg) | at least 45 | 88.8 to 114.6 | | | |
+| input noise at 1 MHz, code 11, estimate (nV/rtHz) | at most 5 | 3.00 | 2.88 | 3.17 | 2.40 to 3.90 |
+| test-mode prediction error, sequencer in the loop (dB) | -0.8 to 0.8 | 0.10 to 0.39 | 0.33 to 0.65 | -0.26 to 0.24 | -0.58 to 0.77 |
+| test-mode prediction error, 10 mismatch samples, parked .ac (dB) | -0.8 to 0.8 | 0.08 to 0.40 | | | |
+| IF output offset, code 11, LO static, 10 mismatch samples (mV) | -10 to 10 | -0.39 to 0.98 | | | |
+| power, code 11, VDDI: reference and I branch (mW) | at most 6.5 | 6.20 | | | |
+| RF-only loss, per code (dB) | at most 0.3 | 0.30 to 0.62 | 0.37 to 0.74 | 0.27 to 0.62 | up to 1.08 (missed, out of reach) |
+| test-only loss, per code (dB) | at most 0.3 | 0.09 to 0.28 | 0.03 to 0.08 | 0.18 to 0.63 | up to 1.07 (missed, out of reach) |
+| IF output offset with the LO running, code 11, 10 mismatch samples (mV) | -10 to 10, and 3 sigma | -4.06 to 7.34; 3 sigma -9.6 to 12.7 (missed) | | | |
+| I over Q gain, code 11, Q LO in quadrature, 10 mismatch samples (dB) | -0.2 to 0.2 | -0.11 to 0.02 | | | |
+| I to Q phase, same runs (deg) | 89 to 91 | 89.47 to 90.51 | | | |
+| IF output common mode less VCM, LO running, code 11 (mV) | -10 to 10 | -1.41 | 4.62 | -8.55 | -3.15 to 5.49 |
+| sigma of the parked code-11 gain, 20 mismatch samples (dB) | at most 0.15 | 0.088 | 0.116 | | |
+| code 11, largest less smallest over VDD = VDDLO = 1.08, 1.2, 1.32 V (dB) | at most 0.2 | 0.61 (missed) | | | |
+| reference cascode and mirror margins at 1.08 V (mV) | at least 0 | -63 and -55 (missed) | -70 and -78 (missed) | -70 and -59 (missed) | |
+| gain droop 700 MHz to 2.6 GHz LO (dB) | at most 3 | 1.49 | 2.23 | 1.16 | |
+| switch-gate overlap at LO crossings, 0.7 and 2.6 GHz (ps) | at least 1 | 20.3, 22.2 | 23.2, 27.7 | 14.7, 17.8 | |
+| switch-gate overlap, VDDLO 10% above or below VDD (ps) | at least 1 | 19.6 to 22.2 | 17.7 to 35.8 | 15.0 to 17.9 | |
 | both switch gates off after a PARK or PSEL edge (ps) | 0 | 0 | 0 | 0 | |
-| reference current after start-up (uA) | at least 1 | 20.7 | 13.6 | 31.9 | 17.8 to 30.4 |
-| start-up settling, bias and TIA CM (us) | at most 10 | 0.90 | 1.11 | 0.90 | 0.95 or less |
-| Gm start-up, gain within 0.5 dB (us) | at most 10 | 0.20 | 1.24 | 0.52 | 1.52 or less |
-| code change, gain within 0.5 dB (us) | at most 2 | 0.88 | 1.30 | 0.58 | |
-| model minus transistors, VCG code 11 (dB) | -0.5 to 0.5 | -0.05 | -0.12 | -0.02 | |
-| IM3, code 00, two 50 mV tones, model, stretch (dBc) | at most -40 | -52.2 | -48.0 | -56.9 | |
-| gain droop 700 MHz to 2.6 GHz LO, stretch (dB) | at most 3 | 1.40 | 27.2 (missed) | 1.40 | |
+| reference current after start-up, one unit (uA) | at least 1 | 20.7 | 13.6 | 31.9 | 17.8 to 30.4 |
+| start-up settling, bias and TIA CM (us) | at most 10 | 1.00 | 1.13 | 0.95 | 1.15 or less |
+| Gm start-up, gain within 0.5 dB (us) | at most 10 | 0.20 | 0.38 | 0.50 | 1.6 or less |
+| code change, gain within 0.5 dB (us) | at most 2 | 0.88 | 1.30 | 0.60 | |
+| model minus transistors, VCG code 11 (dB) | -0.5 to 0.5 | -0.11 | -0.15 | -0.10 | |
+| model minus transistors, VCG per code (dB) | -0.3 to 0.3 | -0.11 to -0.02 | -0.15 to -0.01 | -0.10 to -0.02 | |
+| IM3, code 00, two 50 mV tones, model, stretch (dBc) | at most -40 | -52.7 | -47.8 | -58.0 | |
+
+Every figure above is from the clean-clone CI run of this version (`bash .ci/run`, `signoff run
+signoff/dolvik.toml`), except the crossings (`make crossings`, docs/crossings.md). The supply figure is tt only:
+code 11 reads 24.18 / 24.56 / 24.79 dB at 1.08 / 1.2 / 1.32 V (supply bench), and `make curves`
+(docs/records/curves.md) gives 0.57 dB at -40 C and 0.98 dB at 105 C.
 
 The test-mode sequencer has rows of its own, with no corner (an RTL simulation and the stock flow's own slow
 and fast corners):
@@ -106,14 +116,15 @@ common-centroid arrays of equal units, and every transistor group sits in its ow
 every finger as a device, so the branch benches simulate that netlist with each transistor's fingers merged
 into one device (layout/merge_fingers.py) and all of its wiring capacitance.
 
-Clean-clone CI runs (`bash .ci/run`, 8 cores) of the same benches took 25 min 26 s to 31 min 43 s of wall
-time and 160.7 to 194.5 CPU minutes; the latest, on the last commit, took 29 min 40 s and 190.1 (docs/failures.md,
-CI cost). That is at the 190 CPU minutes that the project aims at with the sequencer, its flow and the model
-in, not under it; on
-a 2-core machine that is about 90 minutes of the 120 that CI allows. Ten mismatch samples of four 700 MHz
-transients and the sequencer's test mode take about 85 of them. One code-11 transient (230 ns, I and Q branches,
-extracted TIA, KLU, trapezoidal rule) takes about 1.7 minutes of one core at tt; the parked Q branch, kept as
-the RF load, is half of that.
+The clean-clone CI run of this version's benches (`bash .ci/run`, 8 cores) took 42 min 27 s of wall time and
+266.7 CPU minutes, over both the 30 minutes and the 170 CPU minutes aimed at (its first quarter shared the
+machine with the crossings and curves runs, which lengthened its wall time but not its CPU time). On a
+2-core machine that is about 135 minutes, over the 120 that CI allows. The spec check took 36 minutes; the
+model bench (four transistor codes and four quad runs a corner, and again under its planted fault), the ten
+mismatch samples (four 700 MHz transients each), the vcg bench at three corners and its two `at` corners, and
+the droop, supply and edges transients are nearly all of it. The mismatch bench's test-mode gains now come
+from parked .ac runs, and the benches run ngspice's Sparse solver, 11% slower on a transient than KLU, whose
+operating point stalled at slow_cold (docs/failures.md, CI cost). Open, in signoff/pending.
 
 The rows of the project below the loss rows came with this version's changes: one reference for I and Q
 (eight units, its VPG replica at four so that a rising G1 of both branches settles as one did), the I/Q

@@ -66,11 +66,11 @@ docs/failures.md (Gain against the supply, matching, common mode and the 2.6 GHz
 
 | id | failing case | severity | fix | run and result |
 |---|---|---|---|---|
-| W1 | code 11 follows the supply | high | reference at eight units; supply bench and row supply_spread; bias_margin bench with rows for the reference's cascode and mirror margins at 1.08 V. A fully cascoded reference (0.42 dB) and a Gm at L=0.5 with a VSS-gated tail replica (0.24 dB) were simulated and not kept: the first's operating point could not be found reliably, the second put the gain sigma at 0.175 dB at slow_cold | supply, tt (CI): 24.18 / 24.56 / 24.79 dB at 1.08 / 1.2 / 1.32 V, 0.61 dB; bias_margin at 1.08 V: the one cascode and the K device in triode (-63 and -55 mV at tt). Open, in signoff/pending with three recorded attempts. Crossings (make crossings): code 11 23.44 to 24.91 dB, outside 24.0 +/- 0.4 |
+| W1 | code 11 follows the supply | high | reference at eight units; supply bench and row supply_spread; bias_margin bench with rows for the reference's cascode and mirror margins at 1.08 V. A fully cascoded reference (0.42 dB) and a Gm at L=0.5 with a VSS-gated tail replica (0.24 dB) were simulated and not kept: the first's operating point could not be found reliably, the second put the gain sigma at 0.175 dB at slow_cold | supply, tt (CI): 24.18 / 24.56 / 24.79 dB at 1.08 / 1.2 / 1.32 V, 0.61 dB; bias_margin at 1.08 V (CI): the one cascode xmn2c and the cascode-gate leg's PMOS xmp5 in triode (-63 and -55 mV at tt). Open, in signoff/pending with three recorded attempts. Crossings (make crossings): code 11 23.44 to 24.91 dB, outside 24.0 +/- 0.4 |
 | W2 | gain spread with mismatch, MOS mismatch only loaded | high | the mismatch decks name the kit's resistor and MIM mismatch sections; spread bench, row gain_sigma at tt and slow_cold over 20 samples; the reference at eight units | spread (`signoff sim ... spread --corner slow_cold,tt --samples 20`): sigma 0.088 dB at tt, 0.116 dB at slow_cold; met. I against Q in the mismatch bench's code-11 transient, Q in quadrature, 10 samples at tt: gain -0.11 to 0.02 dB, phase 89.47 to 90.51 deg; met |
 | W3 | IF offset read from an .op with the LO static | high | rows if_offset_running (every sample) and if_offset_running_3sigma on the mismatch bench's code-11 transient; the .op row stays, labelled LO static; an OTA whose second stage is a true mirror of wider loads | mismatch, 10 samples at tt: -4.06 to 7.34 mV, every sample met; 3 sigma -9.6 to 12.7 mV, open in signoff/pending. Not yet split sample by sample between the OTA's own offset and the quad's |
 | W4 | output CM misses VCM by up to 41 mV | medium | OTA second stage biased by a true mirror of its L=1 loads, loads and second stage twice as wide for headroom at fast_hot, CMFB mirror 29x; row output_cm on the vcg bench with the LO running | vcg (CI): cm11 -1.41 / 4.62 / -8.55 mV at tt / slow_cold / fast_hot; crossings -3.15 to 5.49 mV; met |
-| W5 | no conversion at 2.6 GHz at slow_cold | medium | two-stage skewed LO path (complex gate, NAND driver); rows gain_droop_gate and the switch overlap at 2.6 GHz and with VDDLO 10% from VDD | droop and edges (CI): see the README's table; droop 1.09 to 2.24 dB, overlaps 7.9 ps or more (signoff sim of both benches at the three corners); met |
-| W6 | model checked in code 11 only | medium | eta from a quad run of each code, the model's input resistance from the branch's divider, g3 from two tones; row model_agreement_codes; make twotone | model (signoff sim at the three corners): every code within -0.12 to +0.005 dB; two-tone code 00 at tt: transistors -51.18 dBc, model -52.79 dBc (docs/records/twotone.md) |
+| W5 | no conversion at 2.6 GHz at slow_cold | medium | two-stage skewed LO path (complex gate, NAND driver); rows gain_droop_gate and the switch overlap at 2.6 GHz and with VDDLO 10% from VDD | droop and edges (CI): droop 1.49 / 2.23 / 1.16 dB at tt / slow_cold / fast_hot, overlaps 14.7 ps or more at 0.7 and 2.6 GHz and with VDDLO 10% above or below VDD, no gap at PARK or PSEL edges; met. VDDLO 0.84 mW at 700 MHz and 3.18 mW at 2.6 GHz at tt |
+| W6 | model checked in code 11 only | medium | eta from a quad run of each code, the model's input resistance from the branch's divider, g3 from two tones; row model_agreement_codes; make twotone | model (CI): every code within -0.15 to -0.01 dB at the three corners; two-tone code 00 at tt: transistors -51.18 dBc, model -52.79 dBc (docs/records/twotone.md) |
 | W7 | IF bandwidth known parked only | low | make ifresp: VCG against the IF in RF mode beside the parked .ac | tt, on the cells before this version's reference and TIA: code 11 RF-mode -3 dB at 19.8 MHz, parked 26.7 MHz (docs/records/ifresp.md); slow_cold not run, in signoff/pending |
 | W8 | CI budget with every addition | medium | the mismatch bench reads its test-mode gains from parked .ac runs in place of the sequencer's transient; the benches left KLU, whose operating point stalled | CI's wall and CPU time in the README; over 170 CPU minutes, in signoff/pending |
