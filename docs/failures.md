@@ -315,6 +315,13 @@ Runs are `make drc` and `make lvs` (the kit's KLayout decks) on the output of `m
   shunt as the branch benches (1 pA/V, a thousandth of the start-up leg's few nA); the start-up rows are
   met at the three corners (reference 13.6 to 31.9 uA, settling 1.13 us or less).
 
+- **The planted start-up fault was not caught on the eight-unit reference.** With the injector cut, the
+  reference crept without settling, and the startup post stopped at "the waveform has not settled by its end",
+  so the bench printed no figure and signoff could not see the start-up row go from pass to fail (clean-clone
+  CI). Fix: a reference or common mode still moving at the end of its window reads the whole window as its
+  settling time (every window is 30 us or longer, against the 10 us rows), and the reference current is
+  printed as it is: with the fault, 0 uA and 40.9 us at slow_cold (startup bench, tt, slow_cold and fast_hot).
+
 ## Test-mode sequencer
 
 - **Reset test ended early under the planted fault.** The reset test counted a fixed 13 cycles from start to
