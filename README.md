@@ -116,10 +116,10 @@ common-centroid arrays of equal units, and every transistor group sits in its ow
 every finger as a device, so the branch benches simulate that netlist with each transistor's fingers merged
 into one device (layout/merge_fingers.py) and all of its wiring capacitance.
 
-The clean-clone CI run of this version's benches (`bash .ci/run`, 8 cores) took 42 min 27 s of wall time and
-266.7 CPU minutes, over both the 30 minutes and the 170 CPU minutes aimed at (its first quarter shared the
-machine with the crossings and curves runs, which lengthened its wall time but not its CPU time). On a
-2-core machine that is about 135 minutes, over the 120 that CI allows. The spec check took 36 minutes; the
+The clean-clone CI runs of this version's benches (`bash .ci/run`, 8 cores) took 42 min 27 s and 266.7 CPU
+minutes (its first quarter beside the crossings and curves runs), then 44 min 38 s and 292.2 CPU minutes alone
+with the start-up fault caught: over both the 30 minutes and the 170 CPU minutes aimed at. On a
+2-core machine that is about 150 minutes, over the 120 that CI allows. The spec check took 36 minutes; the
 model bench (four transistor codes and four quad runs a corner, and again under its planted fault), the ten
 mismatch samples (four 700 MHz transients each), the vcg bench at three corners and its two `at` corners, and
 the droop, supply and edges transients are nearly all of it. The mismatch bench's test-mode gains now come
