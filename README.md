@@ -167,6 +167,7 @@ loop of the vcg bench, the baseband model and the datasheet (docs/datasheet.md).
 | `make drc` | the kit's KLayout DRC deck on the TIA core, one thread; fails on any error |
 | `make lvs` | the kit's KLayout LVS deck, the TIA core against a flat CDL generated from cells/ |
 | `make noise-inject CORNER=tt` | checks the noise bench's OTA noise gain against a 1 MHz tone injected at the OTA inputs with the LO running (about 11 minutes), recorded in docs/noise-injection.md |
+| `make offset-trace` | traces the IF offset with the LO running over the mismatch bench's ten samples at tt: the OTA's own offset, the running quad's DC noise gain, the quad's and the RF pins' parts, the OTA's offset by device group and one mend attempt (design/offset/, about two and a half hours on two cores), into docs/records/offset-trace.md |
 
 The project needs ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with NumPy, gdstk and the
 klayout module, KLayout, and `signoff`, the project's sign-off tool. signoff runs each bench at the corners of the specification, holds every figure to
@@ -186,6 +187,6 @@ that failed is on the pending list.
 | design/gmid/ | the gm/ID sweep script and the tables it generated |
 | layout/ | the TIA core's layout script, the CDL generator for the kit's LVS deck, the DRC report counter and the finger merge |
 | signoff/ | the locked limits, the configurations (the branch, and the drawn TIA core alone) and the pending list |
-| design/crossings/, design/injection/, design/records/, design/attempts/, design/typical/ | the design runs outside CI: the crossings of the supply and temperature ranges, the noise injection, the C_RF record, the attempts at the loss rows, and the typical-corner copy of the configuration that `make run` simulates |
+| design/crossings/, design/injection/, design/records/, design/attempts/, design/offset/, design/typical/ | the design runs outside CI: the crossings of the supply and temperature ranges, the noise injection, the C_RF record, the attempts at the loss rows, the running offset's trace, and the typical-corner copy of the configuration that `make run` simulates |
 | tests/ | unit tests (cases/ holds their inputs) and the planted faults (faults/) |
 | docs/ | datasheet and its plots (plots/, drawn by design/datasheet/plots.py), design review table, design failures, crossings and records |

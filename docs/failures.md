@@ -509,6 +509,37 @@ with MODEL_JOBS=1, so that wall time is CPU time, unless named otherwise.
   fast_hot. A shorter window is not open to the tone fit, which refuses less than one IF period, and the
   parked Q branch stays in (0.32 dB of VCG). The runs go side by side, MODEL_JOBS (default 4) at a time.
 
+## IF offset with the LO running
+
+Figures are from `make offset-trace` (design/offset/, docs/records/offset-trace.md): `signoff sim` of
+design/offset/offset.toml at tt over the mismatch bench's ten fixed-seed samples, TIA extracted, bias, Gm and
+quad from their schematics; the diagnostic decks keep the mismatch bench's devices in its order, so sample k
+is its sample k (the base run reproduces its offset11_mv to 0.1 uV in every sample).
+
+- **The .op row and the running row were read on different samples.** loop_mismatch includes the IF load
+  capacitors before the pair and instantiates the pair's core, the mismatch bench the pair first; each kit
+  device draws its mismatch in netlist order, so one seed gives the two benches other draws. Its .op offset
+  (-0.39 to 0.98 mV) did not follow the running offset's sign for that reason only: the same .op in the
+  mismatch bench's order reads -0.68 to 1.30 mV (sigma 0.66) and has the running offset's sign in every
+  sample.
+- **The running offset is the OTA's offset times the quad's DC noise gain.** With the LO running the quad
+  switches Cc and the Gm's output resistance across the TIA inputs; a 2 mV step in series with the OTA's P
+  input moves the IF by 6.25 times the step (6.20 to 6.29 over the samples) where the parked .op gives
+  0.996. The OTA's input offset times that gain (sigma 4.1 mV) carries 94% of the running offset's variance
+  (sigma 3.7 mV, mean 1.5 mV). With the RF at zero and the RF pins held by 1 Ohm the offset moves by -0.7 to
+  +0.4 mV (sigma 0.34; the LO at the pins is 10 to 30 uV); what remains beside the OTA's share has sigma
+  1.0 mV and falls as that share rises (-0.19 mV per mV), so the OTA under the LO-rate ripple at its inputs
+  is part of it. Of the OTA's input offset (sigma 0.66 mV) the first-stage loads carry 0.63 mV and the input
+  pair 0.28 mV (.op with each group four times as wide and as long, the same deviates).
+- **The bench's window is not settled.** The mean offset still rises 3.2 mV across the 200 ns window in every
+  sample, the same in each, and not with the RF pins held (0.1 mV): a systematic part from the RF path, which
+  moves the mean, not the spread. See the record for the long run.
+- **Attempt, not in the cells: loads sized for offset.** The OTA's first-stage loads and their second-stage
+  mirrors twice as long and as wide (128/2 and 320/2 um, same W/L and currents), in the extracted TIA's
+  netlist: OTA input offset sigma 0.40 mV against 0.66 (same deviates), running offset predicted sigma
+  2.2 mV, mean +/- 3 sigma -5.7 to 7.5 mV. The drawn core would have to change with it; the record gives
+  what was simulated of its running offset, loop and noise.
+
 ## Open at the last run
 
 - **No conversion at a 2.6 GHz LO at slow_cold.** The stretch droop row read 2.34 dB at slow_cold before the
