@@ -129,12 +129,12 @@ ifresp: build/extracted/tia_merged.spice
 	JOBS=$(IFRESP_JOBS) python3 design/records/ifresp.py
 
 # the IF offset with the LO running traced sample by sample over the mismatch bench's ten fixed-seed samples at
-# tt (design/offset/): the .op runs and the attempt's loop margins, thirty code-11 branch transients, the long
+# tt (design/offset/): the .op runs, thirty code-11 branch transients, the long
 # run and the mend attempt's transient of samples 1 and 2, and the attempt's noise, OFFSET_JOBS at a time (about
 # two and a half hours on two loaded cores), into docs/records/offset-trace.md
 OFFSET_JOBS ?= 2
 OFFSET_OPS := offset_op offset_op_loop offset_op_pair offset_op_loads offset_op_stage2 offset_op_sources offset_op_cmfb \
-  offset_op_loads2 offset_loop_loads2
+  offset_op_loads2
 offset-trace: build/extracted/tia_merged.spice
 	$(SIGNOFF) sim design/offset/offset.toml $(OFFSET_OPS) --corner tt --samples 10 --out build/offset/ops -j $(OFFSET_JOBS)
 	$(SIGNOFF) sim design/offset/offset.toml offset_base offset_vos offset_held --corner tt --samples 10 \

@@ -19,8 +19,7 @@ Usage: python3 design/offset/runs.py CASE[:GROUP] [ATTEMPT]
   held   RF source at zero and the RF pins held by 1 Ohm shunts (no LO leakage, no RF at the Gm)
   quiet  RF source at zero, RF pins on their 50 Ohm sources as in base (LO leakage still there)
   long   base run to 630 ns: the offset over each 200 ns window
-  loop, noise  the project's loop_mismatch and noise benches as they are, run here so that an attempt's TIA
-         can stand in
+  noise  the project's noise bench as it is, run here so that an attempt's TIA can stand in
 
 ATTEMPT names a mend attempt on the TIA (ATTEMPTS below), applied to the I and Q TIAs before the case runs.
 """
@@ -90,8 +89,7 @@ def scale_group(body, group, factor=4):
 
 
 # project benches run as they are on an attempt: deck and post script
-PROJECT_BENCHES = {"loop": ("benches/loop_mismatch.sp", "benches/post/loop.py"),
-                   "noise": ("benches/noise.sp", "benches/post/noise.py")}
+PROJECT_BENCHES = {"noise": ("benches/noise.sp", "benches/post/noise.py")}
 TIA = re.compile(r"^\.subckt tia (.*?)^\.ends\b[^\n]*\n", re.MULTILINE | re.DOTALL | re.IGNORECASE)
 
 

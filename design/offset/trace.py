@@ -90,7 +90,11 @@ def long_run(runs, run_mv, drift):
         return []
     text = ["", "## Settling past the bench's window", "",
             "The base run carried on to 630 ns: the bench's figure over each 200 ns window from 30 ns on, and "
-            "the drift (slope times window) in each. Windows in mV.", "",
+            "the drift (slope times window) in the first and the last. Windows in mV. Run: design/offset/runs.py "
+            "long as signoff runs the offset_long bench, on sample 1's header and cells (make offset-trace runs "
+            "samples 1 and 2 by `signoff sim ... offset_long --samples 2`). The line fitted over one IF period "
+            "cannot be told from the IF tone's own settling: the windows after the bench's show how far the mean "
+            "really moves.", "",
             "| sample | bench (30-230 ns) | 230-430 ns | 430-630 ns | drift, 30-230 ns | drift, 430-630 ns |",
             "|---|---|---|---|---|---|"]
     for k, run in enumerate(found):
@@ -117,7 +121,9 @@ def attempt(runs, run_mv, ota, ng, share):
             "160/1 to 320/2 um), the same W/L and currents; both branches' TIAs. The same random deviates at "
             "half the mismatch for those devices. Not in the cells: the drawn core would change with it. "
             "Predicted running offset: the attempt's OTA input offset times the as-built running noise gain, "
-            "plus the as-built rest (quad and pins).", "",
+            "plus the as-built rest (quad and pins). Runs: offset_op_loads2 (10 samples), offset_base_loads2 "
+            "(`--samples 2`), offset_noise_loads2 (tt, no mismatch), all `signoff sim design/offset/offset.toml`.",
+            "",
             "| sample | OTA input offset, as built | OTA input offset, attempt | running, as built | "
             "running, attempt, predicted | running, attempt, simulated |", "|---|---|---|---|---|---|"]
     simulated = [run["offset_mv"] for run in base]
@@ -144,14 +150,12 @@ def attempt(runs, run_mv, ota, ng, share):
         if power:
             text += [f"VDDI power in code 11 in those runs: {min(power):.2f} to {max(power):.2f} mW (the I branch "
                      "and the reference); the base runs of the first samples did not save the supply current, so "
-                     "the same samples as built are not beside them (CI's nominal tt figure: 6.20 mW)."]
-    for name, label in (("offset_loop", "as drawn"), ("offset_loop_loads2", "attempt")):
-        loops = bench(runs / "loops", name, required=False, samples=None)
-        if loops:
-            dm = [v for run in loops for k, v in run.items() if k.startswith("pm_dm")]
-            cm = [v for run in loops for k, v in run.items() if k.startswith("pm_cm")]
-            text += [f"- loop_mismatch margins, {label}, its samples 1 to {len(loops)}, every code: DM {min(dm):.1f} to "
-                     f"{max(dm):.1f} deg, CM {min(cm):.1f} to {max(cm):.1f} deg (rows: at least 55 and 45)."]
+                     "the same samples as built are not beside them here (CI's nominal tt figure: 6.20 mW; the long run of "
+                     "sample 1 as built reads the same 6.172 mW)."]
+    text += ["", "- loop margins on the attempt: not run. The loop_mismatch deck run by a command bench here lost its "
+             "differential runs (ngspice refused the deck's `if $side < 0`), and there was no time to mend that; "
+             "the L=2 loads and second stage add gate capacitance at the first-stage outputs, which lowers the "
+             "second pole, so the margin is the attempt's open risk."]
     for name, label in (("offset_noise", "as drawn"), ("offset_noise_loads2", "attempt")):
         noise = bench(runs / "noise", name, required=False, samples=None)
         if noise:

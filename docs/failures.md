@@ -531,14 +531,18 @@ is its sample k (the base run reproduces its offset11_mv to 0.1 uV in every samp
   1.0 mV and falls as that share rises (-0.19 mV per mV), so the OTA under the LO-rate ripple at its inputs
   is part of it. Of the OTA's input offset (sigma 0.66 mV) the first-stage loads carry 0.63 mV and the input
   pair 0.28 mV (.op with each group four times as wide and as long, the same deviates).
-- **The bench's window is not settled.** The mean offset still rises 3.2 mV across the 200 ns window in every
-  sample, the same in each, and not with the RF pins held (0.1 mV): a systematic part from the RF path, which
-  moves the mean, not the spread. See the record for the long run.
+- **The window's slope is not the offset settling.** A line fitted with the mean and the tones over the bench's
+  200 ns window rises 3.2 mV in every sample alike, and not with the RF pins held (0.1 mV); over one IF period
+  that line cannot be told from the IF tone's own settling. Carried on to 630 ns, sample 1 reads 7.34, 7.63 and
+  7.63 mV in successive windows: the bench's figure is 0.3 mV short of the settled offset there.
 - **Attempt, not in the cells: loads sized for offset.** The OTA's first-stage loads and their second-stage
   mirrors twice as long and as wide (128/2 and 320/2 um, same W/L and currents), in the extracted TIA's
   netlist: OTA input offset sigma 0.40 mV against 0.66 (same deviates), running offset predicted sigma
-  2.2 mV, mean +/- 3 sigma -5.7 to 7.5 mV. The drawn core would have to change with it; the record gives
-  what was simulated of its running offset, loop and noise.
+  2.2 mV, mean +/- 3 sigma -5.7 to 7.5 mV; the running transient of samples 1 and 2 reads 3.60 and 2.38 mV
+  (7.34 and 2.18 as built), within 0.1 mV of the prediction. VCG code 11 rises 0.09 dB in both samples; the
+  noise bench at tt reads 2.95 nV/rtHz (3.00 as built, CI); VDDI takes 6.172 mW in sample 1 on both. Not run: the loop
+  margins (the L=2 devices load the first-stage outputs with four times the gate, which lowers the second
+  pole) and the drawn core, which would have to change with it. Not in the cells.
 
 ## Open at the last run
 
