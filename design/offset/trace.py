@@ -245,8 +245,10 @@ def main():
              "Offsets in mV at the IF output, differential, code 11. OTA input offset: referred to the series "
              "source at the P input. Noise gain: the running DC noise gain from that source to the output. OTA's "
              "share: the two multiplied. Quad: held less the OTA's share (charge injection, feedthrough, gate "
-             "drive). Pins: running less held (LO leakage self-mixed in the Gm, and the RF tone). Drift: how far "
-             "the offset moves across the 200 ns window. LO at the pins: the 700 MHz amplitude at RFP-RFN and "
+             "drive, and the OTA under the LO-rate ripple). Pins: running less held (LO leakage self-mixed in the Gm, "
+             "and the RF tone). Drift: the slope of a line fitted with the mean and the tones across the 200 ns "
+             "window, times the window; over one IF period it also takes the IF tone's settling (see the long "
+             "run). LO at the pins: the 700 MHz amplitude at RFP-RFN and "
              "at their mean, base run.", ""]
     head = ["sample", "running", ".op", "OTA input offset", "noise gain, running", "noise gain, parked",
             "OTA's share", "held", "quad", "pins"]
