@@ -46,7 +46,7 @@ rloqn loqn 0 50
 * stalled in ngspice's transient op (singular pivots on the kit resistors' internal nodes and the PSP noise
 * nodes); Sparse reaches it by source stepping. The code-11 transient costs 11% more CPU than with KLU and
 * its IF swing is unchanged to 1e-7 (tt)
-.options method=gear reltol=1e-4 rshunt=1e12
+.options method=gear reltol=1e-3 rshunt=1e12
 
 .control
 set num_threads=1

@@ -6,8 +6,8 @@
 .include benches/harness/rf.sp
 .include benches/harness/branches.sp
 
-* the vcg bench's settings: trapezoidal at reltol 1e-3, 20 ps steps, Sparse with a 1 TOhm node shunt
-.options method=trap reltol=1e-3 rshunt=1e12
+* the vcg bench's settings: trapezoidal at reltol 2e-3, trtol 20, 20 ps steps, Sparse with a 1 TOhm node shunt
+.options method=trap reltol=2e-3 trtol=20 rshunt=1e12
 
 .control
 set num_threads=1

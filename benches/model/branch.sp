@@ -6,7 +6,7 @@
 .include benches/harness/branches.sp
 
 * as the vcg bench
-.options method=trap reltol=1e-3 rshunt=1e12
+.options method=trap reltol=2e-3 trtol=20 rshunt=1e12
 
 * CODE
 * the bench sets it; each code runs as its own ngspice process in its own folder

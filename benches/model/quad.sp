@@ -9,7 +9,7 @@
 .param irf=74u ro=1.4k co=0.6p vin=0.3 code0=1
 
 * as the vcg bench
-.options method=trap reltol=1e-3 rshunt=1e12
+.options method=trap reltol=2e-3 trtol=20 rshunt=1e12
 
 * SUPPLIES
 vdd vdd 0 {vdd}

@@ -61,8 +61,9 @@ end
 
 * TEST-MODE GAINS, PARKED .AC
 * what the sequencer's test mode reads (the 5 MHz gain from the pins to the IF with PARK high and the LO
-* static, in each code and each PSEL state), taken here as a parked .ac: the mismatch samples need the
-* analog gains, and the sequencer's own transient runs in the vcg bench at every corner
+* static, in each code and each PSEL state), taken here as a parked .ac: the mismatch samples and the
+* crossing rows need the analog gains, and the sequencer's own transient runs in the vcg bench at every
+* corner
 save v(rfp) v(rfn) v(ifp) v(ifn)
 alterparam vac=1
 alterparam iac=0

@@ -322,6 +322,34 @@ Runs are `make drc` and `make lvs` (the kit's KLayout decks) on the output of `m
   settling time (every window is 30 us or longer, against the 10 us rows), and the reference current is
   printed as it is: with the fault, 0 uA and 40.9 us at slow_cold (startup bench, tt, slow_cold and fast_hot).
 
+- **CI at 292 CPU minutes with the I/Q pair.** The clean-clone CI with the I/Q top cell took 44 min 38 s and
+  292.2 CPU minutes. A whole `signoff run` on a loaded machine (its run folders' times, which stand in for
+  CPU time only roughly) spent about 45% in the mismatch bench (ten samples of four 700 MHz transients), 30%
+  in the vcg bench (five runs: three corners and the two `at` crossings, each with the sequencer's test-mode
+  transient) and most of the rest in the model bench, which the planted model fault runs again at the
+  three corners. Every 230 ns branch transient took 13162 time points at 20 ps (16242 with the Q LO
+  running), and 80% of its time was device evaluation (`rusage`, tt, code 11: 378 of 467 s in matrix load).
+  Tried, on one code of the vcg deck at a time (`ngspice -b` on a copy of the run's deck):
+  - 40, 60 and 100 ps steps: 17, 22 and 26% less CPU, code 11 at tt 0.025, 0.047 and 0.091 dB low.
+  - KLU: 10% less CPU, the same figures; not taken, its operating point stalls at slow_cold (above).
+  - reltol 2e-3 and trtol 20 with 30 ps steps: 8402 points, 29 to 40% less CPU, codes 00 and 11 within
+    -0.026 to +0.041 dB at the three corners. A whole `signoff run` on it moved VCG by -0.032 to +0.055 dB
+    (vcg at the three corners, nine mismatch samples), the running offset by up to 0.43 mV, and put
+    testmode_prediction_ss_hot_low at 0.808 dB against its 0.8 dB limit. Code 01 at ss, 105 C, 1.08 V read
+    11.964 dB at 20 ps (reltol 1e-3), 11.966 at 20 ps (reltol 2e-3, trtol 20), 11.968 at 25 ps and 11.928
+    at 30 ps, against 11.968 from gear at reltol 1e-4 and 10 ps: 30 ps is 0.04 dB off, so the step was not
+    lengthened past 20 ps.
+  Fix kept: reltol 2e-3 and trtol 20 at 20 ps in every RF-mode branch transient (vcg, mismatch, crossing,
+  supply, droop, the model bench's branch and quad runs): 11 to 19% less CPU a transient, codes 00 and 11
+  within +0.001 to +0.032 dB of the old settings at the three corners; the two `at` crossings on a bench of
+  their own (crossing) that reads the test-mode gains from parked .ac runs, as the mismatch bench does, so
+  that they run no sequencer transient. At ss, 105 C, 1.08 V the parked gains (crossing bench, 30 ps run)
+  read +0.00, +0.004, +0.03 and +0.08 dB in codes 00 to 11 over the sequencer's readings in docs/crossings.md:
+  there the sequencer's 116-cycle hold reads code 11 0.08 dB short of its settled gain, which the crossing
+  row no longer sees (noticed, not yet traced). The edges bench at reltol 1e-3 in place of 1e-4,
+  about a quarter less CPU, every overlap within 0.05 ps at tt. Not enough for the 170 CPU minutes: the CI
+  run after it is in the README, and the rest stays in signoff/pending.
+
 ## Test-mode sequencer
 
 - **Reset test ended early under the planted fault.** The reset test counted a fixed 13 cycles from start to
