@@ -5,7 +5,7 @@
 .include benches/harness/rf.sp
 .include benches/harness/branches.sp
 
-* the vcg bench's settings with 30 ps steps in place of 20: gains within about 0.05 dB of those steps
+* the vcg bench's settings with 30 ps steps in place of 20: gains within 0.06 dB of those steps
 * (docs/failures.md, CI cost), a small part of the fall that this record reads
 .options method=trap reltol=2e-3 trtol=20 rshunt=1e12
 

@@ -104,10 +104,13 @@ the supply budget. VDDLO's power in code 11 (droop bench, CI) is 0.84 mW at 700 
 
 ![IF response](plots/if_response.png)
 
-The bandwidth row is the parked .ac (the ifbw bench). In RF mode, with the LO running, the IF response of code 11
-falls 3 dB at 19.8 MHz at tt (`make ifresp`, docs/records/ifresp.md, run on the cells before this version's
-reference and TIA; slow_cold not yet run), against 26.7 MHz parked in that run: the quad's switching adds a
-resistance at the TIA inputs that raises the TIA's noise gain and lowers its loop bandwidth.
+The bandwidth row is the parked .ac (the ifbw bench). In RF mode, with the LO running, the IF response falls
+3 dB at 18.0 MHz in code 11 and above 20 MHz in code 00 at tt, and at 14.4 and 18.0 MHz at slow_cold, against
+27.8 and 30.3 MHz (tt) and 23.3 and 25.0 MHz (slow_cold) parked (`make ifresp`, docs/records/ifresp.md:
+branch transients at 1, 5, 10, 14 and 20 MHz, schematic bias, gm and quad with the drawn TIA extracted): the
+quad's switching adds a resistance at the TIA inputs that raises the TIA's noise gain and lowers its loop
+bandwidth. The RF-mode -3 dB point of code 11 at slow_cold lies 0.4 MHz above the 14 MHz that the
+specification asks of the parked response; fast_hot and the crossings were not run in RF mode.
 
 ![IF response in RF mode](plots/if_response_rf.png)
 
