@@ -42,32 +42,32 @@ installed on this machine) prints every row; only its last line SIGNOFF PASS is 
 
 | row | limit | tt | slow_cold | fast_hot | crossings |
 |---|---|---|---|---|---|
-| VCG code 11 (dB) | 22.5 to 25.5 | 24.56 | 23.76 | 24.83 | 23.44 to 24.91 |
-| VCG code 11, 10 mismatch samples at tt (dB) | 22.5 to 25.5 | 24.53 to 24.81 | | | |
-| code steps (dB) | 5.4 to 6.6 | 5.80 to 5.98 | 5.74 to 5.99 | 5.79 to 5.91 | 5.57 to 6.00 |
-| code steps, 10 mismatch samples (dB) | 5.4 to 6.6 | 5.83 to 6.03 | | | |
+| VCG code 11 (dB) | 22.5 to 25.5 | 24.57 | 23.76 | 24.86 | 23.44 to 24.91 |
+| VCG code 11, 10 mismatch samples at tt (dB) | 22.5 to 25.5 | 24.55 to 24.82 | | | |
+| code steps (dB) | 5.4 to 6.6 | 5.81 to 5.98 | 5.74 to 5.99 | 5.80 to 5.90 | 5.57 to 6.00 |
+| code steps, 10 mismatch samples (dB) | 5.4 to 6.6 | 5.84 to 6.02 | | | |
 | IF -3 dB bandwidth, parked (MHz) | at least 14 | 27.8 to 30.3 | 23.3 to 25.0 | 33.6 to 38.0 | 21.8 to 39.1 |
 | DM phase margin (deg) | at least 55 | 65.0 to 75.7 | 66.3 to 75.7 | 62.3 to 74.7 | 60.8 to 78.0 |
 | DM phase margin, 10 mismatch samples (deg) | at least 55 | 64.8 to 76.1 | | | |
 | CM phase margin (deg) | at least 45 | 91.4 to 114.5 | 101.7 to 112.3 | 74.3 to 78.8 | 71.4 to 94.4 |
 | CM phase margin, 10 mismatch samples (deg) | at least 45 | 88.8 to 114.6 | | | |
 | input noise at 1 MHz, code 11, estimate (nV/rtHz) | at most 5 | 3.00 | 2.88 | 3.17 | 2.40 to 3.90 |
-| test-mode prediction error, sequencer in the loop (dB) | -0.8 to 0.8 | 0.10 to 0.39 | 0.33 to 0.65 | -0.26 to 0.24 | -0.58 to 0.77 |
-| test-mode prediction error, 10 mismatch samples, parked .ac (dB) | -0.8 to 0.8 | 0.08 to 0.40 | | | |
+| test-mode prediction error, sequencer in the loop (dB) | -0.8 to 0.8 | 0.09 to 0.37 | 0.33 to 0.65 | -0.28 to 0.22 | -0.58 to 0.77 |
+| test-mode prediction error, 10 mismatch samples, parked .ac (dB) | -0.8 to 0.8 | 0.07 to 0.39 | | | |
 | IF output offset, code 11, LO static, 10 mismatch samples (mV) | -10 to 10 | -0.39 to 0.98 | | | |
 | power, code 11, VDDI: reference and I branch (mW) | at most 6.5 | 6.20 | | | |
-| RF-only loss, per code (dB) | at most 0.3 | 0.30 to 0.62 | 0.37 to 0.74 | 0.27 to 0.62 | up to 1.08 (missed, out of reach) |
+| RF-only loss, per code (dB) | at most 0.3 | 0.29 to 0.60 | 0.37 to 0.74 | 0.26 to 0.59 | up to 1.08 (missed, out of reach) |
 | test-only loss, per code (dB) | at most 0.3 | 0.09 to 0.28 | 0.03 to 0.08 | 0.18 to 0.63 | up to 1.07 (missed, out of reach) |
-| IF output offset with the LO running, code 11, 10 mismatch samples (mV) | -10 to 10, and 3 sigma | -4.06 to 7.34; 3 sigma -9.6 to 12.7 (missed) | | | |
+| IF output offset with the LO running, code 11, 10 mismatch samples (mV) | -10 to 10, and 3 sigma | -3.90 to 7.18; 3 sigma -9.3 to 12.4 (missed) | | | |
 | I over Q gain, code 11, Q LO in quadrature, 10 mismatch samples (dB) | -0.2 to 0.2 | -0.11 to 0.02 | | | |
-| I to Q phase, same runs (deg) | 89 to 91 | 89.47 to 90.51 | | | |
+| I to Q phase, same runs (deg) | 89 to 91 | 89.44 to 90.41 | | | |
 | IF output common mode less VCM, LO running, code 11 (mV) | -10 to 10 | -1.41 | 4.62 | -8.55 | -3.15 to 5.49 |
 | sigma of the parked code-11 gain, 20 mismatch samples (dB) | at most 0.15 | 0.088 | 0.116 | | |
-| code 11, largest less smallest over VDD = VDDLO = 1.08, 1.2, 1.32 V (dB) | at most 0.2 | 0.61 (missed) | | | |
+| code 11, largest less smallest over VDD = VDDLO = 1.08, 1.2, 1.32 V (dB) | at most 0.2 | 0.58 (missed) | | | |
 | reference cascode and mirror margins at 1.08 V (mV) | at least 0 | -63 and -55 (missed) | -70 and -78 (missed) | -70 and -59 (missed) | |
-| gain droop 700 MHz to 2.6 GHz LO (dB) | at most 3 | 1.49 | 2.23 | 1.16 | |
-| switch-gate overlap at LO crossings, 0.7 and 2.6 GHz (ps) | at least 1 | 20.3, 22.2 | 23.2, 27.7 | 14.7, 17.8 | |
-| switch-gate overlap, VDDLO 10% above or below VDD (ps) | at least 1 | 19.6 to 22.2 | 17.7 to 35.8 | 15.0 to 17.9 | |
+| gain droop 700 MHz to 2.6 GHz LO (dB) | at most 3 | 1.50 | 2.24 | 1.15 | |
+| switch-gate overlap at LO crossings, 0.7 and 2.6 GHz (ps) | at least 1 | 20.4, 22.2 | 23.3, 27.7 | 14.7, 17.8 | |
+| switch-gate overlap, VDDLO 10% above or below VDD (ps) | at least 1 | 19.6 to 22.1 | 17.7 to 35.9 | 14.9 to 17.9 | |
 | both switch gates off after a PARK or PSEL edge (ps) | 0 | 0 | 0 | 0 | |
 | reference current after start-up, one unit (uA) | at least 1 | 20.7 | 13.6 | 31.9 | 17.8 to 30.4 |
 | start-up settling, bias and TIA CM (us) | at most 10 | 1.00 | 1.13 | 0.95 | 1.15 or less |
@@ -79,7 +79,7 @@ installed on this machine) prints every row; only its last line SIGNOFF PASS is 
 
 Every figure above is from the clean-clone CI run of this version (`bash .ci/run`, `signoff run
 signoff/dolvik.toml`), except the crossings (`make crossings`, docs/crossings.md). The supply figure is tt only:
-code 11 reads 24.18 / 24.56 / 24.79 dB at 1.08 / 1.2 / 1.32 V (supply bench), and `make curves`
+code 11 reads 24.18 / 24.57 / 24.76 dB at 1.08 / 1.2 / 1.32 V (supply bench), and `make curves`
 (docs/records/curves.md) gives 0.57 dB at -40 C and 0.98 dB at 105 C.
 
 The test-mode sequencer has rows of its own, with no corner (an RTL simulation and the stock flow's own slow
@@ -97,10 +97,12 @@ Each range holds one value per code (or per start-up case or edge). The crossing
 `make crossings`, with the same extracted TIA and the same deck settings as CI, run before the sequencer drove
 the test mode (in CI that moved the prediction error by at most 0.01 dB at tt). Two crossings are also rows of
 CI, on a sign-off corner moved by signoff's `at`: the prediction error at ss/105 C/1.08 V (0.11 to 0.61 dB) and
-the steps at ff/105 C/1.08 V (5.60 to 5.88 dB). In the vcg and mismatch benches the test mode runs
+the steps at ff/105 C/1.08 V (5.60 to 5.88 dB). In the vcg bench the test mode runs
 rtl/dolvik_seq.sv in Icarus inside ngspice (d_cosim), its outputs through bridges with 100 ps edges and the
 kit's inverters into G1, G0, PARK and PSEL; each of the eight steps is held 116 cycles of the 50 MHz tester
-clock (2.32 us). The RF transients and the parked .ac keep static code levels. At a 2.6 GHz LO the branch
+clock (2.32 us). The RF transients and the parked .ac keep static code levels; the mismatch bench and the
+crossing bench (the two `at` rows) read the eight test-mode gains from parked .ac runs in place of the
+sequencer's transient. At a 2.6 GHz LO the branch
 stops converting at slow_cold since the quad's LO complements were slowed for overlap at 700 MHz; this stretch
 row gates nothing and is open in docs/failures.md.
 The TIA core's own configuration (signoff/tia.toml) passes the kit's DRC, LVS and its loop row at the three
@@ -116,15 +118,17 @@ common-centroid arrays of equal units, and every transistor group sits in its ow
 every finger as a device, so the branch benches simulate that netlist with each transistor's fingers merged
 into one device (layout/merge_fingers.py) and all of its wiring capacitance.
 
-The clean-clone CI runs of this version's benches (`bash .ci/run`, 8 cores) took 42 min 27 s and 266.7 CPU
-minutes (its first quarter beside the crossings and curves runs), then 44 min 38 s and 292.2 CPU minutes alone
-with the start-up fault caught: over both the 30 minutes and the 170 CPU minutes aimed at. On a
-2-core machine that is about 150 minutes, over the 120 that CI allows. The spec check took 36 minutes; the
-model bench (four transistor codes and four quad runs a corner, and again under its planted fault), the ten
-mismatch samples (four 700 MHz transients each), the vcg bench at three corners and its two `at` corners, and
-the droop, supply and edges transients are nearly all of it. The mismatch bench's test-mode gains now come
-from parked .ac runs, and the benches run ngspice's Sparse solver, 11% slower on a transient than KLU, whose
-operating point stalled at slow_cold (docs/failures.md, CI cost). Open, in signoff/pending.
+The clean-clone CI run of this version (`bash .ci/run`, 8 cores) took 75 min 48 s and 511.3 CPU minutes: over
+both the 30 minutes and the 170 CPU minutes aimed at (the run before it, with the old step settings on another machine of the
+same kind, took 44 min 38 s and 292.2; this run did no more work, two sequencer transients fewer and
+cheaper steps, so the machine is the likely difference; the two were not run side by side). On a 2-core machine that is over the 120 minutes that CI allows. The spec check
+took 3573 s; the ten mismatch samples (four 700 MHz transients each, code 11 with the Q LO running), the vcg
+bench at three corners, the model bench (four transistor codes and four quad runs a corner, and again under
+its planted fault), the two `at` crossings and the droop, supply and edges transients are nearly all of it.
+This version runs the branch transients at reltol 2e-3 and trtol 20 (11 to 19% less CPU a transient, gains
+within +0.001 to +0.032 dB), the two `at` crossings on a bench that reads the test-mode gains from parked
+.ac runs, and the edges bench at reltol 1e-3; longer steps were tried and not taken, since 30 ps put a gain
+0.04 dB off a gear run at 10 ps (docs/failures.md, CI cost). Open, in signoff/pending.
 
 The rows of the project below the loss rows came with this version's changes: one reference for I and Q
 (eight units, its VPG replica at four so that a rising G1 of both branches settles as one did), the I/Q

@@ -66,11 +66,11 @@ docs/failures.md (Gain against the supply, matching, common mode and the 2.6 GHz
 
 | id | failing case | severity | fix | run and result |
 |---|---|---|---|---|
-| W1 | code 11 follows the supply | high | reference at eight units; supply bench and row supply_spread; bias_margin bench with rows for the reference's cascode and mirror margins at 1.08 V. A fully cascoded reference (0.42 dB) and a Gm at L=0.5 with a VSS-gated tail replica (0.24 dB) were simulated and not kept: the first's operating point could not be found reliably, the second put the gain sigma at 0.175 dB at slow_cold | supply, tt (CI): 24.18 / 24.56 / 24.79 dB at 1.08 / 1.2 / 1.32 V, 0.61 dB; bias_margin at 1.08 V (CI): the one cascode xmn2c and the cascode-gate leg's PMOS xmp5 in triode (-63 and -55 mV at tt). Open, in signoff/pending with three recorded attempts. Crossings (make crossings): code 11 23.44 to 24.91 dB, outside 24.0 +/- 0.4 |
-| W2 | gain spread with mismatch, MOS mismatch only loaded | high | the mismatch decks name the kit's resistor and MIM mismatch sections; spread bench, row gain_sigma at tt and slow_cold over 20 samples; the reference at eight units | spread (`signoff sim ... spread --corner slow_cold,tt --samples 20`): sigma 0.088 dB at tt, 0.116 dB at slow_cold; met. I against Q in the mismatch bench's code-11 transient, Q in quadrature, 10 samples at tt: gain -0.11 to 0.02 dB, phase 89.47 to 90.51 deg; met |
+| W1 | code 11 follows the supply | high | reference at eight units; supply bench and row supply_spread; bias_margin bench with rows for the reference's cascode and mirror margins at 1.08 V. A fully cascoded reference (0.42 dB) and a Gm at L=0.5 with a VSS-gated tail replica (0.24 dB) were simulated and not kept: the first's operating point could not be found reliably, the second put the gain sigma at 0.175 dB at slow_cold | supply, tt (CI): 24.18 / 24.57 / 24.76 dB at 1.08 / 1.2 / 1.32 V, 0.58 dB (0.61 before the branch transients' reltol 2e-3 and trtol 20); bias_margin at 1.08 V (CI): the one cascode xmn2c and the cascode-gate leg's PMOS xmp5 in triode (-63 and -55 mV at tt). Open, in signoff/pending with three recorded attempts. Crossings (make crossings): code 11 23.44 to 24.91 dB, outside 24.0 +/- 0.4 |
+| W2 | gain spread with mismatch, MOS mismatch only loaded | high | the mismatch decks name the kit's resistor and MIM mismatch sections; spread bench, row gain_sigma at tt and slow_cold over 20 samples; the reference at eight units | spread (`signoff sim ... spread --corner slow_cold,tt --samples 20`): sigma 0.088 dB at tt, 0.116 dB at slow_cold; met. I against Q in the mismatch bench's code-11 transient, Q in quadrature, 10 samples at tt: gain -0.11 to 0.02 dB, phase 89.44 to 90.41 deg; met |
 | W3 | IF offset read from an .op with the LO static | high | rows if_offset_running (every sample) and if_offset_running_3sigma on the mismatch bench's code-11 transient; the .op row stays, labelled LO static; an OTA whose second stage is a true mirror of wider loads | mismatch, 10 samples at tt: -4.06 to 7.34 mV, every sample met; 3 sigma -9.6 to 12.7 mV, open in signoff/pending. Traced sample by sample (make offset-trace, docs/records/offset-trace.md, tt, 10 samples, on the mismatch bench's settings before reltol 2e-3 and trtol 20): the OTA's input offset (sigma 0.66 mV, 0.63 of it from the first-stage loads) times the DC noise gain of 6.25 that the running quad gives the TIA (1.0 parked) carries 94% of the variance; the quad's own part sigma 1.0 mV, the pins' 0.3 mV. The .op row's samples are other draws than the running row's (the two benches lay out their devices in other orders). Mend tried on the netlist, not in the cells: first-stage loads and their mirrors at twice W and L, sigma 0.40 mV at the OTA input, predicted -5.7 to 7.5 mV (two samples run: 3.60 and 2.38 mV); its loop margins and the redrawn core not yet run |
 | W4 | output CM misses VCM by up to 41 mV | medium | OTA second stage biased by a true mirror of its L=1 loads, loads and second stage twice as wide for headroom at fast_hot, CMFB mirror 29x; row output_cm on the vcg bench with the LO running | vcg (CI): cm11 -1.41 / 4.62 / -8.55 mV at tt / slow_cold / fast_hot; crossings -3.15 to 5.49 mV; met |
-| W5 | no conversion at 2.6 GHz at slow_cold | medium | two-stage skewed LO path (complex gate, NAND driver); rows gain_droop_gate and the switch overlap at 2.6 GHz and with VDDLO 10% from VDD | droop and edges (CI): droop 1.49 / 2.23 / 1.16 dB at tt / slow_cold / fast_hot, overlaps 14.7 ps or more at 0.7 and 2.6 GHz and with VDDLO 10% above or below VDD, no gap at PARK or PSEL edges; met. VDDLO 0.84 mW at 700 MHz and 3.18 mW at 2.6 GHz at tt |
+| W5 | no conversion at 2.6 GHz at slow_cold | medium | two-stage skewed LO path (complex gate, NAND driver); rows gain_droop_gate and the switch overlap at 2.6 GHz and with VDDLO 10% from VDD | droop and edges (CI): droop 1.50 / 2.24 / 1.15 dB at tt / slow_cold / fast_hot, overlaps 14.7 ps or more at 0.7 and 2.6 GHz and with VDDLO 10% above or below VDD, no gap at PARK or PSEL edges; met. VDDLO 0.84 mW at 700 MHz and 3.18 mW at 2.6 GHz at tt |
 | W6 | model checked in code 11 only | medium | eta from a quad run of each code, the model's input resistance from the branch's divider, g3 from two tones; row model_agreement_codes; make twotone | model (CI): every code within -0.15 to -0.01 dB at the three corners; two-tone code 00 at tt: transistors -51.18 dBc, model -52.79 dBc (docs/records/twotone.md) |
 | W7 | IF bandwidth known parked only | low | make ifresp: VCG against the IF in RF mode beside the parked .ac | make ifresp (docs/records/ifresp.md, docs/plots/if_response_rf.png, branch transients at 1 to 20 MHz): RF-mode -3 dB of code 11 at 18.0 MHz (tt) and 14.4 MHz (slow_cold), code 00 above 20 and 18.0 MHz, against 27.8 / 23.3 and 30.3 / 25.0 MHz parked; the datasheet's bandwidth row says parked and gives these |
-| W8 | CI budget with every addition | medium | the mismatch bench reads its test-mode gains from parked .ac runs in place of the sequencer's transient; the benches left KLU, whose operating point stalled | CI's wall and CPU time in the README; over 170 CPU minutes, in signoff/pending |
+| W8 | CI budget with every addition | medium | the mismatch bench and the two `at` crossings read their test-mode gains from parked .ac runs in place of the sequencer's transient; reltol 2e-3 and trtol 20 in the branch transients (11 to 19% less CPU, gains +0.001 to +0.032 dB); the edges bench at reltol 1e-3 (overlaps within 0.05 ps); 30 ps steps tried and not taken (0.04 dB off gear at 10 ps); the benches left KLU, whose operating point stalled | clean-clone CI: 75 min 48 s, 511.3 CPU minutes (README); over 30 minutes and 170 CPU minutes, in signoff/pending |
