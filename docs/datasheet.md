@@ -70,28 +70,28 @@ Where a row holds one value per code, the range covers the codes.
 
 | row | limit | min | tt | max | crossings | mismatch | source |
 |---|---|---|---|---|---|---|---|
-| VCG code 11 (dB) | 22.5 to 25.5 | 23.76 | 24.56 | 24.83 | 23.44 to 24.91 | 24.53 to 24.81 | extracted TIA, CI |
-| code steps (dB) | 5.4 to 6.6 | 5.74 | 5.80 to 5.98 | 5.99 | 5.57 to 6.00 | 5.83 to 6.03 | extracted TIA, CI |
+| VCG code 11 (dB) | 22.5 to 25.5 | 23.76 | 24.57 | 24.86 | 23.44 to 24.91 | 24.55 to 24.82 | extracted TIA, CI |
+| code steps (dB) | 5.4 to 6.6 | 5.74 | 5.81 to 5.98 | 5.99 | 5.57 to 6.00 | 5.84 to 6.02 | extracted TIA, CI |
 | IF -3 dB bandwidth, parked (MHz) | at least 14 | 23.3 | 27.8 to 30.3 | 38.0 | 21.8 to 39.1 | | extracted TIA, CI |
 | OTA DM phase margin (deg) | at least 55 | 62.3 | 65.0 to 75.7 | 75.7 | 60.8 to 78.0 | 64.8 to 76.1 | extracted TIA, CI |
 | CMFB phase margin (deg) | at least 45 | 74.3 | 91.4 to 114.5 | 114.5 | 71.4 to 94.4 | 88.8 to 114.6 | extracted TIA, CI |
 | input noise at 1 MHz, code 11 (nV/rtHz) | at most 5 | 2.88 | 3.00 | 3.17 | 2.40 to 3.90 | | estimate from .noise, CI |
-| test-mode prediction error (dB) | -0.8 to 0.8 | -0.26 | 0.10 to 0.39 | 0.65 | -0.58 to 0.77 | 0.08 to 0.40 | extracted TIA, sequencer in the loop (mismatch: parked .ac), CI |
+| test-mode prediction error (dB) | -0.8 to 0.8 | -0.28 | 0.09 to 0.37 | 0.65 | -0.58 to 0.77 | 0.07 to 0.39 | extracted TIA, sequencer in the loop (mismatch: parked .ac), CI |
 | power, code 11, VDDI: the reference and the I branch (mW) | at most 6.5 at tt | 3.56 | 6.20 | 10.70 | 4.67 to 8.22 | | extracted TIA, CI |
 | power, code 11, VDDQ: the Q branch (mW) | | 3.27 | 5.70 | 9.84 | 4.29 to 7.57 | | extracted TIA, CI |
 | IF output common mode less VCM, LO running, code 11 (mV) | -10 to 10 | -8.55 | -1.41 | 4.62 | -3.15 to 5.49 | | extracted TIA, CI |
 | IF output offset, code 11, LO static (mV) | -10 to 10 | | | | | -0.39 to 0.98 | extracted TIA, CI |
-| IF output offset, code 11, LO running (mV) | -10 to 10, and 3 sigma | | | | | -4.06 to 7.34; 3 sigma -9.6 to 12.7 (missed) | extracted TIA, CI |
+| IF output offset, code 11, LO running (mV) | -10 to 10, and 3 sigma | | | | | -3.90 to 7.18; 3 sigma -9.3 to 12.4 (missed) | extracted TIA, CI |
 | I over Q gain, code 11, LO in quadrature (dB) | -0.2 to 0.2 | | | | | -0.11 to 0.02 | extracted TIA, CI |
-| I to Q phase, code 11 (deg) | 89 to 91 | | | | | 89.47 to 90.51 | extracted TIA, CI |
+| I to Q phase, code 11 (deg) | 89 to 91 | | | | | 89.44 to 90.41 | extracted TIA, CI |
 | sigma of the parked code-11 gain, 20 samples (dB) | at most 0.15 | | 0.088 | 0.116 (slow_cold) | | | spread bench, CI |
-| code 11 over VDD = VDDLO = 1.08 to 1.32 V (dB) | at most 0.2 | | 0.61 (missed) | | | | supply bench, tt, CI |
+| code 11 over VDD = VDDLO = 1.08 to 1.32 V (dB) | at most 0.2 | | 0.58 (missed) | | | | supply bench, tt, CI |
 | model minus transistors, VCG per code (dB) | -0.3 to 0.3 (code 11: -0.5 to 0.5) | -0.15 | -0.11 to -0.02 | -0.01 | | | model, CI |
 | IM3, code 00, two 50 mV tones (dBc), stretch | at most -40 | -57.97 | -52.66 | -47.78 | | | model, CI |
-| gain droop, 700 MHz to 2.6 GHz LO (dB) | at most 3 | 1.16 | 1.49 | 2.23 | | | extracted TIA, CI |
-| switch overlap at LO crossings, 0.7 / 2.6 GHz (ps) | at least 1 | 14.7 | 20.3 / 22.2 | 27.7 | | | extracted TIA, CI |
-| switch overlap, VDDLO 10% above / below VDD, 0.7 and 2.6 GHz (ps) | at least 1 | 14.9 | 19.6 to 22.2 | 35.8 | | | extracted TIA, CI |
-| RF-only loss per code (dB) | at most 0.3 | 0.27 | 0.30 to 0.62 | 0.74 | up to 1.08 | | extracted TIA, CI; missed, out of reach (docs/records/attempts/) |
+| gain droop, 700 MHz to 2.6 GHz LO (dB) | at most 3 | 1.15 | 1.50 | 2.24 | | | extracted TIA, CI |
+| switch overlap at LO crossings, 0.7 / 2.6 GHz (ps) | at least 1 | 14.7 | 20.4 / 22.2 | 27.7 | | | extracted TIA, CI |
+| switch overlap, VDDLO 10% above / below VDD, 0.7 and 2.6 GHz (ps) | at least 1 | 14.9 | 19.6 to 22.1 | 35.9 | | | extracted TIA, CI |
+| RF-only loss per code (dB) | at most 0.3 | 0.26 | 0.29 to 0.60 | 0.74 | up to 1.08 | | extracted TIA, CI; missed, out of reach (docs/records/attempts/) |
 | test-only loss per code (dB) | at most 0.3 | 0.03 | 0.09 to 0.28 | 0.63 | up to 1.07 | | extracted TIA, CI; missed, out of reach (docs/records/attempts/) |
 
 Noise is an estimate: ngspice has no periodic noise analysis, so the noise bench runs parked-state .noise with a
