@@ -32,9 +32,11 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches/model"))
 
 from measure import branch, offset  # noqa: E402
 from measure.wrdata import MeasureError, read  # noqa: E402
+from run import BenchError, echoed, simulate  # noqa: E402  the model bench's ngspice runner and echo reader
 
 LONG_STOP = 630e-9         # the long run: three 200 ns windows after the bench's 30 ns
 VSTEP = 2e-3              # series DC step at the OTA's P input, V: 10 mV or so at the IF, far above the solver's noise
@@ -212,24 +214,6 @@ def deck(folder, case, group=None, attempt=None):
     return path
 
 
-def simulate(folder, path):
-    """ngspice in batch; an error in its log voids the run."""
-    log = path.with_suffix(".log")
-    result = subprocess.run(["ngspice", "-b", path.name, "-o", log.name], cwd=folder, capture_output=True, text=True)
-    text = log.read_text(errors="replace") if log.is_file() else ""
-    bad = [line for line in text.splitlines() if re.search(r"\berror\b|aborted|timestep too small", line, re.I)]
-    if result.returncode != 0 or bad or not text:
-        raise RunError(f"{path.name}: ngspice failed (exit {result.returncode})\n" + "\n".join(bad[:10]))
-    return text
-
-
-def echoed(text, name):
-    found = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", text, re.MULTILINE)
-    if len(found) != 1:
-        raise MeasureError(f"{name} is printed {len(found)} times")
-    return float(found[0])
-
-
 def main(case, group=None, attempt=None):
     folder = Path(os.environ["SIGNOFF_DIR"])
     text = simulate(folder, deck(folder, case, group, attempt))
@@ -279,5 +263,5 @@ if __name__ == "__main__":
                 (attempt and attempt not in ATTEMPTS):
             raise RunError("usage: runs.py CASE[:GROUP] [ATTEMPT]")
         main(case, group or None, attempt)
-    except (RunError, MeasureError, KeyError, OSError) as error:
+    except (RunError, BenchError, MeasureError, KeyError, OSError) as error:
         sys.exit(f"offset runs: {error}")
