@@ -1,22 +1,31 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/dolvik.toml
-TT_BENCHES := vcg ifbw loop noise edges startup codestep model logic flow
+TT_BENCHES := vcg ifbw loop noise edges startup codestep model model_blocks logic flow
 PYTHON ?= python3
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech
 
-.PHONY: run test unit signoff gmid layout extracted drc lvs crossings records attempts noise-inject plots logic flow flow-picture model model-records curves twotone ifresp offset-trace clean
+.PHONY: run run-check cost test unit signoff docs docs-check gmid layout extracted drc lvs crossings records attempts noise-inject plots logic flow flow-picture model model-records curves twotone ifresp offset-trace clean
 
 JOBS ?= $(shell nproc)
 
 # the benches side by side at tt; each prints its figures as it ends, then the table of rows. The rows
 # that move a corner (`at`) are left out of this run's copy of the configuration.
+# The configuration lies outside the output folder, which signoff keeps to files of its own.
 run: build/layout/tia.gds build/extracted/tia_merged.spice build/cosim/dolvik_seq.vvp
-	$(PYTHON) design/typical/config.py $(CONFIG) build/run/typical.toml
+	$(PYTHON) design/typical/config.py $(CONFIG) build/run_config/typical.toml
 	@echo "make run: $(TT_BENCHES) at tt, side by side on $(JOBS) cores"
-	$(SIGNOFF) sim build/run/typical.toml $(TT_BENCHES) --corner tt -j $(JOBS) --out build/run || test $$? -eq 1
+	$(SIGNOFF) sim build/run_config/typical.toml $(TT_BENCHES) --corner tt -j $(JOBS) --out build/run || test $$? -eq 1
 	@cat build/run/spec/table.md
 
-test: unit drc lvs signoff
+test: unit drc lvs signoff docs-check run-check
+
+# the README's first command, walked on the logic bench alone
+run-check:
+	$(MAKE) run TT_BENCHES=logic JOBS=1
+
+# the wall time of every run of the last `signoff run` into the README's CI section (design/cost/table.py)
+cost:
+	$(PYTHON) design/cost/table.py build/signoff/dolvik README.md
 
 unit:
 	python3 tests/run_unit.py
@@ -26,6 +35,14 @@ signoff: build/layout/tia.gds build/extracted/tia_merged.spice build/cosim/dolvi
 	$(SIGNOFF) run signoff/tia.toml
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# the README's and the datasheet's tables of figures from the last sign-off run (design/datasheet/tables.py);
+# docs-check fails with a diff where the committed tables differ from it
+docs:
+	$(PYTHON) design/datasheet/tables.py build/signoff/dolvik
+
+docs-check:
+	$(PYTHON) design/datasheet/tables.py --check build/signoff/dolvik
 
 gmid:
 	python3 design/gmid/sweep.py

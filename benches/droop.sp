@@ -27,8 +27,8 @@ option numdgt=9
 save v(rfp) v(rfn) v(ifp) v(ifn) i(vddi) i(vddq) i(vloi)
 
 * LO 700 MHZ
-* 30 ns to settle, then one IF period, as in the vcg bench
-tran 20p 230n 30n 20p
+* 60 ns to settle, then 50 ns, as in the vcg bench
+tran 20p 110n 60n 20p
 wrdata lo_700.dat v(rfp) v(rfn) v(ifp) v(ifn) i(vddi) i(vddq) i(vloi)
 destroy all
 
@@ -37,6 +37,8 @@ destroy all
 * -0.011 dB at fast_hot against 6 ps, and saved a quarter of this run
 alterparam flo=2.6e9
 reset
+* the whole IF period after 30 ns: the short window read 2.6 GHz up to 0.43 dB off it at slow_cold, where
+* the IF output's slow settling is large against the weaker conversion (docs/records/window.md)
 tran 10p 230n 30n 10p
 wrdata lo_2600.dat v(rfp) v(rfn) v(ifp) v(ifn) i(vddi) i(vddq) i(vloi)
 .endc

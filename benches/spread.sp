@@ -21,9 +21,14 @@ rsn sn rfn 50
 * both parked straight (PARK high, PSEL low), code 11
 xiq rfp rfn lop lon loqp loqn ifp ifn ifqp ifqn g1 g0 vddi 0 vddi vddq vloi vloq 0 dolvik_iq
 
+* Sparse with a 1 TOhm shunt on every node, as the branch benches: without it the operating point at
+* slow_cold was reached only through ngspice's transient fallback in 13 of 20 samples
+.options rshunt=1e12
+
 .control
 set num_threads=1
 option numdgt=9
+
 save v(rfp) v(rfn) v(ifp) v(ifn) v(ifqp) v(ifqn)
 
 * PARKED GAIN AT THE 5 MHZ IF
@@ -35,6 +40,12 @@ let gi = 20*log10(hi)
 let gq = 20*log10(hq)
 echo "gain11_db = $&gi"
 echo "gain11q_db = $&gq"
+
+* REFERENCE CURRENT
+* one of the eight units of the core's diode leg at the operating point of the .ac: a sample whose
+* reference did not start reads nA
+let iref_ua = @n.xiq.xcore.xbias.xmn1.nsg13_lv_nmos[ids]/8*1e6
+echo "iref_ua = $&iref_ua"
 .endc
 
 .end

@@ -24,7 +24,8 @@ foreach supply 1.08 1.2 1.32
   alterparam vdd=$supply
   alterparam vddlo=$supply
   reset
-  tran 20p 230n 30n 20p
+  * 60 ns to settle, then 50 ns, as the vcg bench
+  tran 20p 110n 60n 20p
   wrdata supply_{$supply}.dat v(rfp) v(rfn) v(ifp) v(ifn) i(vddi) i(vddq)
   destroy all
 end

@@ -11,6 +11,10 @@ F_LO = 700e6
 F_RF = 705e6
 F_IF = 5e6
 WINDOW = 200e-9          # one IF period, 140 LO and 141 RF periods
+# The sign-off benches' RF transients: 60 ns to settle, then 50 ns, a quarter of an IF period, fitted with
+# every tone named (docs/records/window.md holds the check against the whole period)
+SETTLE = 60e-9
+SHORT_WINDOW = 50e-9
 CODES = ("00", "01", "10", "11")
 GM_NOMINAL = {"0": 3.2e-3, "1": 12.8e-3}
 R_NOMINAL = {"0": 1e3, "1": 2e3}
@@ -22,22 +26,28 @@ def ideal_vcg_db(code):
 
 
 def vcg_db(data, f_lo=F_LO, f_rf=F_RF, window=WINDOW):
-    """IF amplitude over RF amplitude, both differential at the pins, over the last window."""
+    """IF amplitude over RF amplitude, both differential at the pins, over the last window.
+
+    The LO's leak to the pins is fitted with the RF: a window shorter than their beat does not part them.
+    """
     t = data["time"]
-    stop = t[-1]
-    start = stop - window
+    start, stop = _window(data, window)
     f_if = f_rf - f_lo
     rf = data["v(rfp)"] - data["v(rfn)"]
     out = data["v(ifp)"] - data["v(ifn)"]
-    a_rf = tones.fit(t, rf, [f_rf, f_if], start, stop)[0][0]
-    a_if = tones.fit(t, out, [f_if, f_lo, f_rf, 2 * f_lo], start, stop)[0][0]
+    a_rf = tones.fit(t, rf, [f_rf, f_lo, f_if], start, stop, whole_periods=False)[0][0]
+    a_if = tones.fit(t, out, [f_if, f_lo, f_rf, 2 * f_lo], start, stop, whole_periods=False)[0][0]
     if a_rf <= 0:
         raise MeasureError("no RF tone at the input pins")
     return 20 * math.log10(a_if / a_rf)
 
 
 def _window(data, window):
-    stop = data["time"][-1]
+    """The last window of the record; a record shorter than the window fails."""
+    t = data["time"]
+    stop = t[-1]
+    if window <= 0 or stop - t[0] < window * (1 - 1e-3):
+        raise MeasureError(f"the record spans {stop - t[0]:.3g} s, less than the {window:.3g} s window")
     return stop - window, stop
 
 
@@ -51,14 +61,14 @@ def if_offset_mv(data, window=WINDOW, positive="v(ifp)", negative="v(ifn)"):
     """Mean differential IF output over the last window, the tones at the IF and LO taken out, in mV."""
     start, stop = _window(data, window)
     out = _column(data, positive) - _column(data, negative)
-    return 1e3 * tones.level(data["time"], out, [F_IF, F_LO, F_RF, 2 * F_LO], start, stop)
+    return 1e3 * tones.level(data["time"], out, [F_IF, F_LO, F_RF, 2 * F_LO], start, stop, whole_periods=False)
 
 
 def output_cm_mv(data, vcm="v(xiq.xcore.vcm)", window=WINDOW):
     """Mean IF output common mode less the VCM line over the last window, in mV."""
     start, stop = _window(data, window)
     cm = 0.5 * (_column(data, "v(ifp)") + _column(data, "v(ifn)")) - _column(data, vcm)
-    return 1e3 * tones.level(data["time"], cm, [F_IF, F_LO, F_RF, 2 * F_LO], start, stop)
+    return 1e3 * tones.level(data["time"], cm, [F_IF, F_LO, F_RF, 2 * F_LO], start, stop, whole_periods=False)
 
 
 def iq_balance(data, window=WINDOW):
@@ -71,8 +81,8 @@ def iq_balance(data, window=WINDOW):
     tones_if = [F_IF, F_LO, F_RF, 2 * F_LO]
     i_out = _column(data, "v(ifp)") - _column(data, "v(ifn)")
     q_out = _column(data, "v(ifqp)") - _column(data, "v(ifqn)")
-    a_i, p_i = tones.fit(t, i_out, tones_if, start, stop)[0]
-    a_q, p_q = tones.fit(t, q_out, tones_if, start, stop)[0]
+    a_i, p_i = tones.fit(t, i_out, tones_if, start, stop, whole_periods=False)[0]
+    a_q, p_q = tones.fit(t, q_out, tones_if, start, stop, whole_periods=False)[0]
     if min(a_i, a_q) <= 1e-6 * max(a_i, a_q, 1e-30):
         raise MeasureError("no IF tone at the I or the Q output")
     phase = abs(math.degrees(math.remainder(p_i - p_q, 2 * math.pi)))
@@ -81,7 +91,8 @@ def iq_balance(data, window=WINDOW):
 
 def mean_power_mw(data, column, volts, window=WINDOW):
     t = data["time"]
-    keep = t >= t[-1] - window
+    start, _ = _window(data, window)
+    keep = t >= start
     current = -np.trapezoid(data[column][keep], t[keep]) / (t[keep][-1] - t[keep][0])
     return current * volts * 1e3
 

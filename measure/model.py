@@ -8,6 +8,8 @@ from . import tones
 from .noise import phasor
 from .wrdata import MeasureError
 
+CODES = ("00", "01", "10", "11")
+
 
 def third_order(time, v_in, i_out, freq, start, stop):
     """Cubic coefficient g3 of i = g1 v + g3 v^3 from one tone: the third harmonic is g3 A^3 / 4.
@@ -134,3 +136,32 @@ def im3_dbc(time, v_out, f_1, f_2, start, stop):
     if min(a_low, a_high) <= 0:
         raise MeasureError("a fundamental tone is missing")
     return 20 * math.log10(max(a_3low / a_low, a_3high / a_high, 1e-300))
+
+
+def block_gain_db(g1, r_f):
+    """The model's gain with eta and the input divider aside, (2/pi) g1 R_F, in dB."""
+    try:
+        g1, r_f = float(g1), float(r_f)
+    except (TypeError, ValueError):
+        raise MeasureError(f"g1 {g1!r} or R_F {r_f!r} is not a number") from None
+    if not (math.isfinite(g1) and math.isfinite(r_f)) or g1 <= 0 or r_f <= 0:
+        raise MeasureError(f"g1 {g1:.4g} S and R_F {r_f:.4g} Ohm give no gain")
+    return 20 * math.log10(2 / math.pi * g1 * r_f)
+
+
+def block_gains_db(g1, r_f):
+    """Block gain of each code G1 G0 from g1 by G1 and R_F by G0 ("0" and "1" each), in code order."""
+    for name, values in (("g1", g1), ("R_F", r_f)):
+        if set(values) != {"0", "1"}:
+            raise MeasureError(f"{name} is given for {sorted(values)}, not for 0 and 1")
+    return {code: block_gain_db(g1[code[0]], r_f[code[1]]) for code in CODES}
+
+
+def code_steps_db(gains):
+    """The three steps between adjacent codes in code order 00 01 10 11, each the higher code less the lower."""
+    if set(gains) != set(CODES):
+        raise MeasureError(f"gains for {sorted(gains)}, not for the four codes")
+    values = [gains[code] for code in CODES]
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+        raise MeasureError(f"a gain is not a finite number: {values}")
+    return [high - low for low, high in zip(values, values[1:])]

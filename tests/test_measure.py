@@ -46,6 +46,32 @@ class ToneFit(unittest.TestCase):
         with self.assertRaises(MeasureError):
             tones.fit(t, v, [700e6, 705e6])
 
+    def test_short_window_with_every_tone_named(self):
+        t, v = branch_waveform()
+        (a_if, p_if), (a_lo, _), (a_rf, p_rf) = tones.fit(t, v, [5e6, 700e6, 705e6], 60e-9, 100e-9,
+                                                          whole_periods=False)
+        self.assertAlmostEqual(a_if / 0.120, 1, delta=1e-4)
+        self.assertAlmostEqual(a_lo / 0.015, 1, delta=1e-4)
+        self.assertAlmostEqual(a_rf / 0.008, 1, delta=1e-4)
+        self.assertAlmostEqual(p_if, 0.4, delta=1e-4)
+        self.assertAlmostEqual(tones.level(t, v, [5e6, 700e6, 705e6], 60e-9, 100e-9, whole_periods=False), 0.3,
+                               delta=1e-5)
+
+    def test_short_window_refused_unless_asked(self):
+        t, v = branch_waveform()
+        with self.assertRaises(MeasureError):
+            tones.fit(t, v, [5e6, 700e6, 705e6], 60e-9, 100e-9)
+
+    def test_window_too_short_to_separate_fails(self):
+        t, v = branch_waveform()
+        with self.assertRaises(MeasureError):
+            tones.fit(t, v, [5e6, 700e6, 705e6], 60e-9, 65e-9, whole_periods=False)
+
+    def test_tone_named_twice_fails(self):
+        t, v = branch_waveform()
+        with self.assertRaises(MeasureError):
+            tones.fit(t, v, [5e6, 705e6, 705e6], 200e-9, 400e-9)
+
     def test_sparse_samples_fail(self):
         t = np.arange(0, 400e-9, 1e-9)
         with self.assertRaises(MeasureError):

@@ -17,9 +17,8 @@ foreach code 00 01 10 11
     alterparam qrun=$&iq11
   end
   reset
-  * 30 ns to settle, then one IF period: VCG within 0.004 dB of 40 ns in codes 00 and 11 at the
-  * three corners
-  tran 20p 230n 30n 20p
+  * 60 ns to settle, then 50 ns that the post fits with every tone named (docs/records/window.md)
+  tran 20p 110n 60n 20p
   wrdata rf_{$code}.dat v(rfp) v(rfn) v(ifp) v(ifn) i(vddi) i(vddq) v(ifqp) v(ifqn) v(xiq.xcore.vcm)
   destroy all
 end
@@ -46,6 +45,8 @@ foreach code 00 01 10 11
   let tr = real((v(xiq.xcore.xi.tip)-v(xiq.xcore.xi.tin))/(v(rfp)-v(rfn)))
   let ti = imag((v(xiq.xcore.xi.tip)-v(xiq.xcore.xi.tin))/(v(rfp)-v(rfn)))
   wrdata split_rf_{$code}.dat hr hi tr ti
+  * the same run is the test mode's parked gain in PSEL 0
+  wrdata tmac_{$code}_0.dat hr hi
   destroy all
   alterparam vac=0
   alterparam iac=1
@@ -63,7 +64,7 @@ end
 * what the sequencer's test mode reads (the 5 MHz gain from the pins to the IF with PARK high and the LO
 * static, in each code and each PSEL state), taken here as a parked .ac: the mismatch samples and the
 * crossing rows need the analog gains, and the sequencer's own transient runs in the vcg bench at every
-* corner
+* corner; PSEL 0 is the loss split's RF-driven run above
 save v(rfp) v(rfn) v(ifp) v(ifn)
 alterparam vac=1
 alterparam iac=0
@@ -72,14 +73,12 @@ foreach code 00 01 10 11
   let c0 = $code - 10*c1
   alterparam code1=$&c1
   alterparam code0=$&c0
-  foreach ps 0 1
-    alterparam pselac=$ps
-    reset
-    ac lin 3 5meg 705meg
-    let hr = real((v(ifp)-v(ifn))/(v(rfp)-v(rfn)))
-    let hi = imag((v(ifp)-v(ifn))/(v(rfp)-v(rfn)))
-    wrdata tmac_{$code}_{$ps}.dat hr hi
-    destroy all
-  end
+  alterparam pselac=1
+  reset
+  ac lin 3 5meg 705meg
+  let hr = real((v(ifp)-v(ifn))/(v(rfp)-v(rfn)))
+  let hi = imag((v(ifp)-v(ifn))/(v(rfp)-v(rfn)))
+  wrdata tmac_{$code}_1.dat hr hi
+  destroy all
 end
 .endc

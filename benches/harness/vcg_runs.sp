@@ -17,9 +17,8 @@ foreach code 00 01 10 11
     alterparam qrun=$&iq11
   end
   reset
-  * 30 ns to settle, then one IF period: VCG within 0.004 dB of 40 ns in codes 00 and 11 at the
-  * three corners
-  tran 20p 230n 30n 20p
+  * 60 ns to settle, then 50 ns that the post fits with every tone named (docs/records/window.md)
+  tran 20p 110n 60n 20p
   wrdata rf_{$code}.dat v(rfp) v(rfn) v(ifp) v(ifn) i(vddi) i(vddq) v(ifqp) v(ifqn) v(xiq.xcore.vcm)
   destroy all
 end

@@ -23,8 +23,8 @@ save v(rfp) v(rfn) v(ifp) v(ifn)
 alterparam code1=$&c1
 alterparam code0=$&c0
 reset
-* as the vcg bench: 30 ns to settle, then one period of the 5 MHz IF
-tran 20p 230n 30n 20p
+* as the vcg bench: 60 ns to settle, then 50 ns that the post fits with every tone named
+tran 20p 110n 60n 20p
 wrdata rf.dat v(rfp) v(rfn) v(ifp) v(ifn)
 .endc
 .end

@@ -1,6 +1,9 @@
 * Gm block for the model: transconductance and output admittance at the RF, third-order coefficient
 
 .param code1=1 vsw=0.3 frf=705e6 frf2=715e6 vac=1 yac=0 arf=0
+* tones=0 leaves the two-tone transient out (the block bench reads only the AC runs)
+.param tones=1
+.csparam tones={tones}
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
@@ -60,14 +63,16 @@ foreach code 0 1
 * tone then meets the tail and bias nodes as in a two-tone test, which a one-tone third harmonic at 2.1 GHz
 * does not (IM3 0.3 dB more at a 2 MHz spacing, 1.5 dB less from one tone, code 00,
 * tt); 20 ns to settle, then one period of the spacing
-  alterparam yac=0
-  alterparam arf=0.05
-  reset
-  tran 5p 120n 0 5p
-  let id = -(i(vop)-i(von))
-  let vd = v(rfp)-v(rfn)
-  wrdata gm_tran_{$code}.dat vd id
-  destroy all
+  if tones
+    alterparam yac=0
+    alterparam arf=0.05
+    reset
+    tran 5p 120n 0 5p
+    let id = -(i(vop)-i(von))
+    let vd = v(rfp)-v(rfn)
+    wrdata gm_tran_{$code}.dat vd id
+    destroy all
+  end
 end
 .endc
 .end

@@ -2,8 +2,7 @@
 transistors in every code, and the model's two-tone IM3 in code 00.
 
 Runs in SIGNOFF_DIR with the corner's models and cells ($SIGNOFF_HEADER, $SIGNOFF_NETLIST). The ngspice runs
-that do not need one another's results run side by side, at most MODEL_JOBS (default 4) at once, each in a
-folder of its own.
+go one after another, each in a folder of its own: signoff already keeps every core busy with a simulation.
 """
 
 import math
@@ -11,7 +10,6 @@ import os
 import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -76,13 +74,6 @@ def write_deck(folder, template, name, params="", decks=DECKS):
     return path
 
 
-def jobs():
-    value = int(os.environ.get("MODEL_JOBS", "4"))
-    if value < 1:
-        raise BenchError("MODEL_JOBS must be at least 1")
-    return value
-
-
 def own_folder(folder, name):
     where = folder / name
     where.mkdir(exist_ok=True)
@@ -117,20 +108,22 @@ def point(path, names, freq):
     return [complex(data[f"{name}r"][found[0]], data[f"{name}i"][found[0]]) for name in names]
 
 
-def gm_block(folder):
-    """g1 and g3 (differential current per differential volt) and the output admittance, per G1."""
-    simulate(folder, write_deck(folder, "gm.sp", "gm.sp"))
+def gm_block(folder, third_order=True):
+    """g1 (differential current per differential volt) and the output admittance per G1, and g3 from the
+    deck's two-tone transient unless third_order is false, which leaves that transient out."""
+    simulate(folder, write_deck(folder, "gm.sp", "gm.sp", "" if third_order else ".param tones=0"))
     result = {}
     for g1 in "01":
         transconductance, = point(folder / f"gm_ac_{g1}.dat", ["g"], F_RF)
         admittance, = point(folder / f"gm_yout_{g1}.dat", ["y"], F_RF)
-        tran = read(folder / f"gm_tran_{g1}.dat", ["time", "vd", "id"])
-        stop = tran["time"][-1]
-        g3 = model.third_order_two_tone(tran["time"], tran["vd"], tran["id"], F_RF, F_RF2, stop - 1 / (F_RF2 - F_RF),
-                                        stop)
         if admittance.real <= 0 or admittance.imag <= 0:
             raise MeasureError(f"Gm output admittance {admittance:.3g} S in G1={g1} is not an RC")
-        result[g1] = {"gm1": abs(transconductance), "gm3": g3, "yout": admittance}
+        result[g1] = {"gm1": abs(transconductance), "yout": admittance}
+        if third_order:
+            tran = read(folder / f"gm_tran_{g1}.dat", ["time", "vd", "id"])
+            stop = tran["time"][-1]
+            result[g1]["gm3"] = model.third_order_two_tone(tran["time"], tran["vd"], tran["id"], F_RF, F_RF2,
+                                                           stop - 1 / (F_RF2 - F_RF), stop)
     return result
 
 
@@ -162,16 +155,12 @@ def quad_block(folder, gm, tia, code, f_if):
     return model.eta(data["time"], data["id"], 2 * i_rf, f_if, stop - 1 / f_if, stop)
 
 
-def quad_etas(folder, gm, tia, pool=None):
+def quad_etas(folder, gm, tia):
     """eta of every code: the run codes from their runs, the others from the run named in ETA_FROM."""
     if set(QUAD_RUNS) | set(ETA_FROM) != set(CODES) or set(QUAD_RUNS) & set(ETA_FROM) \
             or not set(ETA_FROM.values()) <= set(QUAD_RUNS):
         raise BenchError("the quad runs and the codes that take their eta do not cover the four codes once")
-    if pool is None:
-        eta = {code: quad_block(folder, gm, tia, code, f_if) for code, f_if in QUAD_RUNS.items()}
-    else:
-        runs = {code: pool.submit(quad_block, folder, gm, tia, code, f_if) for code, f_if in QUAD_RUNS.items()}
-        eta = {code: run.result() for code, run in runs.items()}
+    eta = {code: quad_block(folder, gm, tia, code, f_if) for code, f_if in QUAD_RUNS.items()}
     eta.update({code: eta[run] for code, run in ETA_FROM.items()})
     return eta
 
@@ -204,7 +193,8 @@ def transistor_run(folder, code):
 def pins_over_source(data):
     """The pins' RF amplitude over the source's, from a branch record."""
     stop = data["time"][-1]
-    pins = model.tones.fit(data["time"], data["v(rfp)"] - data["v(rfn)"], [F_RF, F_IF], stop - 1 / F_IF, stop)
+    pins = model.tones.fit(data["time"], data["v(rfp)"] - data["v(rfn)"], [F_RF, F_LO, F_IF],
+                           stop - branch.SHORT_WINDOW, stop, whole_periods=False)
     return pins[0][0] / V_RF
 
 
@@ -227,33 +217,31 @@ def main(folder):
     vdd = float(os.environ["SIGNOFF_VDD"])
     compile_model()
 
-    with ThreadPoolExecutor(max_workers=jobs()) as pool:
-        # BLOCKS FIRST, THEN THE TRANSISTORS
-        # the gm and tia runs are short and the quad runs wait for them; the branch transients take most
-        # of the bench's time and share no file with any other run
-        gm_run = pool.submit(gm_block, own_folder(folder, "gm"))
-        tia_run = pool.submit(tia_block, own_folder(folder, "tia"))
-        zin_run = pool.submit(input_block, own_folder(folder, "zin"))
-        transistors = {code: pool.submit(transistor_run, folder, code) for code in CODES}
-        gm, tia = gm_run.result(), tia_run.result()
-        eta = quad_etas(folder, gm, tia, pool)
-        zin = zin_run.result()
+    # BLOCKS
+    # the quad runs take the gm and tia results
+    gm = gm_block(own_folder(folder, "gm"))
+    tia = tia_block(own_folder(folder, "tia"))
+    zin = input_block(own_folder(folder, "zin"))
+    eta = quad_etas(folder, gm, tia)
 
-        # MODEL
-        card, values = model_card(gm, tia, eta, zin, vdd)
-        where = own_folder(folder, "bb")
-        simulate(where, write_deck(where, "bb.sp", "bb.sp", card))
-        vcg_model = {}
-        for code in CODES:
-            gain = read(where / f"bb_gain_{code}.dat", ["time", "vin", "vout"])
-            stop = gain["time"][-1]
-            vcg_model[code] = model.gain_db(gain["time"], gain["vin"], gain["vout"], F_IF, stop - 1 / F_IF, stop)
-        tones = read(where / "bb_im3.dat", ["time", "vout"])
-        stop = tones["time"][-1]
-        im3 = model.im3_dbc(tones["time"], tones["vout"], 5e6, 5.5e6, stop - 2e-6, stop)
-        records = {code: run.result() for code, run in transistors.items()}
+    # MODEL
+    card, values = model_card(gm, tia, eta, zin, vdd)
+    where = own_folder(folder, "bb")
+    simulate(where, write_deck(where, "bb.sp", "bb.sp", card))
+    vcg_model = {}
+    for code in CODES:
+        gain = read(where / f"bb_gain_{code}.dat", ["time", "vin", "vout"])
+        stop = gain["time"][-1]
+        vcg_model[code] = model.gain_db(gain["time"], gain["vin"], gain["vout"], F_IF, stop - 1 / F_IF, stop)
+    tones = read(where / "bb_im3.dat", ["time", "vout"])
+    stop = tones["time"][-1]
+    im3 = model.im3_dbc(tones["time"], tones["vout"], 5e6, 5.5e6, stop - 2e-6, stop)
 
-    vcg_transistors = {code: branch.vcg_db(records[code]) for code in CODES}
+    # TRANSISTORS
+    # most of the bench's time: a 700 MHz branch transient per code
+    records = {code: transistor_run(folder, code) for code in CODES}
+
+    vcg_transistors = {code: branch.vcg_db(records[code], window=branch.SHORT_WINDOW) for code in CODES}
 
     for code, f_if in QUAD_RUNS.items():
         print(f"eta_run_{code} = {eta[code]:.6g}")

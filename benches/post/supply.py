@@ -16,7 +16,8 @@ SUPPLIES = {"108": "1.08", "120": "1.2", "132": "1.32"}
 def main(folder):
     vcg = {}
     for tag, supply in SUPPLIES.items():
-        vcg[tag] = branch.vcg_db(branch.load(folder / f"supply_{supply}.dat", RF_COLUMNS))
+        vcg[tag] = branch.vcg_db(branch.load(folder / f"supply_{supply}.dat", RF_COLUMNS),
+                                   window=branch.SHORT_WINDOW)
     for tag in SUPPLIES:
         print(f"vcg11_db_{tag} = {vcg[tag]:.4f}")
     print(f"supply_spread_db = {max(vcg.values()) - min(vcg.values()):.4f}")

@@ -23,7 +23,7 @@ def main(folder, iq, parked_tm):
     records = {}
     for code in branch.CODES:
         records[code] = branch.load(folder / f"rf_{code}.dat", RF_COLUMNS)
-        vcg[code] = branch.vcg_db(records[code])
+        vcg[code] = branch.vcg_db(records[code], window=branch.SHORT_WINDOW)
     if parked_tm:
         # the mismatch bench: the eight test-mode gains from parked .ac runs
         steps = branch.parked_steps({(code, psel): read(folder / f"tmac_{code}_{psel}.dat", TMAC_COLUMNS)
@@ -47,8 +47,8 @@ def main(folder, iq, parked_tm):
     for code in branch.CODES:
         print(f"pred_err_db = {predicted[code] - vcg[code]:.4f}")
     # VDDI feeds the I branch and the shared reference, VDDQ the Q branch alone
-    print(f"p11_mw = {branch.mean_power_mw(records['11'], 'i(vddi)', vdd):.4f}")
-    print(f"pq11_mw = {branch.mean_power_mw(records['11'], 'i(vddq)', vdd):.4f}")
+    print(f"p11_mw = {branch.mean_power_mw(records['11'], 'i(vddi)', vdd, branch.SHORT_WINDOW):.4f}")
+    print(f"pq11_mw = {branch.mean_power_mw(records['11'], 'i(vddq)', vdd, branch.SHORT_WINDOW):.4f}")
     for code in ("00", "01", "10"):
         print(f"vcg{code}_db = {vcg[code]:.4f}")
     # losses against the gain that RF mode and test mode share, positive when gain is lost
@@ -63,10 +63,10 @@ def main(folder, iq, parked_tm):
     for code, psel, gain in steps:
         print(f"tm{code}_psel{psel}_db = {20 * math.log10(gain):.4f}")
     # code 11 with the LO running: the IF output's DC offset and common mode against VCM
-    print(f"offset11_mv = {branch.if_offset_mv(records['11']):.4f}")
-    print(f"cm11_mv = {branch.output_cm_mv(records['11']):.4f}")
+    print(f"offset11_mv = {branch.if_offset_mv(records['11'], branch.SHORT_WINDOW):.4f}")
+    print(f"cm11_mv = {branch.output_cm_mv(records['11'], window=branch.SHORT_WINDOW):.4f}")
     if iq:
-        gain, phase = branch.iq_balance(records["11"])
+        gain, phase = branch.iq_balance(records["11"], branch.SHORT_WINDOW)
         print(f"iq_gain_db = {gain:.4f}")
         print(f"iq_phase_deg = {phase:.4f}")
 

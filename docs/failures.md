@@ -350,6 +350,54 @@ Runs are `make drc` and `make lvs` (the kit's KLayout decks) on the output of `m
   about a quarter less CPU, every overlap within 0.05 ps at tt. Not enough for the 170 CPU minutes: the CI
   run after it is in the README, and the rest stays in signoff/pending.
 
+- **CI at 433 CPU minutes, and no way to compare hosts.** A clean-clone CI of the landed tree on this
+  session's host took 75 min 26 s and 433.0 CPU minutes, with the vcg bench's tt run at 19.1 minutes against
+  about 7.5 on the host of the fourth review, where the same tree took 230 CPU minutes. Hosts of one kind
+  differ by 2 to 2.5 times, so a total means little without a fixed run beside it. Fix: `make cost`
+  (design/cost/table.py) writes each run's wall minutes, from the times of the files signoff writes at a
+  run's start and end, and the count of LO-running transients into the README's CI section; `.ci/run`
+  prints the same table with the vcg bench's tt time as the yardstick. The wall minutes of that CI, by bench:
+  mismatch 229.6 (ten samples), vcg 59.1, droop 37.6, model 35.3 (four processes at once inside each of its
+  runs, so more CPU than wall) and its planted fault 13.5, crossing 28.7, loop_mismatch 17.2, edges 12.6,
+  noise 11.9, startup 10.2 and its fault 7.8, spread 10.2, supply 7.5.
+- **One IF period of every RF transient.** Each 700 MHz branch transient ran 30 ns to settle and then one
+  200 ns period of the 5 MHz IF, which the tone fit needed to part the IF from DC and 700 from 705 MHz. With
+  the frequencies known, a shorter window parts them too, as long as the fit stays well conditioned (a
+  condition number of 21 for 50 ns, against 100 allowed). design/window/check.py read all 81 RF records of
+  that CI run twice, over their last IF period and cut at a shorter run (docs/records/window.md). The IF
+  output's DC still drifts after the LO starts, by up to 2 mV over the period at slow_cold in code 11, and a
+  short window aliases that drift into the IF tone. No window holds every record within 0.02 dB of the
+  whole period: a later or longer window does not converge either, and the whole-period figure itself moves
+  by up to 0.05 dB when it is read from 80 ns in place of 30 ns. Fix kept: 60 ns to settle and 50 ns of fit,
+  110 ns a run, in the vcg, mismatch, crossing and supply benches, the droop bench's 700 MHz run and the
+  model bench's branch runs. Against the whole period, VCG moves by at most 0.009 dB in codes 00 and 01,
+  0.022 dB in code 10 and 0.033 dB in code 11 (crossing run at ss, 105 C, 1.08 V), the running offset by up
+  to 1.39 mV, the output common mode by up to 0.72 mV, I over Q by 0.011 dB and the I to Q phase by 0.14 deg.
+  Codes 10 and 11 miss the 0.02 dB aimed at, which stays listed in signoff/pending. The droop bench's 2.6 GHz
+  run keeps the whole period: its short window read up to 0.43 dB off at slow_cold, where the conversion is
+  weaker against the same drift.
+- **The parked test-mode gain in PSEL 0 was simulated twice.** In the mismatch and crossing benches the loss
+  split's RF-driven .ac and the test mode's PSEL 0 .ac are the same circuit and source: each sample ran 16
+  operating points where 12 give every figure. Fix: the split's run writes both records. The figures are
+  unchanged to the last digit.
+- **The model bench's planted fault reran the whole model bench.** The fault (a 4.5 pF wire load for 4.5 fF
+  on a Gm output, failing model_agreement) reran the model bench at the three corners: the Gm's two-tone
+  transient, four quad runs, the model and four 700 MHz branch transients, with up to four ngspice runs side
+  by side in one sign-off job (MODEL_JOBS) on cores that signoff already fills. Fix: the model bench runs
+  its simulations one after another. A new bench, model_blocks, takes only g1 per G1 from the gm block's AC
+  runs (schematic) and R_F per G0 from the TIA block's transimpedance fit (extracted), and prints the
+  model's gain with eta aside, (2/pi) g1 R_F, in each code and the three code steps. The row
+  model_block_steps (the specification's 5.4 to 6.6 dB) reads 6.001 / 6.061 / 6.001 dB at tt, 5.980 / 6.059
+  / 5.980 at slow_cold and 6.004 / 6.032 / 6.004 at fast_hot (`signoff sim signoff/dolvik.toml model_blocks
+  --corner C`). The planted fault is now a Gm input coupling cap on the wrong RF pin, which leaves the 01 to
+  10 step at 4.90 / 4.88 / 4.93 dB; its rerun takes 14 to 17 s of CPU a corner against 3 to 5 wall minutes a
+  corner before.
+- **The spread bench's operating point came from ngspice's transient fallback.** At slow_cold 13 of 20
+  samples reached it only that way, since the spread deck had none of the other benches' settings. Fix: the
+  1 TOhm node shunt of the other benches; sample 1 at slow_cold then converges by dynamic gmin stepping. The
+  bench prints each sample's reference current (one unit of the core's diode leg at the .ac's operating
+  point, 13.8 uA in sample 1 at slow_cold) and the row spread_iref holds it to the start-up row's 1 uA.
+
 ## Test-mode sequencer
 
 - **Reset test ended early under the planted fault.** The reset test counted a fixed 13 cycles from start to
