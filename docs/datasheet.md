@@ -35,8 +35,15 @@ signoff/pending lists each such row.
 | PARK, PSEL | in | CMOS, VDD | PARK = 1 holds the switches: PSEL = 0 straight, 1 crossed |
 | VDDI | supply | 1.08 to 1.32 V | the reference and the I branch's core |
 | VDDQ | supply | as VDDI | the Q branch's core; tied to VDDI in use, a pin of its own so that each current reads alone |
-| VDDLOI, VDDLOQ | supply | as VDDI | each branch's LO buffers and switch drivers only |
+| VDDLOI, VDDLOQ | supply | 1.08 to 1.32 V, whatever VDDI | each branch's LO buffers and switch drivers only |
 | VSS | supply | 0 V | |
+
+VDDLO may sit anywhere from 1.08 to 1.32 V whatever the core supply, as long as both stay in that range.
+The switch overdrive VDDLO - VCM - V_T is least with VDDLO at 1.08 V and VDD at 1.32 V (VCM = VDD/4) at
+slow_cold, and two rows hold that case in CI on the droop bench: code 11 at 700 MHz and the droop to 2.6 GHz.
+A run of that bench alone read 24.23 dB and 2.53 dB there (`signoff sim signoff/dolvik.toml droop --corner
+slow_cold`, against 23.74 dB and 2.21 dB with VDDLO = VDD = 1.08 V). Below 1.08 V the branch is not specified:
+the design review (fourth part, X3) read a droop of 3.15 dB with VDDLO 10% under VDD at slow_cold (0.97 V).
 
 ## Conditions of every run
 
