@@ -21,9 +21,10 @@ rsn sn rfn 50
 * both parked straight (PARK high, PSEL low), code 11
 xiq rfp rfn lop lon loqp loqn ifp ifn ifqp ifqn g1 g0 vddi 0 vddi vddq vloi vloq 0 dolvik_iq
 
-* Sparse with a 1 TOhm shunt on every node, as the branch benches: without it the operating point at
-* slow_cold was reached only through ngspice's transient fallback in 13 of 20 samples
-.options rshunt=1e12
+* gear at reltol 1e-3 with a 1 TOhm shunt on every node, as the other parked benches: at reltol 1e-4 the
+* operating point at slow_cold was reached only through ngspice's transient fallback in 13 of 20 samples,
+* and still in 7 with the shunt alone
+.options method=gear reltol=1e-3 rshunt=1e12
 
 .control
 set num_threads=1

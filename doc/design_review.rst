@@ -275,7 +275,7 @@ column names the make target or row that shows the fix, and its figures follow w
      - CI took 35 min 53 s and 230 CPU minutes on 8 cores in the review's clean-clone run, and 75 min 48 s and 511.3 CPU minutes on a slower host; on a 2-core host of that kind it would pass CI's 120-minute limit by hours. The ten mismatch samples of four 700 MHz transients of the whole pair, the model bench's transistor transients rerun under its planted fault at every corner, and the droop run at 10 ps steps are most of it.
      - high
      - the model bench's planted fault aimed at a short bench, and no pool of runs inside a bench; fewer and shorter RF transients where a ratio or a parked run shows the same figure, each change recorded against the figures it can move; a table of each bench's cost in the README's CI section
-     - the CPU and wall time that ``.ci/run`` prints, with the cost table in the README's CI section
+     - open, signoff/pending ``ci-budget-100``: the clean-clone CI took 48 min 42 s and 300.4 CPU minutes on this project's host against 75 min 26 s and 433.0 before the cuts; scaled by the old vcg bench's tt run (19.1 minutes there, about 7.5 on the review's host) about 118 CPU minutes and 19 minutes; ``.ci/run`` prints the cost table, the CPU and wall time and the vcg yardstick
    * - X2
      - with mismatch at fast_hot the output common mode reaches -12.65 mV (parked .op, 4 of 10 samples outside +/- 10 mV); the row output_cm is held at the nominal corners only. The CMFB's balance rests on its sinks copying VBN from the reference, so their V_T mismatch against the reference moves it.
      - medium
@@ -285,7 +285,7 @@ column names the make target or row that shows the fix, and its figures follow w
      - with VDDLO 10% below VDD at slow_cold (0.972 V) the droop from 700 MHz to 2.6 GHz is 3.15 dB, over the 3 dB row, while the datasheet gives VDDLO as VDDI's range: the switches' overdrive VDDLO - VCM - V_T halves and their on-resistance about doubles.
      - medium
      - state the VDDLO range and hold it (VDDLO at least VDD, or an LO swing that tracks VDDLO), and run the gain at the lowest VDDLO that the datasheet allows
-     - rows ``vcg_lo_supply_low`` and ``droop_lo_supply_low`` on the droop bench at slow_cold
+     - the datasheet allows VDDLO from 1.08 to 1.32 V whatever VDD; rows ``vcg_lo_supply_low`` and ``droop_lo_supply_low`` on the droop bench at slow_cold with VDD 1.32 V and VDDLO 1.08 V, the least switch overdrive: 24.23 dB and 2.53 dB in the clean-clone CI
    * - X4
      - VDDQ 3 mV above VDDI moves Q over I by +0.14 dB at tt and +0.20 dB at slow_cold, the whole I/Q gain budget from a supply drop that a few hundred mOhm of grid carries: VBP is made on VDDI and gates PMOS devices on VDDQ.
      - high
@@ -300,7 +300,7 @@ column names the make target or row that shows the fix, and its figures follow w
      - the spread bench reaches its operating point at slow_cold in 13 of 20 samples only through ngspice's transient fallback, so its .ac runs about a point that nothing checks, in a circuit with a start-up state.
      - medium
      - the spread deck takes the other benches' settings (Sparse and the 1 TOhm shunts), prints each sample's reference current and holds it to the start-up bench's settled value
-     - row ``spread_iref`` on the spread bench, and no fallback note from the run
+     - the spread deck at gear, reltol 1e-3, with the node shunt; row ``spread_iref``: 19.7 to 21.5 uA at tt and 12.4 to 13.9 uA at slow_cold, no sample through the transient fallback (`signoff sim signoff/dolvik.toml spread` at both corners; the shunt alone still left 7 of 20 in the clean-clone CI)
    * - X7
      - the documents disagree with the runs: the README said the branch stops converting at a 2.6 GHz LO at slow_cold (the droop row is met) and called the reference's mirrors cascoded (it has one NMOS cascode); the datasheet's gain plan was an older run's, and its Gm figures came from a record listed as stale; this table was not where the specification puts it.
      - low
@@ -315,4 +315,4 @@ column names the make target or row that shows the fix, and its figures follow w
      - ``make run`` stopped at once on a fresh clone: the Makefile wrote the typical-corner configuration into build/run, the folder it then gave signoff as its output, which signoff keeps to files of its own.
      - high
      - the configuration written outside the output folder; CI walks the same path once on a cheap bench
-     - ``make run`` outside its output folder, and CI's ``make run-check`` walking it with the logic bench
+     - the configuration goes to build/run_config; CI's ``make run-check`` walks ``make run`` with the logic bench and ends with the table

@@ -395,6 +395,10 @@ README_RESULTS = Table("results", ["row", "limit", "tt", "slow_cold", "fast_hot"
     L("model minus transistors, VCG code 11 (dB)", ("model_agreement",)),
     L("model minus transistors, VCG per code (dB)", ("model_agreement_codes",)),
     L("IM3, code 00, two 50 mV tones, model, stretch (dBc)", ("im3",), 1),
+    L("model's block code steps, (2/pi) g1 R_F from the gm and tia blocks (dB)", ("model_block_steps",)),
+    L("reference current at the spread bench's operating point, 20 mismatch samples (uA)", ("spread_iref",), 1),
+    L("VCG code 11, VDDLO 1.08 V with VDD 1.32 V (dB)", ("vcg_lo_supply_low",)),
+    L("gain droop 700 MHz to 2.6 GHz LO, VDDLO 1.08 V with VDD 1.32 V (dB)", ("droop_lo_supply_low",)),
 ], main=True)
 
 README_SEQUENCER = Table("sequencer", ["row", "limit", "result"], ["result"], [

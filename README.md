@@ -46,32 +46,32 @@ installed on this machine) prints every row; only its last line SIGNOFF PASS is 
 
 | row | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| VCG code 11 (dB) | 22.5 to 25.5 | 24.57 | 23.76 | 24.86 |
-| VCG code 11, 10 mismatch samples at tt (dB) | 22.5 to 25.5 | 24.55 to 24.82 | | |
-| code steps (dB) | 5.4 to 6.6 | 5.81 to 5.98 | 5.74 to 5.99 | 5.80 to 5.90 |
-| code steps, 10 mismatch samples (dB) | 5.4 to 6.6 | 5.84 to 6.02 | | |
-| code steps, fast_hot at VDD = VDDLO = 1.08 V (dB) | 5.4 to 6.6 | | | 5.64 to 5.81 |
+| VCG code 11 (dB) | 22.5 to 25.5 | 24.57 | 23.74 | 24.86 |
+| VCG code 11, 10 mismatch samples at tt (dB) | 22.5 to 25.5 | 24.57 to 24.84 | | |
+| code steps (dB) | 5.4 to 6.6 | 5.81 to 5.97 | 5.72 to 5.98 | 5.81 to 5.90 |
+| code steps, 10 mismatch samples (dB) | 5.4 to 6.6 | 5.86 to 6.01 | | |
+| code steps, fast_hot at VDD = VDDLO = 1.08 V (dB) | 5.4 to 6.6 | | | 5.65 to 5.81 |
 | IF -3 dB bandwidth, parked (MHz) | at least 14 | 27.8 to 30.3 | 23.3 to 25.0 | 33.6 to 38.0 |
 | DM phase margin (deg) | at least 55 | 65.0 to 75.7 | 66.3 to 75.7 | 62.3 to 74.7 |
 | DM phase margin, 10 mismatch samples (deg) | at least 55 | 64.8 to 76.1 | | |
 | CM phase margin (deg) | at least 45 | 91.4 to 114.5 | 101.7 to 112.3 | 74.3 to 78.8 |
 | CM phase margin, 10 mismatch samples (deg) | at least 45 | 88.8 to 114.6 | | |
 | input noise at 1 MHz, code 11, estimate (nV/rtHz) | at most 5 | 3.00 | 2.88 | 3.17 |
-| test-mode prediction error, sequencer in the loop (dB) | -0.8 to 0.8 | 0.09 to 0.37 | 0.33 to 0.65 | -0.28 to 0.22 |
-| test-mode prediction error, slow_cold at 105 C, parked .ac (dB) | -0.8 to 0.8 | | 0.27 to 0.77 | |
-| test-mode prediction error, 10 mismatch samples, parked .ac (dB) | -0.8 to 0.8 | 0.07 to 0.39 | | |
+| test-mode prediction error, sequencer in the loop (dB) | -0.8 to 0.8 | 0.09 to 0.37 | 0.33 to 0.67 | -0.27 to 0.22 |
+| test-mode prediction error, slow_cold at 105 C, parked .ac (dB) | -0.8 to 0.8 | | 0.29 to 0.78 | |
+| test-mode prediction error, 10 mismatch samples, parked .ac (dB) | -0.8 to 0.8 | 0.07 to 0.38 | | |
 | IF output offset, code 11, LO static, 10 mismatch samples (mV) | -10 to 10 | -0.39 to 0.98 | | |
-| power, code 11, VDDI: reference and I branch (mW) | at most 6.5 | 6.20 | | |
-| RF-only loss, per code (dB) | at most 0.3 | 0.29 to 0.60 (missed, out of reach) | 0.37 to 0.74 (missed, out of reach) | 0.26 to 0.59 (missed, out of reach) |
+| power, code 11, VDDI: reference and I branch (mW) | at most 6.5 | 6.21 | | |
+| RF-only loss, per code (dB) | at most 0.3 | 0.29 to 0.61 (missed, out of reach) | 0.36 to 0.76 (missed, out of reach) | 0.25 to 0.59 (missed, out of reach) |
 | test-only loss, per code (dB) | at most 0.3 | 0.09 to 0.28 | 0.03 to 0.08 | 0.18 to 0.63 (missed, out of reach) |
-| IF output offset with the LO running, code 11, 10 mismatch samples (mV) | -10 to 10, and 3 sigma | -3.90 to 7.18; 3 sigma -9.3 to 12.4 (missed) | | |
-| I over Q gain, code 11, Q LO in quadrature, 10 mismatch samples (dB) | -0.2 to 0.2 | -0.11 to 0.02 | | |
-| I to Q phase, same runs (deg) | 89 to 91 | 89.44 to 90.41 | | |
-| IF output common mode less VCM, LO running, code 11 (mV) | -10 to 10 | -1.41 | 4.62 | -8.55 |
+| IF output offset with the LO running, code 11, 10 mismatch samples (mV) | -10 to 10, and 3 sigma | -3.51 to 7.56; 3 sigma -8.9 to 12.8 (missed) | | |
+| I over Q gain, code 11, Q LO in quadrature, 10 mismatch samples (dB) | -0.2 to 0.2 | -0.11 to 0.03 | | |
+| I to Q phase, same runs (deg) | 89 to 91 | 89.35 to 90.38 | | |
+| IF output common mode less VCM, LO running, code 11 (mV) | -10 to 10 | -0.89 | 5.34 | -8.64 |
 | sigma of the parked code-11 gain, 20 mismatch samples (dB) | at most 0.15 | 0.088 | 0.116 | |
-| code 11, largest less smallest over VDD = VDDLO = 1.08, 1.2, 1.32 V (dB) | at most 0.2 | 0.58 (missed) | | |
+| code 11, largest less smallest over VDD = VDDLO = 1.08, 1.2, 1.32 V (dB) | at most 0.2 | 0.59 (missed) | | |
 | reference cascode and mirror margins at 1.08 V (mV) | at least 0 | -63 and -55 (missed) | -70 and -78 (missed) | -70 and -59 (missed) |
-| gain droop 700 MHz to 2.6 GHz LO (dB) | at most 3 | 1.50 | 2.24 | 1.15 |
+| gain droop 700 MHz to 2.6 GHz LO (dB) | at most 3 | 1.50 | 2.21 | 1.15 |
 | switch-gate overlap at LO crossings, 0.7 and 2.6 GHz (ps) | at least 1 | 20.4, 22.2 | 23.3, 27.7 | 14.7, 17.8 |
 | switch-gate overlap, VDDLO 10% above or below VDD, 0.7 and 2.6 GHz (ps) | at least 1 | 19.6 to 22.1 | 17.7 to 35.9 | 14.9 to 17.9 |
 | both switch gates off after a PARK or PSEL edge (ps) | at most 0 | 0 | 0 | 0 |
@@ -79,9 +79,13 @@ installed on this machine) prints every row; only its last line SIGNOFF PASS is 
 | start-up settling, bias and TIA CM, longest (us) | at most 10 | 1.00 | 1.13 | 0.95 |
 | Gm start-up, gain within 0.5 dB, longest (us) | at most 10 | 0.20 | 0.38 | 0.50 |
 | code change, gain within 0.5 dB, longest (us) | at most 2 | 0.88 | 1.30 | 0.60 |
-| model minus transistors, VCG code 11 (dB) | -0.5 to 0.5 | -0.11 | -0.15 | -0.10 |
-| model minus transistors, VCG per code (dB) | -0.3 to 0.3 | -0.11 to -0.02 | -0.15 to -0.01 | -0.10 to -0.02 |
+| model minus transistors, VCG code 11 (dB) | -0.5 to 0.5 | -0.11 | -0.12 | -0.10 |
+| model minus transistors, VCG per code (dB) | -0.3 to 0.3 | -0.11 to -0.02 | -0.12 to -0.02 | -0.10 to -0.02 |
 | IM3, code 00, two 50 mV tones, model, stretch (dBc) | at most -40 | -52.7 | -47.8 | -58.0 |
+| model's block code steps, (2/pi) g1 R_F from the gm and tia blocks (dB) | 5.4 to 6.6 | 6.00 to 6.06 | 5.98 to 6.06 | 6.00 to 6.03 |
+| reference current at the spread bench's operating point, 20 mismatch samples (uA) | at least 1 | 19.7 to 21.5 | 12.4 to 13.9 | |
+| VCG code 11, VDDLO 1.08 V with VDD 1.32 V (dB) | 22.5 to 25.5 | | 24.23 | |
+| gain droop 700 MHz to 2.6 GHz LO, VDDLO 1.08 V with VDD 1.32 V (dB) | at most 3 | | 2.53 | |
 
 <!-- end of generated table -->
 
@@ -140,9 +144,43 @@ time. Hosts of one kind differ by 2 to 2.5 times, so the vcg bench's tt run is p
 took about 7.5 minutes (before the RF transients were shortened) on the host where the fourth design review
 measured 230 CPU minutes.
 
-The clean-clone CI of the landed tree before these cuts took 75 min 26 s and 433.0 CPU minutes on this project's 8-core host, with the vcg bench's tt run at 19.1 minutes: 2.5 times the yardstick of the review's host, so about 170 CPU minutes there.
+The clean-clone CI of this version took 48 min 42 s and 300.4 CPU minutes on this project's 8-core host,
+with the vcg bench's tt run at 9.2 minutes; the tree before the cuts took 75 min 26 s and 433.0 CPU minutes
+there, with its vcg tt run at 19.1 minutes. Scaled by that old run against the review host's 7.5 minutes,
+this version takes about 118 CPU minutes and 19 minutes of wall time on a host like the review's: over the
+100 CPU minutes aimed at, within the 20 minutes (signoff/pending, ci-budget-100). On a 2-core host of this
+project's kind it would take about two and a half hours, past CI's two. The cuts are in docs/failures.md (CI
+cost): RF transients of 110 ns in place of 230 (docs/records/window.md), the model's planted fault on a
+block bench of seconds, no pool of simulations inside the model bench, and one parked operating point less a
+code. The table below is that run's:
 
 <!-- cost table: generated by design/cost/table.py (make cost) from the last signoff run; do not edit -->
+| part | bench | runs | LO-running transients a run | wall minutes of each run | wall minutes |
+|---|---|---|---|---|---|
+| spec | bias_margin | 3 | 0 | tt_vdd_1.08 0.0, slow_cold_vdd_1.08 0.0, fast_hot_vdd_1.08 0.0 | 0.0 |
+| spec | codestep | 3 | 0 | tt 1.9, slow_cold 2.1, fast_hot 1.9 | 5.9 |
+| spec | crossing | 2 | 4 | slow_cold_temp_105 8.0, fast_hot_vdd_1.08_vddlo_1.08 7.8 | 15.7 |
+| spec | droop | 4 | 2 | tt 11.5, slow_cold 11.6, slow_cold_vdd_1.32_vddlo_1.08 7.9, fast_hot 10.8 | 41.8 |
+| spec | edges | 3 | 6 | tt 3.8, slow_cold 4.4, fast_hot 3.8 | 12.0 |
+| spec | flow | 1 | 0 | tt 2.8 | 2.8 |
+| spec | ifbw | 3 | 0 | tt 0.4, slow_cold 0.5, fast_hot 0.2 | 1.1 |
+| spec | logic | 1 | 0 | tt 0.1 | 0.1 |
+| spec | loop | 3 | 0 | tt 1.3, slow_cold 2.0, fast_hot 1.3 | 4.5 |
+| spec | loop_mismatch | 10 | 0 | 1.3 to 2.5 over 10 runs | 16.4 |
+| spec | mismatch | 10 | 4 | 7.6 to 9.4 over 10 runs | 85.4 |
+| spec | model | 3 | 8 | tt 13.7, slow_cold 15.1, fast_hot 13.1 | 41.9 |
+| spec | model_blocks | 3 | 0 | tt 0.1, slow_cold 0.1, fast_hot 0.1 | 0.4 |
+| spec | noise | 3 | 1 | tt 2.1, slow_cold 3.3, fast_hot 2.7 | 8.1 |
+| spec | spread | 40 | 0 | 0.1 to 0.5 over 40 runs | 6.0 |
+| spec | startup | 3 | 0 | tt 3.2, slow_cold 2.7, fast_hot 3.5 | 9.3 |
+| spec | supply | 1 | 3 | tt 4.4 | 4.4 |
+| spec | vcg | 3 | 4 | tt 9.2, slow_cold 10.2, fast_hot 8.7 | 28.1 |
+| fault model_gm_cap_net | model_blocks | 3 | 0 | tt 0.1, slow_cold 0.1, fast_hot 0.1 | 0.3 |
+| fault seq_hold_off_by_one | logic | 1 | 0 | tt 0.0 | 0.0 |
+| fault startup_leg_cut | startup | 3 | 0 | tt 2.0, slow_cold 2.0, fast_hot 2.0 | 6.0 |
+| all | | 106 | | | 290.3 |
+
+vcg bench at tt (the yardstick between hosts): 9.2 min; all runs together: 290.3 wall minutes.
 <!-- end of cost table -->
 
 The rows of the project below the loss rows came with this version's changes: one reference for I and Q
@@ -170,8 +208,9 @@ loop of the vcg bench, the baseband model and the datasheet (docs/datasheet.md).
 
 | command | does |
 |---|---|
-| `make run` | simulates the branch at the typical corner alone, benches vcg, ifbw, loop, noise, edges, startup, codestep, model, logic and flow side by side on the cores (`JOBS=N` to change), on a copy of the configuration without the rows that move a corner (design/typical/config.py); prints each bench's figures as it ends and then the table of rows (build/run/spec/table.md) |
-| `make test` | the CI command: unit tests, the TIA core's DRC and LVS, then `signoff run` on signoff/dolvik.toml and signoff/tia.toml, the pending list, and `make docs-check` |
+| `make run` | simulates the branch at the typical corner alone, benches vcg, ifbw, loop, noise, edges, startup, codestep, model, model_blocks, logic and flow side by side on the cores (`JOBS=N` to change), on a copy of the configuration without the rows that move a corner (design/typical/config.py, written to build/run_config/, outside signoff's output folder build/run); prints each bench's figures as it ends and then the table of rows (build/run/spec/table.md) |
+| `make test` | the CI command: unit tests, the TIA core's DRC and LVS, then `signoff run` on signoff/dolvik.toml and signoff/tia.toml, the pending list, `make docs-check`, and `make run-check`, which walks `make run` on the logic bench alone |
+| `make cost` | writes the wall minutes of every run of the last `signoff run signoff/dolvik.toml`, with the vcg bench's tt run as the yardstick between hosts, into the CI section above (design/cost/table.py) |
 | `make docs` | rewrites the tables of figures in this README and in docs/datasheet.md from the last `signoff run signoff/dolvik.toml` (build/signoff/dolvik; design/datasheet/tables.py) |
 | `make docs-check` | fails with a diff where those tables differ from the last run |
 | `make extracted` | extracts the drawn TIA with signoff and merges each transistor's fingers (build/extracted/tia_merged.spice) |
@@ -208,7 +247,8 @@ that failed is on the pending list.
 | design/gmid/ | the gm/ID sweep script and the tables it generated |
 | layout/ | the TIA core's layout script, the CDL generator for the kit's LVS deck, the DRC report counter and the finger merge |
 | signoff/ | the locked limits, the configurations (the branch, and the drawn TIA core alone) and the pending list |
-| design/crossings/, design/injection/, design/records/, design/attempts/, design/offset/, design/typical/ | the design runs outside CI: the crossings of the supply and temperature ranges, the noise injection, the C_RF record, the attempts at the loss rows, the running offset's trace, and the typical-corner copy of the configuration that `make run` simulates |
+| design/crossings/, design/injection/, design/records/, design/attempts/, design/offset/, design/typical/, design/window/ | the design runs outside CI: the crossings of the supply and temperature ranges, the noise injection, the C_RF record, the attempts at the loss rows, the running offset's trace, the typical-corner copy of the configuration that `make run` simulates, and the check of the short RF window (docs/records/window.md) |
+| design/cost/, design/datasheet/ | the cost table of the last sign-off run, and the generators of the README's and datasheet's tables and plots |
 | tests/ | unit tests (cases/ holds their inputs) and the planted faults (faults/) |
 | docs/ | datasheet, its plots (plots/, drawn by design/datasheet/plots.py) and tables (written by design/datasheet/tables.py), design failures, crossings and records |
 | doc/ | the design review table (design_review.rst) |

@@ -55,6 +55,7 @@ the design review (fourth part, X3) read a droop of 3.15 dB with VDDLO 10% under
 | IF load | 2 pF a side (cap_cmim, the next stage's sampling input) |
 | other branch | Q parked straight as the RF load when I is measured; in the mismatch bench's code-11 run Q converts with its LO in quadrature |
 | control pins | from 200 Ohm, 100 ps edges; in test mode from the sequencer through the kit's inverters |
+| RF-mode runs | 60 ns from the operating point to settle, then 50 ns fitted with the IF, LO, RF and 2 LO tones named; the 2.6 GHz run of the droop bench keeps 30 ns and one 200 ns IF period (docs/records/window.md) |
 
 ## Gain plan
 
@@ -65,10 +66,10 @@ pole, and the Gm is sized so that code 11 centres on 24 dB with those losses.
 
 | code G1 G0 | Gm a side (mS) | R_TIA (kOhm) | plan (dB) | VCG at tt (dB) | slow_cold | fast_hot |
 |---|---|---|---|---|---|---|
-| 00 | 3.2 | 1 | 6.2 | 6.91 | 6.24 | 7.26 |
+| 00 | 3.2 | 1 | 6.2 | 6.92 | 6.24 | 7.27 |
 | 01 | 3.2 | 2 | 12.2 | 12.79 | 12.04 | 13.16 |
-| 10 | 12.8 | 1 | 18.2 | 18.77 | 18.03 | 19.06 |
-| 11 | 12.8 | 2 | 24.2 | 24.57 | 23.76 | 24.86 |
+| 10 | 12.8 | 1 | 18.2 | 18.76 | 18.02 | 19.05 |
+| 11 | 12.8 | 2 | 24.2 | 24.57 | 23.74 | 24.86 |
 
 <!-- end of generated table -->
 
@@ -87,37 +88,41 @@ codes. The crossings are not in CI; docs/crossings.md gives them (`make crossing
 
 | row | limit | min | tt | max | mismatch | source |
 |---|---|---|---|---|---|---|
-| VCG code 11 (dB) | 22.5 to 25.5 | 23.76 | 24.57 | 24.86 | 24.55 to 24.82 | extracted TIA, CI |
-| code steps (dB) | 5.4 to 6.6 | 5.74 | 5.81 to 5.98 | 5.99 | 5.84 to 6.02 | extracted TIA, CI |
-| code steps, fast_hot at VDD = VDDLO = 1.08 V (dB) | 5.4 to 6.6 | 5.64 | | 5.81 | | extracted TIA, CI |
+| VCG code 11 (dB) | 22.5 to 25.5 | 23.74 | 24.57 | 24.86 | 24.57 to 24.84 | extracted TIA, CI |
+| code steps (dB) | 5.4 to 6.6 | 5.72 | 5.81 to 5.97 | 5.98 | 5.86 to 6.01 | extracted TIA, CI |
+| code steps, fast_hot at VDD = VDDLO = 1.08 V (dB) | 5.4 to 6.6 | 5.65 | | 5.81 | | extracted TIA, CI |
 | IF -3 dB bandwidth, parked (MHz) | at least 14 | 23.3 | 27.8 to 30.3 | 38.0 | | extracted TIA, CI |
 | OTA DM phase margin (deg) | at least 55 | 62.3 | 65.0 to 75.7 | 75.7 | 64.8 to 76.1 | extracted TIA, CI |
 | CMFB phase margin (deg) | at least 45 | 74.3 | 91.4 to 114.5 | 114.5 | 88.8 to 114.6 | extracted TIA, CI |
 | input noise at 1 MHz, code 11 (nV/rtHz) | at most 5 | 2.88 | 3.00 | 3.17 | | estimate from .noise, CI |
-| test-mode prediction error (dB) | -0.8 to 0.8 | -0.28 | 0.09 to 0.37 | 0.65 | 0.07 to 0.39 | extracted TIA, sequencer in the loop (mismatch: parked .ac), CI |
-| test-mode prediction error, slow_cold at 105 C (dB) | -0.8 to 0.8 | 0.27 | | 0.77 | | extracted TIA, parked .ac for the test mode, CI |
-| power, code 11, VDDI: the reference and the I branch (mW) | at most 6.5 at tt | | 6.20 | | | extracted TIA, CI |
-| IF output common mode less VCM, LO running, code 11 (mV) | -10 to 10 | -8.55 | -1.41 | 4.62 | | extracted TIA, CI |
+| test-mode prediction error (dB) | -0.8 to 0.8 | -0.27 | 0.09 to 0.37 | 0.67 | 0.07 to 0.38 | extracted TIA, sequencer in the loop (mismatch: parked .ac), CI |
+| test-mode prediction error, slow_cold at 105 C (dB) | -0.8 to 0.8 | 0.29 | | 0.78 | | extracted TIA, parked .ac for the test mode, CI |
+| power, code 11, VDDI: the reference and the I branch (mW) | at most 6.5 at tt | | 6.21 | | | extracted TIA, CI |
+| IF output common mode less VCM, LO running, code 11 (mV) | -10 to 10 | -8.64 | -0.89 | 5.34 | | extracted TIA, CI |
 | IF output offset, code 11, LO static (mV) | -10 to 10 | | | | -0.39 to 0.98 | extracted TIA, CI |
-| IF output offset, code 11, LO running (mV) | -10 to 10, and 3 sigma | | | | -3.90 to 7.18; 3 sigma -9.3 to 12.4 (missed) | extracted TIA, CI |
-| I over Q gain, code 11, LO in quadrature (dB) | -0.2 to 0.2 | | | | -0.11 to 0.02 | extracted TIA, CI |
-| I to Q phase, code 11 (deg) | 89 to 91 | | | | 89.44 to 90.41 | extracted TIA, CI |
+| IF output offset, code 11, LO running (mV) | -10 to 10, and 3 sigma | | | | -3.51 to 7.56; 3 sigma -8.9 to 12.8 (missed) | extracted TIA, CI |
+| I over Q gain, code 11, LO in quadrature (dB) | -0.2 to 0.2 | | | | -0.11 to 0.03 | extracted TIA, CI |
+| I to Q phase, code 11 (deg) | 89 to 91 | | | | 89.35 to 90.38 | extracted TIA, CI |
 | sigma of the parked code-11 gain, 20 samples, tt and slow_cold (dB) | at most 0.15 | 0.088 | 0.088 | 0.116 | | spread bench, CI |
-| code 11 over VDD = VDDLO = 1.08 to 1.32 V (dB) | at most 0.2 | | 0.58 (missed) | | | supply bench, tt, CI |
+| code 11 over VDD = VDDLO = 1.08 to 1.32 V (dB) | at most 0.2 | | 0.59 (missed) | | | supply bench, tt, CI |
 | reference cascode and mirror margins at 1.08 V (mV) | at least 0 | -70 and -78 (missed) | -63 and -55 (missed) | -63 and -55 (missed) | | bias_margin bench, schematic, CI |
-| model minus transistors, VCG per code (dB) | -0.3 to 0.3 (code 11: -0.5 to 0.5) | -0.15 | -0.11 to -0.02 | -0.01 | | model, CI |
+| model minus transistors, VCG per code (dB) | -0.3 to 0.3 (code 11: -0.5 to 0.5) | -0.12 | -0.11 to -0.02 | -0.02 | | model, CI |
 | IM3, code 00, two 50 mV tones (dBc), stretch | at most -40 | -57.97 | -52.66 | -47.78 | | model, CI |
-| gain droop, 700 MHz to 2.6 GHz LO (dB) | at most 3 | 1.15 | 1.50 | 2.24 | | extracted TIA, CI |
+| gain droop, 700 MHz to 2.6 GHz LO (dB) | at most 3 | 1.15 | 1.50 | 2.21 | | extracted TIA, CI |
 | switch overlap at LO crossings, 0.7 / 2.6 GHz (ps) | at least 1 | 14.7 / 17.8 | 20.4 / 22.2 | 23.3 / 27.7 | | extracted TIA, CI |
 | switch overlap, VDDLO 10% above / below VDD, 0.7 and 2.6 GHz (ps) | at least 1 | 14.9 | 19.6 to 22.1 | 35.9 | | extracted TIA, CI |
 | both switch gates off after a PARK or PSEL edge (ps) | at most 0 | 0 | 0 | 0 | | extracted TIA, CI |
-| RF-only loss per code (dB) | at most 0.3 | 0.26 | 0.29 to 0.60 (missed, out of reach) | 0.74 (missed, out of reach) | | extracted TIA, CI (docs/records/attempts/) |
+| RF-only loss per code (dB) | at most 0.3 | 0.25 | 0.29 to 0.61 (missed, out of reach) | 0.76 (missed, out of reach) | | extracted TIA, CI (docs/records/attempts/) |
 | test-only loss per code (dB) | at most 0.3 | 0.03 | 0.09 to 0.28 | 0.63 (missed, out of reach) | | extracted TIA, CI (docs/records/attempts/) |
 | sequencer testbench, failed checks | at most 0 | | 0 | | | Icarus, CI |
 | sequencer outputs unknown after reset | at most 0 | | 0 | | | Icarus, CI |
 | sequencer routing violations | at most 0 | | 0 | | | stock OpenROAD flow, CI |
 | sequencer setup slack, slow and fast, 5% derate (ns) | at least 0 | | 13.57 and 14.90 | | | stock OpenROAD flow, CI |
 | sequencer hold slack, slow and fast, 5% derate (ns) | at least 0 | | 0.294 and 0.139 | | | stock OpenROAD flow, CI |
+| reference current of one unit at the spread bench's operating point, every one of its 20 fixed-seed samples (transistors) (uA) | at least 1 | | | | 12.42 to 21.48 | CI |
+| VCG in code 11 at a 700 MHz LO, VDDLO 1.08 V with VDD 1.32 V, slow process at -40 C (transistors), at VDD = 1.32 V, vddlo = 1.08 (dB) | 22.5 to 25.5 | 24.23 | | 24.23 | | CI |
+| VCG in code 11 at a 700 MHz LO minus at a 2.6 GHz LO, VDDLO 1.08 V with VDD 1.32 V, slow process at -40 C (transistors), at VDD = 1.32 V, vddlo = 1.08 (dB) | at most 3 | 2.53 | | 2.53 | | CI |
+| code steps 00-01, 01-10, 10-11 of the model's block gain (2/pi) g1 R_F, eta aside: the Gm block's g1 (schematic) times the TIA block's R_F (extracted), same corner (dB) | 5.4 to 6.6 | 5.98 | 6.00 to 6.06 | 6.06 | | CI |
 
 <!-- end of generated table -->
 
@@ -183,7 +188,7 @@ The startup bench also recovers the branch from a forced dead state with VDD up 
 
 | figure | tt | slow_cold | fast_hot | source |
 |---|---|---|---|---|
-| IF output common mode less VCM, LO running, code 11 (mV) | -1.41 | 4.62 | -8.55 | vcg bench, CI |
+| IF output common mode less VCM, LO running, code 11 (mV) | -0.89 | 5.34 | -8.64 | vcg bench, CI |
 
 <!-- end of generated table -->
 
@@ -241,7 +246,7 @@ themselves (vcg11_model_db, vcg11_transistors_db) in its logs of the run.
 | corner | model minus transistors, code 11 (dB) | model minus transistors, per code (dB) | IM3, code 00 (dBc) |
 |---|---|---|---|
 | tt | -0.11 | -0.11 to -0.02 | -52.7 |
-| slow_cold | -0.15 | -0.15 to -0.01 | -47.8 |
+| slow_cold | -0.12 | -0.12 to -0.02 | -47.8 |
 | fast_hot | -0.10 | -0.10 to -0.02 | -58.0 |
 
 <!-- end of generated table -->

@@ -393,10 +393,26 @@ Runs are `make drc` and `make lvs` (the kit's KLayout decks) on the output of `m
   10 step at 4.90 / 4.88 / 4.93 dB; its rerun takes 14 to 17 s of CPU a corner against 3 to 5 wall minutes a
   corner before.
 - **The spread bench's operating point came from ngspice's transient fallback.** At slow_cold 13 of 20
-  samples reached it only that way, since the spread deck had none of the other benches' settings. Fix: the
-  1 TOhm node shunt of the other benches; sample 1 at slow_cold then converges by dynamic gmin stepping. The
-  bench prints each sample's reference current (one unit of the core's diode leg at the .ac's operating
-  point, 13.8 uA in sample 1 at slow_cold) and the row spread_iref holds it to the start-up row's 1 uA.
+  samples reached it only that way, since the spread deck had none of the other benches' settings. The
+  1 TOhm node shunt of the other benches alone left 7 of 20 there (clean-clone CI): gmin and source stepping
+  both failed at reltol 1e-4. Fix: gear at reltol 1e-3 with the shunt, as the other parked benches; no sample
+  at tt or slow_cold then needs the fallback, and the gain sigma reads 0.0883 dB at tt (unchanged to the
+  eighth digit) and 0.1162 dB at slow_cold (0.1162 before). The bench prints each sample's reference current
+  (one unit of the core's diode leg at the .ac's operating point, 12.4 to 13.9 uA at slow_cold and 19.7 to
+  21.5 uA at tt) and the row spread_iref holds it to the start-up row's 1 uA (`signoff sim
+  signoff/dolvik.toml spread --corner C`).
+- **CI after these cuts: 300 CPU minutes, over the 100 aimed at.** The clean-clone CI with all of the above
+  took 48 min 42 s and 300.4 CPU minutes on the same host as the 433 above, the vcg bench's tt run 9.2
+  minutes against 19.1. Scaled by the old vcg run (19.1 here against about 7.5 on the review's host) that is
+  about 118 CPU minutes and 19 minutes there; scaled by the two hosts' totals for the same tree (433 against
+  230) it is about 160. By bench: mismatch 85 (ten samples, four 110 ns transients and twelve parked
+  operating points each, against 230), model 42 (its runs one after another now, so the CPU that its pool
+  hid shows: four quad runs of one IF period, four branch runs and the Gm's two-tone transient a corner),
+  droop 42 (the 2.6 GHz run keeps 230 ns at 10 ps, about three quarters of each run, and the VDDLO row adds a
+  run at slow_cold), vcg 28, loop_mismatch 16, crossing 16, edges 12, startup 9 and its fault 6, noise 8.
+  Not fixed: what is left is the 2.6 GHz run, the quad runs of the model (eta needs whole IF periods, since
+  the current into the TIA carries a spike at every LO edge) and the ten mismatch samples, whose count and
+  codes the locked rows fix; listed in signoff/pending (ci-budget-100).
 
 ## Test-mode sequencer
 
