@@ -275,7 +275,7 @@ column names the make target or row that shows the fix, and its figures follow w
      - CI took 35 min 53 s and 230 CPU minutes on 8 cores in the review's clean-clone run, and 75 min 48 s and 511.3 CPU minutes on a slower host; on a 2-core host of that kind it would pass CI's 120-minute limit by hours. The ten mismatch samples of four 700 MHz transients of the whole pair, the model bench's transistor transients rerun under its planted fault at every corner, and the droop run at 10 ps steps are most of it.
      - high
      - the model bench's planted fault aimed at a short bench, and no pool of runs inside a bench; fewer and shorter RF transients where a ratio or a parked run shows the same figure, each change recorded against the figures it can move; a table of each bench's cost in the README's CI section
-     - open, signoff/pending ``ci-budget-100``: the clean-clone CI took 48 min 42 s and 300.4 CPU minutes on this project's host against 75 min 26 s and 433.0 before the cuts; scaled by the old vcg bench's tt run (19.1 minutes there, about 7.5 on the review's host) about 118 CPU minutes and 19 minutes; ``.ci/run`` prints the cost table, the CPU and wall time and the vcg yardstick
+     - open, signoff/pending ``ci-budget-100``: the clean-clone CI took 49 min 57 s and 300.4 CPU minutes on this project's host against 75 min 26 s and 433.0 before the cuts; scaled by the old vcg bench's tt run (19.1 minutes there, about 7.5 on the review's host) about 118 CPU minutes and 20 minutes; ``.ci/run`` prints the cost table, the CPU and wall time and the vcg yardstick
    * - X2
      - with mismatch at fast_hot the output common mode reaches -12.65 mV (parked .op, 4 of 10 samples outside +/- 10 mV); the row output_cm is held at the nominal corners only. The CMFB's balance rests on its sinks copying VBN from the reference, so their V_T mismatch against the reference moves it.
      - medium

@@ -144,11 +144,11 @@ time. Hosts of one kind differ by 2 to 2.5 times, so the vcg bench's tt run is p
 took about 7.5 minutes (before the RF transients were shortened) on the host where the fourth design review
 measured 230 CPU minutes.
 
-The clean-clone CI of this version took 48 min 42 s and 300.4 CPU minutes on this project's 8-core host,
-with the vcg bench's tt run at 9.2 minutes; the tree before the cuts took 75 min 26 s and 433.0 CPU minutes
+The clean-clone CI of this version took 49 min 57 s and 300.4 CPU minutes on this project's 8-core host,
+with the vcg bench's tt run at 8.1 minutes; the tree before the cuts took 75 min 26 s and 433.0 CPU minutes
 there, with its vcg tt run at 19.1 minutes. Scaled by that old run against the review host's 7.5 minutes,
-this version takes about 118 CPU minutes and 19 minutes of wall time on a host like the review's: over the
-100 CPU minutes aimed at, within the 20 minutes (signoff/pending, ci-budget-100). On a 2-core host of this
+this version takes about 118 CPU minutes and 20 minutes of wall time on a host like the review's: over the
+100 CPU minutes aimed at, and at the 20 minutes (signoff/pending, ci-budget-100). On a 2-core host of this
 project's kind it would take about two and a half hours, past CI's two. The cuts are in docs/failures.md (CI
 cost): RF transients of 110 ns in place of 230 (docs/records/window.md), the model's planted fault on a
 block bench of seconds, no pool of simulations inside the model bench, and one parked operating point less a
@@ -158,29 +158,29 @@ code. The table below is that run's:
 | part | bench | runs | LO-running transients a run | wall minutes of each run | wall minutes |
 |---|---|---|---|---|---|
 | spec | bias_margin | 3 | 0 | tt_vdd_1.08 0.0, slow_cold_vdd_1.08 0.0, fast_hot_vdd_1.08 0.0 | 0.0 |
-| spec | codestep | 3 | 0 | tt 1.9, slow_cold 2.1, fast_hot 1.9 | 5.9 |
-| spec | crossing | 2 | 4 | slow_cold_temp_105 8.0, fast_hot_vdd_1.08_vddlo_1.08 7.8 | 15.7 |
-| spec | droop | 4 | 2 | tt 11.5, slow_cold 11.6, slow_cold_vdd_1.32_vddlo_1.08 7.9, fast_hot 10.8 | 41.8 |
-| spec | edges | 3 | 6 | tt 3.8, slow_cold 4.4, fast_hot 3.8 | 12.0 |
-| spec | flow | 1 | 0 | tt 2.8 | 2.8 |
-| spec | ifbw | 3 | 0 | tt 0.4, slow_cold 0.5, fast_hot 0.2 | 1.1 |
-| spec | logic | 1 | 0 | tt 0.1 | 0.1 |
-| spec | loop | 3 | 0 | tt 1.3, slow_cold 2.0, fast_hot 1.3 | 4.5 |
-| spec | loop_mismatch | 10 | 0 | 1.3 to 2.5 over 10 runs | 16.4 |
-| spec | mismatch | 10 | 4 | 7.6 to 9.4 over 10 runs | 85.4 |
-| spec | model | 3 | 8 | tt 13.7, slow_cold 15.1, fast_hot 13.1 | 41.9 |
+| spec | codestep | 3 | 0 | tt 1.5, slow_cold 2.1, fast_hot 1.7 | 5.3 |
+| spec | crossing | 2 | 4 | slow_cold_temp_105 7.3, fast_hot_vdd_1.08_vddlo_1.08 6.6 | 13.9 |
+| spec | droop | 4 | 2 | tt 9.4, slow_cold 10.3, slow_cold_vdd_1.32_vddlo_1.08 8.1, fast_hot 9.5 | 37.3 |
+| spec | edges | 3 | 6 | tt 3.9, slow_cold 4.2, fast_hot 3.9 | 12.0 |
+| spec | flow | 1 | 0 | tt 2.7 | 2.7 |
+| spec | ifbw | 3 | 0 | tt 0.4, slow_cold 0.5, fast_hot 0.4 | 1.3 |
+| spec | logic | 1 | 0 | tt 0.0 | 0.0 |
+| spec | loop | 3 | 0 | tt 1.9, slow_cold 2.6, fast_hot 1.4 | 5.9 |
+| spec | loop_mismatch | 10 | 0 | 1.4 to 2.5 over 10 runs | 18.4 |
+| spec | mismatch | 10 | 4 | 7.2 to 10.0 over 10 runs | 88.9 |
+| spec | model | 3 | 8 | tt 12.2, slow_cold 14.2, fast_hot 11.9 | 38.3 |
 | spec | model_blocks | 3 | 0 | tt 0.1, slow_cold 0.1, fast_hot 0.1 | 0.4 |
-| spec | noise | 3 | 1 | tt 2.1, slow_cold 3.3, fast_hot 2.7 | 8.1 |
-| spec | spread | 40 | 0 | 0.1 to 0.5 over 40 runs | 6.0 |
-| spec | startup | 3 | 0 | tt 3.2, slow_cold 2.7, fast_hot 3.5 | 9.3 |
+| spec | noise | 3 | 1 | tt 3.0, slow_cold 3.4, fast_hot 2.7 | 9.1 |
+| spec | spread | 40 | 0 | 0.1 to 0.3 over 40 runs | 5.8 |
+| spec | startup | 3 | 0 | tt 3.2, slow_cold 3.0, fast_hot 2.9 | 9.1 |
 | spec | supply | 1 | 3 | tt 4.4 | 4.4 |
-| spec | vcg | 3 | 4 | tt 9.2, slow_cold 10.2, fast_hot 8.7 | 28.1 |
-| fault model_gm_cap_net | model_blocks | 3 | 0 | tt 0.1, slow_cold 0.1, fast_hot 0.1 | 0.3 |
-| fault seq_hold_off_by_one | logic | 1 | 0 | tt 0.0 | 0.0 |
-| fault startup_leg_cut | startup | 3 | 0 | tt 2.0, slow_cold 2.0, fast_hot 2.0 | 6.0 |
-| all | | 106 | | | 290.3 |
+| spec | vcg | 3 | 4 | tt 8.1, slow_cold 11.1, fast_hot 8.9 | 28.1 |
+| fault model_gm_cap_net | model_blocks | 3 | 0 | tt 0.2, slow_cold 0.2, fast_hot 0.1 | 0.5 |
+| fault seq_hold_off_by_one | logic | 1 | 0 | tt 0.1 | 0.1 |
+| fault startup_leg_cut | startup | 3 | 0 | tt 2.5, slow_cold 2.3, fast_hot 2.6 | 7.3 |
+| all | | 106 | | | 289.0 |
 
-vcg bench at tt (the yardstick between hosts): 9.2 min; all runs together: 290.3 wall minutes.
+vcg bench at tt (the yardstick between hosts): 8.1 min; all runs together: 289.0 wall minutes.
 <!-- end of cost table -->
 
 The rows of the project below the loss rows came with this version's changes: one reference for I and Q

@@ -402,14 +402,14 @@ Runs are `make drc` and `make lvs` (the kit's KLayout decks) on the output of `m
   21.5 uA at tt) and the row spread_iref holds it to the start-up row's 1 uA (`signoff sim
   signoff/dolvik.toml spread --corner C`).
 - **CI after these cuts: 300 CPU minutes, over the 100 aimed at.** The clean-clone CI with all of the above
-  took 48 min 42 s and 300.4 CPU minutes on the same host as the 433 above, the vcg bench's tt run 9.2
+  took 49 min 57 s and 300.4 CPU minutes on the same host as the 433 above, the vcg bench's tt run 8.1
   minutes against 19.1. Scaled by the old vcg run (19.1 here against about 7.5 on the review's host) that is
-  about 118 CPU minutes and 19 minutes there; scaled by the two hosts' totals for the same tree (433 against
-  230) it is about 160. By bench: mismatch 85 (ten samples, four 110 ns transients and twelve parked
-  operating points each, against 230), model 42 (its runs one after another now, so the CPU that its pool
+  about 118 CPU minutes and 20 minutes there; scaled by the two hosts' totals for the same tree (433 against
+  230) it is about 160. By bench: mismatch 89 (ten samples, four 110 ns transients and twelve parked
+  operating points each, against 230), model 38 (its runs one after another now, so the CPU that its pool
   hid shows: four quad runs of one IF period, four branch runs and the Gm's two-tone transient a corner),
-  droop 42 (the 2.6 GHz run keeps 230 ns at 10 ps, about three quarters of each run, and the VDDLO row adds a
-  run at slow_cold), vcg 28, loop_mismatch 16, crossing 16, edges 12, startup 9 and its fault 6, noise 8.
+  droop 37 (the 2.6 GHz run keeps 230 ns at 10 ps, about three quarters of each run, and the VDDLO row adds a
+  run at slow_cold), vcg 28, loop_mismatch 18, crossing 14, edges 12, startup 9 and its fault 7, noise 9.
   Not fixed: what is left is the 2.6 GHz run, the quad runs of the model (eta needs whole IF periods, since
   the current into the TIA carries a spike at every LO edge) and the ten mismatch samples, whose count and
   codes the locked rows fix; listed in signoff/pending (ci-budget-100).
